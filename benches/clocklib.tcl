@@ -1,0 +1,235 @@
+namespace eval clock {}
+
+# table written by ngspice's wrdata with wr_singlescale and wr_vecnames, scale first
+proc clock::read_table {path} {
+    if {![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set names [string map {( _ ) {}} [string tolower [lindex $lines 0]]]
+    if {[llength $names] < 2 || [lindex $names 0] ni {time frequency}} {
+        error "$path has no header line of vector names"
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        if {[llength $line] != [llength $names]} {
+            error "$path line $row has [llength $line] fields, not [llength $names]"
+        }
+        foreach name $names value $line {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "$path line $row: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    if {[llength [dict get $columns [lindex $names 0]]] < 3} {
+        error "$path holds too few points"
+    }
+    return $columns
+}
+
+# linear interpolation between samples
+proc clock::crossings {times values level edge} {
+    if {$edge ni {rise fall}} {
+        error "edge is rise or fall, not $edge"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [expr {[lindex $values 0] - $level}]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set now [expr {$value - $level}]
+        if {($edge eq "rise" && $previous < 0 && $now >= 0) || ($edge eq "fall" && $previous > 0 && $now <= 0)} {
+            lappend found [expr {$previous_time + ($time - $previous_time) * $previous / ($previous - $now)}]
+        }
+        set previous $now
+        set previous_time $time
+    }
+    return $found
+}
+
+proc clock::after {edges start} {
+    set later {}
+    foreach edge $edges {
+        if {$edge > $start} {
+            lappend later $edge
+        }
+    }
+    return $later
+}
+
+# periods first to last (1-based) counted from start, with their high time
+proc clock::frequency_duty {rises falls start first last} {
+    set rises [clock::after $rises $start]
+    if {[llength $rises] < $last + 1} {
+        error "only [llength $rises] rising edges after [format %.4g $start] s, not [expr {$last + 1}]"
+    }
+    set begin [lindex $rises [expr {$first - 1}]]
+    set end [lindex $rises $last]
+    set high 0.0
+    for {set index [expr {$first - 1}]} {$index < $last} {incr index} {
+        set rise [lindex $rises $index]
+        set next [lindex $rises [expr {$index + 1}]]
+        set fall [lindex [clock::after $falls $rise] 0]
+        if {$fall eq "" || $fall > $next} {
+            error "no falling edge between the rising edges at $rise and $next"
+        }
+        set high [expr {$high + $fall - $rise}]
+    }
+    set count [expr {$last - $first + 1}]
+    return [list [expr {$count / ($end - $begin) / 1e6}] [expr {100.0 * $high / ($end - $begin)}]]
+}
+
+proc clock::average {times values from to} {
+    if {$to <= $from} {
+        error "empty window from $from to $to"
+    }
+    set area 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set left [expr {max($t0, $from)}]
+        set right [expr {min($t1, $to)}]
+        if {$right <= $left} {
+            continue
+        }
+        set a [expr {$v0 + ($v1 - $v0) * ($left - $t0) / ($t1 - $t0)}]
+        set b [expr {$v0 + ($v1 - $v0) * ($right - $t0) / ($t1 - $t0)}]
+        set area [expr {$area + 0.5 * ($a + $b) * ($right - $left)}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# end of the first run of good periods, each within tolerance of the settled one
+proc clock::valid_time {rises reference tolerance count} {
+    if {[llength $rises] < $count + 4} {
+        error "only [llength $rises] rising edges, too few to find a settled period"
+    }
+    set settled [expr {([lindex $rises end] - [lindex $rises end-3]) / 3.0}]
+    set good 0
+    for {set index 1} {$index < [llength $rises]} {incr index} {
+        set period [expr {[lindex $rises $index] - [lindex $rises [expr {$index - 1}]]}]
+        if {abs($period / $settled - 1) <= $tolerance} {
+            incr good
+        } else {
+            set good 0
+        }
+        if {$good == $count} {
+            return [expr {max(0.0, [lindex $rises $index] - $reference)}]
+        }
+    }
+    error "the clock never gave $count good periods in a row"
+}
+
+# frequencies by code, 0 to 63
+proc clock::sweep_figures {frequencies} {
+    if {[llength $frequencies] != 64} {
+        error "the sweep holds [llength $frequencies] codes, not 64"
+    }
+    set centre [lindex $frequencies 32]
+    set steps {}
+    foreach low [lrange $frequencies 0 end-1] high [lrange $frequencies 1 end] {
+        lappend steps [expr {100.0 * ($high / $low - 1)}]
+    }
+    set sorted [lsort -real $steps]
+    return [dict create \
+        down_pct [expr {100.0 * (1 - [lindex $frequencies 0] / $centre)}] \
+        up_pct [expr {100.0 * ([lindex $frequencies 63] / $centre - 1)}] \
+        step_min_pct [lindex $sorted 0] \
+        step_max_pct [lindex $sorted end]]
+}
+
+# the code that a successive approximation keeping each bit while the count is not above the threshold lands on
+proc clock::search_rule {curve threshold} {
+    set code 0
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        if {![dict exists $curve $trial]} {
+            error "the curve has no frequency at code $trial"
+        }
+        if {[dict get $curve $trial] <= $threshold} {
+            set code $trial
+        }
+    }
+    return $code
+}
+
+# log-linear guess from codes 0, 32 and 63
+proc clock::estimate_code {f0 f32 f63 threshold} {
+    foreach value [list $f0 $f32 $f63] {
+        if {!([string is double -strict $value] && $value > 0 && $value < Inf)} {
+            error "frequency '$value' is not a positive number"
+        }
+    }
+    if {!($f0 < $f32 && $f32 < $f63)} {
+        error "frequencies $f0, $f32, $f63 do not rise with the code"
+    }
+    if {$threshold < $f32} {
+        set code [expr {32 * log($threshold / $f0) / log($f32 / $f0)}]
+    } else {
+        set code [expr {32 + 31 * log($threshold / $f32) / log($f63 / $f32)}]
+    }
+    return [expr {max(0, min(63, int(floor($code))))}]
+}
+
+# largest error from the target over a set of frequencies
+proc clock::worst_error_pct {frequencies target} {
+    if {![llength $frequencies]} {
+        error "no frequencies to judge"
+    }
+    set worst 0.0
+    foreach value $frequencies {
+        set error [expr {100.0 * abs($value / $target - 1)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+# last time outside the band around the rail, counted from the reference
+proc clock::settle_time {times values reference final band} {
+    set last [lindex $times 0]
+    foreach time $times value $values {
+        if {abs($value - $final) > $band * abs($final)} {
+            set last $time
+        }
+    }
+    return [expr {max(0.0, $last - $reference)}]
+}
+
+# first time after which the signal stays below the level
+proc clock::last_fall {times values level} {
+    set last ""
+    foreach time $times value $values {
+        if {$value >= $level} {
+            set last $time
+        }
+    }
+    return $last
+}
+
+# phase margin at the first 0 dB crossing of a loop gain that is positive at low frequency
+proc clock::phase_margin {frequencies gains phases} {
+    if {[lindex $gains 0] <= 0} {
+        error "the loop gain starts at [lindex $gains 0] dB, below 0 dB"
+    }
+    if {abs([lindex $phases 0]) > 90} {
+        error "the loop phase starts at [lindex $phases 0] degrees, so the loop is not negative feedback as broken"
+    }
+    foreach f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] \
+            g0 [lrange $gains 0 end-1] g1 [lrange $gains 1 end] \
+            p0 [lrange $phases 0 end-1] p1 [lrange $phases 1 end] {
+        if {$g0 > 0 && $g1 <= 0} {
+            set share [expr {$g0 / ($g0 - $g1)}]
+            set crossing [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+            set phase [expr {$p0 + $share * ($p1 - $p0)}]
+            return [list [expr {180.0 + $phase}] $crossing]
+        }
+    }
+    error "the loop gain never falls through 0 dB"
+}

@@ -1,0 +1,28 @@
+bunsen-clock start-up from a 10 us supply ramp
+.include ../spice/bunsen_clock.spice
+
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 1
+vcore core 0 {vdd_core}
+rcore core vdd_core 1
+
+* code 32
+vtrim_high trim_high 0 {vdd_core}
+rtrim5 trim_high trim5 1k
+rtrim4 0 trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+
+xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock
+xload clk 0 cap_cmim w=11.5u l=11.5u
+
+.control
+save clk vdd
+tran 2n 30u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(clk) v(vdd)
+.endc
+.end

@@ -1,0 +1,24 @@
+#!/usr/bin/env tclsh
+# post script of the supply bench: frequency change from 3.0 to 3.6 V at codes 0 and 63
+source [file join [file dirname [info script]] clocklib.tcl]
+
+set half [expr {$env(SIGNOFF_VDD_CORE) / 2.0}]
+foreach code {0 63} {
+    set frequencies {}
+    foreach level {3.0 3.3 3.6} {
+        set table [clock::read_table [file join $env(SIGNOFF_DIR) supply_${code}_$level.txt]]
+        set times [dict get $table time]
+        set release [lindex [clock::crossings $times [dict get $table v_xdut.por] 1.2 fall] 0]
+        if {$release eq ""} {
+            error "code $code at $level V: the ring was never released"
+        }
+        set rises [clock::crossings $times [dict get $table v_clk] $half rise]
+        set falls [clock::crossings $times [dict get $table v_clk] $half fall]
+        lassign [clock::frequency_duty $rises $falls $release 3 5] frequency duty
+        dict set frequencies $level $frequency
+        puts [format "freq_code%d_%sv_mhz = %.5f" $code [string map {. p} $level] $frequency]
+    }
+    set values [dict values $frequencies]
+    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    puts [format "change_pct = %.4f" [expr {100.0 * $spread / [dict get $frequencies 3.3]}]]
+}

@@ -1,0 +1,160 @@
+#!/usr/bin/env tclsh
+# trim at 3.3 V and 27 C, then the trimmed and untrimmed frequency over temperature at the corner's supply
+source [file join [file dirname [info script]] clocklib.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set folder $env(SIGNOFF_DIR)
+set target 2.0
+# half of a 0.8 % step above the target, as the trim logic compares its count
+set threshold [expr {$target * 1.004}]
+set temperatures {-40 -7 27 60 93 125}
+
+proc top_level {root} {
+    set channel [open [file join $root spice bunsen_clock.spice]]
+    set kept {}
+    foreach line [split [read $channel] "\n"] {
+        if {![string match -nocase ".include*" $line]} {
+            lappend kept $line
+        }
+    }
+    close $channel
+    return [join $kept "\n"]
+}
+
+proc bench_body {} {
+    return {
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vcore core 0 {vdd_core}
+rcore core vdd_core 1
+vbit5 bit5 0 0
+vbit4 bit4 0 0
+vbit3 bit3 0 0
+vbit2 bit2 0 0
+vbit1 bit1 0 0
+vbit0 bit0 0 0
+rtrim5 bit5 trim5 1k
+rtrim4 bit4 trim4 1k
+rtrim3 bit3 trim3 1k
+rtrim2 bit2 trim2 1k
+rtrim1 bit1 trim1 1k
+rtrim0 bit0 trim0 1k
+xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock
+xload clk 0 cap_cmim w=11.5u l=11.5u
+.ic v(xdut.xregulator.delay)=0
+}
+}
+
+# one ngspice session; each run is {name supply temperature code}
+proc simulate {session runs} {
+    global env root folder
+    set lines [list "* trim session $session" \
+        ".include \"$env(SIGNOFF_HEADER)\"" \
+        ".include \"$env(SIGNOFF_NETLIST)\"" \
+        [top_level $root] [bench_body] \
+        ".control" "save clk xdut.por" "set wr_singlescale" "set wr_vecnames" \
+        "let core_level = @vcore\[dc\]"]
+    foreach run $runs {
+        lassign $run name supply temperature code
+        lappend lines "option temp=$temperature" "alter vsupply dc=$supply"
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend lines [expr {($code >> $bit) & 1 ? "alter vbit$bit dc=\$&core_level" : "alter vbit$bit dc=0"}]
+        }
+        lappend lines "tran 2n 7.5u" "wrdata $name.txt v(clk) v(xdut.por)" "destroy"
+    }
+    lappend lines ".endc" ".end"
+    set deck [file join $folder $session.sp]
+    set channel [open $deck w]
+    puts $channel [join $lines "\n"]
+    close $channel
+
+    set log [file join $folder $session.log]
+    if {[catch {exec -ignorestderr ngspice -b $session.sp > $log 2>@1} message] && [lindex $::errorCode 0] ne "NONE"} {
+        error "ngspice failed in $session: $message; see $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*(error\M|fatal)|timestep too small|simulation\(s\) aborted} $line]} {
+            error "ngspice in $session: [string trim $line]"
+        }
+    }
+
+    set found {}
+    foreach run $runs {
+        set name [lindex $run 0]
+        set table [clock::read_table [file join $folder $name.txt]]
+        set times [dict get $table time]
+        set release [lindex [clock::crossings $times [dict get $table v_xdut.por] 1.2 fall] 0]
+        if {$release eq ""} {
+            error "$name: the ring was never released"
+        }
+        set half [expr {$env(SIGNOFF_VDD_CORE) / 2.0}]
+        set rises [clock::crossings $times [dict get $table v_clk] $half rise]
+        set falls [clock::crossings $times [dict get $table v_clk] $half fall]
+        dict set found $name [lindex [clock::frequency_duty $rises $falls $release 3 5] 0]
+    }
+    return $found
+}
+
+cd $folder
+
+# trim at 3.3 V, 27 C
+set curve [dict create]
+set result [simulate trim_ends {{code0 3.3 27 0} {code32 3.3 27 32} {code63 3.3 27 63}}]
+foreach code {0 32 63} {
+    dict set curve $code [dict get $result code$code]
+}
+set code [clock::estimate_code [dict get $curve 0] [dict get $curve 32] [dict get $curve 63] $threshold]
+
+# neighbours until the code is the last one at or below the threshold
+set session 0
+while 1 {
+    set wanted {}
+    foreach candidate [list $code [expr {$code + 1}]] {
+        if {$candidate <= 63 && ![dict exists $curve $candidate]} {
+            lappend wanted [list code$candidate 3.3 27 $candidate]
+        }
+    }
+    if {[llength $wanted]} {
+        set result [simulate trim_near[incr session] $wanted]
+        foreach run $wanted {
+            dict set curve [lindex $run 3] [dict get $result [lindex $run 0]]
+        }
+    }
+    if {$code > 0 && [dict get $curve $code] > $threshold} {
+        incr code -1
+    } elseif {$code < 63 && [dict get $curve [expr {$code + 1}]] <= $threshold} {
+        incr code
+    } else {
+        break
+    }
+    if {$session > 8} {
+        error "the trim found no code after $session sessions: [dict get $curve]"
+    }
+}
+set trimmed [dict get $curve $code]
+
+# over temperature at the corner's supply
+set runs {}
+foreach temperature $temperatures {
+    set label [string map {- m} $temperature]
+    lappend runs [list trimmed_$label $env(SIGNOFF_VDD) $temperature $code]
+    lappend runs [list untrimmed_$label $env(SIGNOFF_VDD) $temperature 32]
+}
+set result [simulate temperature $runs]
+
+set trimmed_over_temperature {}
+set untrimmed_over_temperature {}
+foreach temperature $temperatures {
+    set label [string map {- m} $temperature]
+    lappend trimmed_over_temperature [dict get $result trimmed_$label]
+    lappend untrimmed_over_temperature [dict get $result untrimmed_$label]
+    puts [format "freq_%sc_mhz = %.5f" $label [dict get $result trimmed_$label]]
+}
+
+puts [format "freq_mhz = %.5f" $trimmed]
+puts "code = $code"
+puts [format "temp_error_pct = %.4f" [clock::worst_error_pct $trimmed_over_temperature $target]]
+puts [format "untrimmed_error_pct = %.4f" [clock::worst_error_pct $untrimmed_over_temperature [dict get $result untrimmed_27]]]

@@ -1,0 +1,30 @@
+.subckt bias_core vdd vreg vss i_cp i_bias code5 code4 code3 code2 code1 code0
++ code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 sink sink_fb vctrl vcs vcs_fb
+
+* ota tail mirror, 2 uA units, two in the diode and four in each output
+xmref1 i_bias i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmref2 i_bias i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtpc1 ota_tpc i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtpc2 ota_tpc i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtpc3 ota_tpc i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtpc4 ota_tpc i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrep1 ota_replica i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrep2 ota_replica i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrep3 ota_replica i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrep4 ota_replica i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* mirror row end dummies
+xmdummy1 vdd vdd vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmdummy2 vdd vdd vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+xtpc vdd vreg vss i_cp ota_tpc code5 code4 code3 code2 code1 code0
++ code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 vcomp sink sink_fb tpc_bias
+
+xreplica vdd vreg vss ota_replica vcomp vctrl vcs vcs_fb replica_bias
+
+* wire loads
+xwbias i_bias vss cparasitic c=5f
+xwvcomp vcomp vss cparasitic c=10f
+xwtpc ota_tpc vss cparasitic c=5f
+xwreplica ota_replica vss cparasitic c=5f
+.ends

@@ -1,0 +1,163 @@
+.subckt regulator vdd vss vreg vreg_fb i_cp i_bias i_cmp por
+
+* beta multiplier
+* weak inversion near 2 uA a branch, l=4u on the mirrors for matching
+xmp1 bm_ptop1 bm_pgate vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp2 bm_ptop2 bm_pgate vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp3 bm_ncas bm_pcas bm_ptop1 vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp4 bm_pgate bm_pcas bm_ptop2 vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn3 bm_ngate bm_ncas bm_nbot1 vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmn4 bm_pcas bm_ncas bm_nbot2 vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmn1 bm_nbot1 bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmn2a bm_nbot2 bm_ngate bm_src vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmn2b bm_nbot2 bm_ngate bm_src vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmn2c bm_nbot2 bm_ngate bm_src vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmn2d bm_nbot2 bm_ngate bm_src vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* about 0.4 v across each, enough to hold the cascoded devices in saturation
+xrc bm_pgate bm_pcas vss rhigh w=1u l=130u
+xrd bm_ncas bm_ngate vss rhigh w=1u l=130u
+* sets 2 uA with 80 mv across it
+xrs bm_src vss vss rppd w=1u l=150u
+xcbm bm_ngate vss cap_cmim w=10u l=10u
+
+* start-up
+* the pull-up never depends on vreg, so a high vreg cannot hold the core off
+xmsu1 su_mid su_mid vdd vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsu2 su_gate vss su_mid su_mid sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsu3a su_gate bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmsu3b su_gate bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmsu4 bm_pgate su_gate vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* reference
+* two gate-source drops against the ptat drop of xra, flat at tt
+xmp5 ref_ptop bm_pgate vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp6 ref_top bm_pcas ref_ptop vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmr1 ref_top ref_top ref_mid vss sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmr2 ref_mid ref_mid ref_low vss sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xra1 ref_low ref_r1 vss rppd w=1u l=175u
+xra2 ref_r1 ref_r2 vss rppd w=1u l=175u
+xra3 ref_r2 ref_r3 vss rppd w=1u l=175u
+xra4 ref_r3 vss vss rppd w=1u l=175u
+* filter for the amplifier input, short enough not to slow the start
+xrf ref_top vref vss rhigh w=1u l=100u
+xcref vref vss cap_cmim w=20u l=20u
+
+* i_bias sink
+xmb1c i_bias bm_ncas ib_a vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmb1 ib_a bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmb2c i_bias bm_ncas ib_b vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmb2 ib_b bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* error amplifier
+* 4 uA tail, pair gm near 40 uS
+xmt1c ea_tail bm_ncas ea_ta vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmt1 ea_ta bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmt2c ea_tail bm_ncas ea_tb vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmt2 ea_tb bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmi1 ea_diode fb ea_tail vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmi2 pass_gate vref ea_tail vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xml1 ea_diode ea_diode vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xml2 pass_gate ea_diode vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* miller compensation
+* 3.7 pF puts the crossover near 1 MHz, well below the vreg pole at 120 uA
+xcc pass_gate comp_mid cap_cmim w=50u l=50u
+xrz comp_mid vreg vss rppd w=1u l=10u
+
+* pass device and decoupling
+* 0.6 V dropout at 3.0 V with 200 uA and the ring's peaks
+xmpass vreg pass_gate vdd vdd sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xcdec1 vreg vss cap_cmim w=70u l=70u
+xcdec2 vreg vss cap_cmim w=70u l=70u
+
+* divider
+* about 3 uA, vreg = 1.206 vref; xrg places fb_good 3 % above fb
+xrt vreg_fb fb_good vss rhigh w=1u l=88u
+xrg fb_good fb vss rhigh w=1u l=15u
+xrb1 fb div1 vss rhigh w=1u l=100u
+xrb2 div1 div2 vss rhigh w=1u l=100u
+xrb3 div2 div3 vss rhigh w=1u l=100u
+xrb4 div3 div4 vss rhigh w=1u l=100u
+xrb5 div4 vss vss rhigh w=1u l=100u
+
+* i_cp generator
+* i_cp = v_sg(xmpa) / r, 5 uA at tt; xmpa has the sensor's length
+xrcp1 vreg cp_r1 vss rppd w=1u l=180u
+xrcp2 cp_r1 cp_r2 vss rppd w=1u l=180u
+xrcp3 cp_r2 cp_r3 vss rppd w=1u l=180u
+xrcp4 cp_r3 cp_gate vss rppd w=1u l=180u
+xmpa cp_drain cp_gate vreg vreg sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* wide so that cp_drain keeps 0.3 V for xmna at the slow corner
+xmpb cp_diode cp_drain cp_gate cp_gate sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmna cp_drain cp_diode vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmnb cp_diode cp_diode vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmno i_cp cp_diode vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xccp cp_drain vss cap_cmim w=10u l=10u
+
+* i_cp start-up
+xmcs1 cp_start vss vreg vreg sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmcs2 cp_start cp_diode vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcs3 cp_drain cp_start vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* i_cmp source
+* 2 uA from the core, mirrored 2:5 on vreg
+xmcm1c cm_diode bm_ncas cm_a vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcm1 cm_a bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcd1 cm_diode cm_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcd2 cm_diode cm_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmco1 i_cmp cm_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmco2 i_cmp cm_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmco3 i_cmp cm_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmco4 i_cmp cm_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmco5 i_cmp cm_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* rail-good comparator
+* the first stage only swings down to its tail near 1.1 V, so a pmos
+* second stage makes the logic level; it is held off whenever vreg is low
+xmgtc rg_tail bm_ncas rg_ta vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgt rg_ta bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmg1 rg_out fb_good rg_tail vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmg2 rg_diode ref_top rg_tail vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmgl1 rg_diode rg_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmgl2 rg_out rg_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmgq good rg_out vreg vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgs good bm_ngate vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgn not_good good vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgp not_good good vreg vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* por delay
+* about 0.13 uA, a copy of i_cp, into 0.4 pF gives 3 to 4 us
+xmdb dly_src cp_gate vreg vreg sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmds delay not_good dly_src vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdr delay not_good vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcdly delay vss cap_cmim w=16u l=16u
+xmv1n por_n1 delay vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmv1p por_n1 delay vreg vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmv2n por_n2 por_n1 vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmv2p por_n2 por_n1 vreg vreg sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmv3n por por_n2 vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmv3p por por_n2 vreg vreg sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* wire loads
+xw1 bm_pgate vss cparasitic c=5f
+xw2 bm_pcas vss cparasitic c=3f
+xw3 bm_ncas vss cparasitic c=8f
+xw4 bm_ngate vss cparasitic c=10f
+xw5 ref_top vss cparasitic c=4f
+xw6 vref vss cparasitic c=3f
+xw7 fb vss cparasitic c=3f
+xw8 fb_good vss cparasitic c=3f
+xw9 ea_tail vss cparasitic c=3f
+xw10 ea_diode vss cparasitic c=3f
+xw11 pass_gate vss cparasitic c=5f
+xw12 cp_gate vss cparasitic c=3f
+xw13 cp_drain vss cparasitic c=3f
+xw14 cp_diode vss cparasitic c=4f
+xw15 cm_diode vss cparasitic c=4f
+xw16 rg_out vss cparasitic c=2f
+xw17 good vss cparasitic c=2f
+xw18 not_good vss cparasitic c=2f
+xw19 delay vss cparasitic c=2f
+xw20 por vss cparasitic c=5f
+
+.ends

@@ -1,0 +1,75 @@
+.subckt tpc_bias vdd vreg vss i_cp i_ota code5 code4 code3 code2 code1 code0
++ code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 vcomp sink sink_fb
+
+* process sensor, same length and type as the ring loads
+xmsense i_cp i_cp vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* m228, four sensor units, so its v_sg sits about 0.22 V below the sensor
+xm228a top top vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm228b top top vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm228c top top vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm228d top top vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* r_top, 44 kohm rhigh at the string width so trim steps are ratios of like parts
+xrtop1 top rt1 vss rhigh w=4u l=15.74u
+xrtop2 rt1 rt2 vss rhigh w=4u l=15.74u
+xrtop3 rt2 rt3 vss rhigh w=4u l=15.74u
+xrtop4 rt3 rt4 vss rhigh w=4u l=15.74u
+xrtop5 rt4 rt5 vss rhigh w=4u l=15.74u
+xrtop6 rt5 rt6 vss rhigh w=4u l=15.74u
+xrtop7 rt6 rt7 vss rhigh w=4u l=15.74u
+xrtop8 rt7 sense vss rhigh w=4u l=15.74u
+
+* r_fix, 10.6 kohm rsil, c of 0.14 at tt
+xrfix1 sense rf1 vss rsil w=0.5u l=97.1u
+xrfix2 rf1 rf2 vss rsil w=0.5u l=97.1u
+xrfix3 rf2 rf3 vss rsil w=0.5u l=97.1u
+xrfix4 rf3 rf4 vss rsil w=0.5u l=97.1u
+xrfix5 rf4 rf5 vss rsil w=0.5u l=97.1u
+xrfix6 rf5 rf6 vss rsil w=0.5u l=97.1u
+xrfix7 rf6 rf7 vss rsil w=0.5u l=97.1u
+xrfix8 rf7 string vss rsil w=0.5u l=97.1u
+
+* array end dummies
+xrdummy1 vss vss vss rhigh w=4u l=15.74u
+xrdummy2 vss vss vss rhigh w=4u l=15.74u
+xrdummy3 vss vss vss rsil w=0.5u l=97.1u
+xrdummy4 vss vss vss rsil w=0.5u l=97.1u
+
+* graded string and tap tree
+xstring string bottom vss code5 code4 code3 code2 code1 code0
++ code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 vcomp tpc_string
+
+* chain sink, five load units so its gate sits at the mirror's own v_gs
+xmsink1 bottom sink_fb vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsink2 bottom sink_fb vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsink3 bottom sink_fb vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsink4 bottom sink_fb vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsink5 bottom sink_fb vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ota input pair, large area for a low offset, wells on the tail
+xmin1 mirror sense i_ota i_ota sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmin2 sink i_cp i_ota i_ota sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* ota mirror load, four units a side at 1 uA each
+xmload1 mirror mirror vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmload2 mirror mirror vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmload3 mirror mirror vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmload4 mirror mirror vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmload5 sink mirror vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmload6 sink mirror vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmload7 sink mirror vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmload8 sink mirror vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* dominant pole at the ota output
+xccomp sink vss cap_cmim w=60u l=60u
+
+* wire loads
+xwsense sense vss cparasitic c=5f
+xwicp i_cp vss cparasitic c=5f
+xwtop top vss cparasitic c=3f
+xwbottom bottom vss cparasitic c=5f
+xwmirror mirror vss cparasitic c=3f
+xwsink sink vss cparasitic c=3f
+xwota i_ota vss cparasitic c=3f
+.ends

@@ -1,0 +1,263 @@
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set benches [file join $here .. benches]
+source [file join $benches clocklib.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# trapezoid clock sampled every nanosecond
+proc trapezoid {period high_time edge count level} {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= int($count * $period / 1e-9)} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set phase [expr {fmod($time, $period)}]
+        if {$phase < $edge} {
+            set value [expr {$level * $phase / $edge}]
+        } elseif {$phase < $high_time} {
+            set value $level
+        } elseif {$phase < $high_time + $edge} {
+            set value [expr {$level * (1 - ($phase - $high_time) / $edge)}]
+        } else {
+            set value 0.0
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+test crossings-rise-fall {edges of a known 2 MHz, 40 % clock} -body {
+    lassign [trapezoid 500e-9 200e-9 10e-9 6 1.2] times values
+    set rises [clock::crossings $times $values 0.6 rise]
+    set falls [clock::crossings $times $values 0.6 fall]
+    list [near [lindex $rises 1] 505e-9 1e-12] [near [lindex $falls 0] 205e-9 1e-12] [llength $rises]
+} -result {1 1 6}
+
+test frequency-duty-known {2 MHz at 40 % duty, not 1 or 4 MHz, not 60 %} -body {
+    lassign [trapezoid 500e-9 200e-9 10e-9 8 1.2] times values
+    set rises [clock::crossings $times $values 0.6 rise]
+    set falls [clock::crossings $times $values 0.6 fall]
+    lassign [clock::frequency_duty $rises $falls 0.0 3 5] frequency duty
+    list [near $frequency 2.0 1e-6] [near $duty 40.0 1e-6]
+} -result {1 1}
+
+test frequency-duty-too-short {too few edges after the release must fail} -body {
+    lassign [trapezoid 500e-9 200e-9 10e-9 4 1.2] times values
+    clock::frequency_duty [clock::crossings $times $values 0.6 rise] [clock::crossings $times $values 0.6 fall] 0.0 3 5
+} -returnCodes error -match glob -result {only * rising edges*}
+
+test crossings-bad-edge {an unknown edge name must fail} -body {
+    clock::crossings {0 1 2} {0 1 0} 0.5 up
+} -returnCodes error -match glob -result {edge is rise or fall*}
+
+test average-known {mean of a ramp over a window} -body {
+    near [clock::average {0 1 2 3} {0 1 2 3} 1.0 3.0] 2.0 1e-12
+} -result 1
+
+test average-empty {a window that ends before it starts must fail} -body {
+    clock::average {0 1 2} {1 1 1} 2.0 1.0
+} -returnCodes error -match glob -result {empty window*}
+
+test valid-time-known {end of the first four good periods, counted from the reference} -body {
+    set rises {1e-6 1.3e-6 1.5e-6 2.0e-6 2.5e-6 3.0e-6 3.5e-6 4.0e-6 4.5e-6 5.0e-6 5.5e-6}
+    near [clock::valid_time $rises 0.5e-6 0.04 4] 3.0e-6 1e-12
+} -result 1
+
+test valid-time-clamped {a clock valid before the reference gives zero, not a negative time} -body {
+    set rises {1e-6 1.5e-6 2.0e-6 2.5e-6 3.0e-6 3.5e-6 4.0e-6 4.5e-6}
+    clock::valid_time $rises 10e-6 0.04 4
+} -result 0.0
+
+test valid-time-never {a clock that never settles must fail} -body {
+    clock::valid_time {1e-6 1.1e-6 1.5e-6 1.55e-6 2.2e-6 2.3e-6 3.1e-6 3.2e-6} 0 0.04 4
+} -returnCodes error -match glob -result {*never gave*}
+
+proc geometric {step} {
+    set frequencies {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend frequencies [expr {2.0 * pow(1 + $step, $code - 32)}]
+    }
+    return $frequencies
+}
+
+test sweep-figures-geometric {0.8 % steps give -22.5 % and +28.0 % around code 32} -body {
+    set figures [clock::sweep_figures [geometric 0.008]]
+    list [near [dict get $figures down_pct] [expr {100 * (1 - pow(1.008, -32))}] 1e-9] \
+         [near [dict get $figures up_pct] [expr {100 * (pow(1.008, 31) - 1)}] 1e-9] \
+         [near [dict get $figures step_min_pct] 0.8 1e-9] [near [dict get $figures step_max_pct] 0.8 1e-9]
+} -result {1 1 1 1}
+
+test sweep-figures-worst-both-orders {a low and a high step found wherever they stand} -body {
+    set first [geometric 0.008]
+    lset first 10 [expr {[lindex $first 10] * 1.012}]
+    set second [geometric 0.008]
+    lset second 50 [expr {[lindex $second 50] * 1.012}]
+    set a [clock::sweep_figures $first]
+    set b [clock::sweep_figures $second]
+    list [expr {[dict get $a step_min_pct] < 0}] [expr {[dict get $a step_max_pct] > 1.9}] \
+         [expr {[dict get $b step_min_pct] < 0}] [expr {[dict get $b step_max_pct] > 1.9}]
+} -result {1 1 1 1}
+
+test sweep-figures-short {a sweep without all 64 codes must fail} -body {
+    clock::sweep_figures [lrange [geometric 0.008] 0 62]
+} -returnCodes error -match glob -result {*not 64}
+
+test search-rule-half-step {the code just above 2.00 MHz is kept when it is within half a step} -body {
+    set curve [dict create]
+    for {set code 0} {$code < 64} {incr code} {
+        dict set curve $code [expr {2.001 * pow(1.0085, $code - 40)}]
+    }
+    list [clock::search_rule $curve 2.008] [clock::search_rule $curve 2.0]
+} -result {40 39}
+
+test search-rule-missing {a curve without the codes that the search visits must fail} -body {
+    clock::search_rule {0 1.5 1 1.6} 2.0
+} -returnCodes error -match glob -result {*no frequency at code 32}
+
+test estimate-code-geometric {the estimate lands within one code of the rule} -body {
+    set curve [dict create]
+    for {set code 0} {$code < 64} {incr code} {
+        dict set curve $code [expr {1.7 * pow(1.008, $code)}]
+    }
+    set rule [clock::search_rule $curve 2.008]
+    set estimate [clock::estimate_code [dict get $curve 0] [dict get $curve 32] [dict get $curve 63] 2.008]
+    expr {abs($estimate - $rule) <= 1}
+} -result 1
+
+test estimate-code-falling {a curve that falls with the code must fail} -body {
+    clock::estimate_code 2.5 2.0 1.6 2.008
+} -returnCodes error -match glob -result {*do not rise*}
+
+test estimate-code-garbled {a frequency that is no number must fail} -body {
+    clock::estimate_code 1.6 nan 2.5 2.008
+} -returnCodes error -match glob -result {*not a positive number}
+
+test worst-error-both-orders {the larger error is found in either order} -body {
+    list [near [clock::worst_error_pct {1.9 2.06} 2.0] 5.0 1e-9] [near [clock::worst_error_pct {2.06 1.9} 2.0] 5.0 1e-9] \
+         [near [clock::worst_error_pct {2.1 1.96} 2.0] 5.0 1e-9] [near [clock::worst_error_pct {1.96 2.1} 2.0] 5.0 1e-9]
+} -result {1 1 1 1}
+
+foreach {name pattern} {garbled_clock {*is not a number} headless_clock {*no header line*} short_row_clock {*has 3 fields*}} {
+    test read-table-$name "a $name file must fail" -body {
+        clock::read_table [file join $here cases $name.txt]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test read-table-missing {a missing waveform file must fail} -body {
+    clock::read_table [file join $here cases no_such_file.txt]
+} -returnCodes error -match glob -result {no waveform file*}
+
+test clock-post-known-signal {the clock bench's post script on ngspice's own output of a known clock} -setup {
+    set folder [makeDirectory known_clock]
+    file copy -force [file join $here cases known_clock.sp] $folder
+} -body {
+    set previous [pwd]
+    cd $folder
+    catch {exec ngspice -b known_clock.sp > run.log 2>@1}
+    cd $previous
+    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_VDD_CORE=1.2 tclsh [file join $benches clock.tcl]]
+    regexp {freq_mhz = (\S+)} $output -> frequency
+    regexp {duty_pct = (\S+)} $output -> duty
+    regexp {idd_ua = (\S+)} $output -> current
+    list [near $frequency 2.0 0.002] [near $duty 40.0 0.3] [near $current 100.0 0.5]
+} -cleanup {
+    removeDirectory known_clock
+} -result {1 1 1}
+
+# loop gain of two real poles, with its exact phase margin
+proc two_pole {gain_db pole1 pole2} {
+    set gain [expr {pow(10, $gain_db / 20.0)}]
+    set frequencies {}
+    set gains {}
+    set phases {}
+    for {set step 0} {$step <= 160} {incr step} {
+        set frequency [expr {pow(10, 1 + $step / 20.0)}]
+        set magnitude [expr {$gain / sqrt((1 + pow($frequency / $pole1, 2)) * (1 + pow($frequency / $pole2, 2)))}]
+        lappend frequencies $frequency
+        lappend gains [expr {20 * log10($magnitude)}]
+        lappend phases [expr {-180 / acos(-1) * (atan($frequency / $pole1) + atan($frequency / $pole2))}]
+    }
+    return [list $frequencies $gains $phases]
+}
+
+test phase-margin-two-pole {60 dB with poles at 1 kHz and 2 MHz: about 63.4 degrees at about 1 MHz} -body {
+    lassign [two_pole 60 1e3 2e6] frequencies gains phases
+    lassign [clock::phase_margin $frequencies $gains $phases] margin crossing
+    # exact crossing: w^2 (1 + w^2/p2^2) = (1000 p1)^2 with w in Hz units
+    set exact [expr {sqrt((-1 + sqrt(1 + 4 * pow(1e6 / 2e6, 2))) / 2) * 2e6}]
+    set expected [expr {180 - 180 / acos(-1) * (atan($exact / 1e3) + atan($exact / 2e6))}]
+    list [near $margin $expected 0.5] [near [expr {$crossing / $exact}] 1.0 0.02]
+} -result {1 1}
+
+test phase-margin-wrong-sign {a loop broken with the wrong sign must fail, not give a margin} -body {
+    lassign [two_pole 60 1e3 2e6] frequencies gains phases
+    set shifted {}
+    foreach phase $phases {
+        lappend shifted [expr {$phase + 180}]
+    }
+    clock::phase_margin $frequencies $gains $shifted
+} -returnCodes error -match glob -result {*not negative feedback*}
+
+test phase-margin-no-crossing {a loop gain that never reaches 0 dB must fail} -body {
+    lassign [two_pole 60 1e3 1e12] frequencies gains phases
+    clock::phase_margin [lrange $frequencies 0 40] [lrange $gains 0 40] [lrange $phases 0 40]
+} -returnCodes error -match glob -result {*never falls through 0 dB}
+
+test phase-margin-low-gain {a loop gain below 0 dB at low frequency must fail} -body {
+    clock::phase_margin {10 100 1000} {-3 -6 -20} {0 -10 -80}
+} -returnCodes error -match glob -result {*below 0 dB}
+
+test settle-time-known {last excursion outside 1 % of the rail, counted from the reference} -body {
+    set times {0 1e-6 2e-6 3e-6 4e-6 5e-6}
+    set values {0 1.5 2.5 2.43 2.401 2.4}
+    near [clock::settle_time $times $values 0.5e-6 2.4 0.01] 2.5e-6 1e-12
+} -result 1
+
+test settle-time-clamped {a rail settled before the reference gives zero} -body {
+    clock::settle_time {0 1e-6 2e-6} {2.4 2.4 2.4} 1.5e-6 2.4 0.01
+} -result 0.0
+
+test last-fall-known {por's last moment above its threshold} -body {
+    clock::last_fall {0 1e-6 2e-6 3e-6 4e-6} {0 2.3 2.4 0.1 0.0} 1.2
+} -result 2e-6
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+test reg-start-post-dead-rail {a rail that never comes up reads as the whole run, not as settled} -setup {
+    set folder [makeDirectory reg_start_case]
+    foreach ramp {1us 1ms} {
+        write_file [file join $folder reg_start_$ramp.txt] "time v(vdd) v(vreg) v(por)\n0 0 0 0\n1e-6 3.3 0.01 2.0\n20e-6 3.3 0.01 2.0\n25e-6 3.3 0.01 2.0\n"
+    }
+} -body {
+    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=3.3 tclsh [file join $benches reg_start.tcl]]
+    regexp {settle_us = (\S+)} $output -> settle
+    expr {$settle > 20}
+} -cleanup {
+    removeDirectory reg_start_case
+} -result 1
+
+test reg-start-post-known {a rail that settles 2 us after vdd reaches 3.0 V} -setup {
+    set folder [makeDirectory reg_start_case]
+    foreach ramp {1us 1ms} {
+        write_file [file join $folder reg_start_$ramp.txt] "time v(vdd) v(vreg) v(por)\n0 0 0 2.4\n1e-6 3.3 1.0 2.4\n2e-6 3.3 2.0 2.4\n3e-6 3.3 2.39 2.4\n4e-6 3.3 2.4 2.4\n6e-6 3.3 2.4 0\n25e-6 3.3 2.4 0\n"
+    }
+} -body {
+    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=3.3 tclsh [file join $benches reg_start.tcl]]
+    regexp {settle_us = (\S+)} $output -> settle
+    regexp {por_us = (\S+)} $output -> por
+    # vdd crosses 3.0 V at 10/11 us; the rail is last outside 1 % at 2 us
+    list [near $settle [expr {2.0 - 10.0 / 11}] 1e-3] [near $por [expr {4.0 - 10.0 / 11}] 1e-3]
+} -cleanup {
+    removeDirectory reg_start_case
+} -result {1 1}
+
+cleanupTests
