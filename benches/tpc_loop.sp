@@ -65,19 +65,16 @@ xmgate 0 sink 0 0 sg13_hv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 op
 let sink_v = v(sink)
 let vcomp_v = v(xcore.vcomp)
-let idd_ua = -i(vdd) * 1e6
+let core_ua = -i(vdd) * 1e6
 echo "sink_gate_v = $&sink_v"
 echo "vcomp_v = $&vcomp_v"
-echo "idd_ua = $&idd_ua"
+echo "core_ua = $&core_ua"
 
 ac dec 40 1 1g
-let loop = -v(sink) / v(sink_fb)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac dc_gain_db find loop_db at=1
-meas ac ugf_hz when loop_db=0
-meas ac phase_ugf find loop_deg when loop_db=0
-let pm = 180 + phase_ugf
-echo "pm_deg = $&pm"
+let loop_db = db(-v(sink) / v(sink_fb))
+let loop_deg = 180 / pi * cph(-v(sink) / v(sink_fb))
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop_db loop_deg
 .endc
 .end

@@ -62,7 +62,7 @@ xmload7 sink mirror vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd
 xmload8 sink mirror vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * dominant pole at the ota output
-xccomp sink vss cap_cmim w=60u l=60u
+xccomp sink vss cap_cmim w=66u l=66u
 
 * wire loads
 xwsense sense vss cparasitic c=5f
