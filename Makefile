@@ -1,28 +1,36 @@
 CONFIG := signoff/bunsen_clock.toml
 CORNER ?= tt
-BENCHES := clock trim trimsweep supply startup reg_start reg_loop tpc_loop replica_loop
+BENCHES := clock clock_long trim trimsweep supply startup reg_start reg_loop tpc_loop replica_loop
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build sim test check pending $(BENCHES)
+.PHONY: all setup build sim test check pending runtime $(BENCHES)
 
 all: build
 
-build: spice/tpc_string.spice
+setup:
+	@bash tools/setup.sh
+
+build: setup spice/tpc_string.spice
 
 spice/tpc_string.spice: spice/tpc_string.tcl
-	tclsh spice/tpc_string.tcl > $@
+	tclsh spice/tpc_string.tcl
 
 # the main job: the whole circuit at code 32, typical corner
 sim: build
 	signoff sim $(CONFIG) clock --corner tt
 
-test:
+test: setup
 	tclsh tests/run.tcl
 
-# what CI runs
+# what CI runs; the shell's times line gives the CPU of the whole sign-off run
 check: build test
 	git diff --exit-code spice/tpc_string.spice
-	signoff run $(CONFIG)
-	@$(MAKE) --no-print-directory pending
+	bash -c 'signoff run $(CONFIG); status=$$?; echo "cpu of signoff run, user and system (self, then children):"; times; exit $$status'
+	@$(MAKE) --no-print-directory runtime pending
+
+runtime:
+	@echo "ngspice analysis time of each bench in the last sign-off run:"
+	@tclsh benches/runtime.tcl build/signoff/bunsen_clock
 
 pending:
 	@echo "open items (signoff/pending):"

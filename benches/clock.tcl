@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# post script of the clock bench: periods 3 to 5 after the ring's release
+# post script of the clock benches: periods 3 to 5 after the ring's release, and any later window given
 source [file join [file dirname [info script]] clocklib.tcl]
 
 set table [clock::read_table [file join $env(SIGNOFF_DIR) clock.txt]]
@@ -20,3 +20,9 @@ set current [clock::average $times [dict get $table i_vsupply] [lindex $window 2
 puts [format "freq_mhz = %.6f" $frequency]
 puts [format "duty_pct = %.4f" $duty]
 puts [format "idd_ua = %.4f" [expr {-1e6 * $current}]]
+
+foreach {first last} $argv {
+    lassign [clock::frequency_duty $rises $falls $release $first $last] later
+    puts [format "freq_%d_%d_mhz = %.6f" $first $last $later]
+    puts [format "drift_%d_%d_pct = %.4f" $first $last [expr {100.0 * ($later / $frequency - 1)}]]
+}

@@ -233,3 +233,48 @@ proc clock::phase_margin {frequencies gains phases} {
     }
     error "the loop gain never falls through 0 dB"
 }
+
+# ngspice's analysis time in one log, printed by "rusage time"; it counts on until a reset
+proc clock::analysis_seconds {text} {
+    set total 0.0
+    set segment ""
+    set found 0
+    foreach line [split $text "\n"] {
+        if {[string match "Reset re-loads circuit*" $line]} {
+            if {$segment ne ""} {
+                set total [expr {$total + $segment}]
+            }
+            set segment ""
+        } elseif {[string match "Total analysis time*" $line]} {
+            if {![regexp {^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$} $line -> value]
+                    || ![string is double -strict $value]} {
+                error "unreadable time line: $line"
+            }
+            if {$segment ne "" && $value < $segment} {
+                error "analysis time fell from $segment to $value without a reset"
+            }
+            set segment $value
+            incr found
+        }
+    }
+    if {!$found} {
+        error "no analysis time in the log"
+    }
+    if {$segment ne ""} {
+        set total [expr {$total + $segment}]
+    }
+    return $total
+}
+
+# spread of the frequencies over the supply levels, against the nominal level's frequency
+proc clock::change_pct {frequencies nominal} {
+    if {[llength $frequencies] < 2} {
+        error "a supply change needs two or more frequencies"
+    }
+    foreach value [concat $frequencies [list $nominal]] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "'$value' is no frequency"
+        }
+    }
+    expr {100.0 * ([tcl::mathfunc::max {*}$frequencies] - [tcl::mathfunc::min {*}$frequencies]) / $nominal}
+}

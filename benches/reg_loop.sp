@@ -36,5 +36,6 @@ let loop_deg = 180 / pi * cph(-v(vreg) / v(vreg_fb))
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt loop_db loop_deg
+rusage time
 .endc
 .end

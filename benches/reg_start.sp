@@ -20,10 +20,12 @@ set wr_singlescale
 set wr_vecnames
 tran 5n 25u
 wrdata reg_start_1us.txt v(vdd) v(vreg) v(por)
+rusage time
 destroy
 alterparam ramp=1m
 reset
 tran 100n 1.02m
 wrdata reg_start_1ms.txt v(vdd) v(vreg) v(por)
+rusage time
 .endc
 .end

@@ -73,5 +73,6 @@ let loop_deg = 180 / pi * cph(-v(vcs) / v(vcs_fb))
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt loop_db loop_deg
+rusage time
 .endc
 .end

@@ -24,5 +24,6 @@ tran 2n 30u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(clk) v(vdd)
+rusage time
 .endc
 .end

@@ -1,13 +1,15 @@
 bunsen-clock frequency against supply at codes 0 and 63
 .include ../spice/bunsen_clock.spice
 
-vsupply supply 0 {vdd}
+* vdd rises from zero in 1 us at each level, so each run starts from the reset that por holds
+.param supply_level={vdd} code_level=0
+vsupply supply 0 pwl(0 0 1u {supply_level})
 rsupply supply vdd 1
 vcore core 0 {vdd_core}
 rcore core vdd_core 1
 
 * all six bits from one driver, so codes 0 and 63 only
-vcode code 0 0
+vcode code 0 {code_level}
 rtrim5 code trim5 1k
 rtrim4 code trim4 1k
 rtrim3 code trim3 1k
@@ -18,8 +20,6 @@ rtrim0 code trim0 1k
 xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock
 xload clk 0 cap_cmim w=11.5u l=11.5u
 
-.ic v(xdut.xregulator.delay)=0
-
 .control
 save clk xdut.por
 set wr_singlescale
@@ -27,14 +27,17 @@ set wr_vecnames
 let core_level = @vcore[dc]
 foreach code 0 63
   if $code = 63
-    alter vcode dc = $&core_level
+    alterparam code_level = $&core_level
   end
   foreach level 3.0 3.3 3.6
-    alter vsupply dc = $level
-    tran 2n 7.5u
+    alterparam supply_level = $level
+    reset
+    tran 2n 12u
     wrdata supply_{$code}_{$level}.txt v(clk) v(xdut.por)
+    rusage time
     destroy
   end
 end
+rusage time
 .endc
 .end

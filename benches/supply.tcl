@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] clocklib.tcl]
 
 set half [expr {$env(SIGNOFF_VDD_CORE) / 2.0}]
+set changes {}
 foreach code {0 63} {
     set frequencies {}
     foreach level {3.0 3.3 3.6} {
@@ -18,7 +19,8 @@ foreach code {0 63} {
         dict set frequencies $level $frequency
         puts [format "freq_code%d_%sv_mhz = %.5f" $code [string map {. p} $level] $frequency]
     }
-    set values [dict values $frequencies]
-    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
-    puts [format "change_pct = %.4f" [expr {100.0 * $spread / [dict get $frequencies 3.3]}]]
+    set change [clock::change_pct [dict values $frequencies] [dict get $frequencies 3.3]]
+    lappend changes $change
+    puts [format "change_code%d_pct = %.4f" $code $change]
 }
+puts [format "change_pct = %.4f" [tcl::mathfunc::max {*}$changes]]

@@ -76,5 +76,6 @@ let loop_deg = 180 / pi * cph(-v(sink) / v(sink_fb))
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt loop_db loop_deg
+rusage time
 .endc
 .end

@@ -1,9 +1,12 @@
 bunsen-clock trim sweep, all 64 codes in one transient
 .include ../spice/bunsen_clock.spice
 
-.param sweep_start=4.5u sweep_slot=3u sweep_settle=1.0u
+* each slot settles 1.5 us and counts over the last 1.8 us, which holds two rising
+* edges down to 1.1 MHz (code 0 at slow is about 1.3 MHz)
+.param sweep_start=6.5u sweep_slot=3.3u sweep_settle=1.5u
 
-vsupply supply 0 {vdd}
+* vdd rises from zero in 1 us, so the run starts from the reset that por holds
+vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd 1
 vcore core 0 {vdd_core}
 rcore core vdd_core 1
@@ -25,13 +28,12 @@ rtrim5 bit5 trim5 1k
 xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock
 xload clk 0 cap_cmim w=11.5u l=11.5u
 
-.ic v(xdut.xregulator.delay)=0
-
 .control
 save clk xdut.por
-tran 2n 196.5u
+tran 2n 217.7u
 set wr_singlescale
 set wr_vecnames
 wrdata trimsweep.txt v(clk) v(xdut.por)
+rusage time
 .endc
 .end

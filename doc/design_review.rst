@@ -65,8 +65,8 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - R2-1
      - The rsil share of c is a smaller part of c at high codes, so the temperature correction weakens as the code rises and a chain balanced at typical is off by about -1.6 % and +1.8 % at the corners.
      - costs margin, may break temp_error
-     - A series rsil share in each string unit, sized for an equal temperature slope of c at codes 2, 32 and 61, is evaluated in the TPC bias (see doc/verification.rst).
-     - temp_error at slow and fast
+     - Each string unit carries a series rsil part of 0.32 of its resistance. The schematic meets 4 % at every corner, but the slope still grows toward low codes (doc/verification.rst), so the sizing for an equal slope at codes 2, 32 and 61 is still open.
+     - temp_error at every corner; the slope at codes 2, 32 and 61 has no bench yet (temp_slope_codes in signoff/pending)
    * - R2-2
      - A plain successive approximation keeps a bit while the clock is not above 2.00 MHz, so it can land a full step low (0.8 %), while the trim bench picked the better neighbour.
      - blocks freq_trimmed for a part trimmed by the logic

@@ -7,7 +7,11 @@ set vsg 1.078
 set vsw32 1.235
 set ifb 5.21e-6
 set rfix 10.6e3
-set step 1.008
+
+# proxy steps below and above code 32; the ring's steps fall short of the proxy's below
+# code 32 at ff, 125 C, so the lower half carries the larger step
+set step_down 1.00844
+set step_up 1.00736
 
 # rsil share of every unit, sized so the step holds over temperature
 set share 0.32
@@ -48,6 +52,7 @@ proc part {name upper lower ohms} {
 
 set f32 [proxy $vsw32]
 for {set code 0} {$code < 64} {incr code} {
+    set step [expr {$code < 32 ? $step_down : $step_up}]
     set vsw($code) [swing [expr {$f32 * $step ** ($code - 32)}]]
 }
 
@@ -60,7 +65,8 @@ puts $out "\n* string base, sets c at code 0"
 set rbase [expr {($vsw(0) - $vsg) / $ifb - $rfix}]
 puts $out [part rbase top tap0 $rbase]
 
-puts $out "\n* graded units, one proxy step of [format %.2f [expr {($step - 1) * 100}]] % each"
+puts $out "\n* graded units, proxy steps of [format %.2f [expr {($step_down - 1) * 100}]] % below code 32\
+    and [format %.2f [expr {($step_up - 1) * 100}]] % above"
 for {set code 1} {$code < 64} {incr code} {
     set lower [expr {$code == 63 ? "bottom" : "tap$code"}]
     set ohms [expr {($vsw($code) - $vsw([expr {$code - 1}])) / $ifb}]

@@ -260,4 +260,31 @@ test reg-start-post-known {a rail that settles 2 us after vdd reaches 3.0 V} -se
     removeDirectory reg_start_case
 } -result {1 1}
 
+
+test analysis-seconds-reset {times add up across resets, and the last of each circuit counts} -body {
+    set text "Circuit: x\nTotal analysis time (seconds) = 5.0\nTotal analysis time (seconds) = 12.5\nReset re-loads circuit x\nTotal analysis time (seconds) = 3.25\n"
+    clock::analysis_seconds $text
+} -result 15.75
+
+test analysis-seconds-order {a smaller second time without a reset is refused, a larger one is kept} -body {
+    list [catch {clock::analysis_seconds "Total analysis time (seconds) = 9.0\nTotal analysis time (seconds) = 2.0\n"}] \
+        [clock::analysis_seconds "Total analysis time (seconds) = 2.0\nTotal analysis time (seconds) = 9.0\n"]
+} -result {1 9.0}
+
+test analysis-seconds-missing {a log without a time fails} -body {
+    clock::analysis_seconds "Circuit: x\nNo. of Data Rows : 10\n"
+} -returnCodes error -match glob -result {no analysis time*}
+
+test analysis-seconds-garbled {a garbled time line fails} -body {
+    clock::analysis_seconds "Total analysis time (seconds) = 1.2.3x\n"
+} -returnCodes error -match glob -result {unreadable time line*}
+
+test change-pct-both-orders {2.00 and 2.01 MHz about 2.00 MHz give 0.5 %, in any order} -body {
+    list [near [clock::change_pct {2.00 2.005 2.01} 2.00] 0.5 1e-9] [near [clock::change_pct {2.01 2.005 2.00} 2.00] 0.5 1e-9]
+} -result {1 1}
+
+test change-pct-garbled {a frequency that is no number must fail} -body {
+    clock::change_pct {2.00 x2.01} 2.00
+} -returnCodes error -match glob -result {*no frequency*}
+
 cleanupTests

@@ -1,0 +1,67 @@
+Design failures
+===============
+
+Each entry is a failure seen in a schematic run while the first-cut circuit was brought up, with its cause and the fix that is in the circuit or bench now.
+
+Regulator
+---------
+
+Start-up held by its own output
+   The first start-up path drew its kick current from vreg, so a dead regulator could never start. The kick now pulls up from vdd and is switched off once the error amplifier's bias is flowing. The reg_start bench shows it at both ramps.
+
+Overshoot on a 1 us ramp
+   vreg reached 2.97 V on the 1 us ramp, because the start-up kick was still strong when the reference settled. The kick was made weaker and vref gained an RC filter, so the output rises with the reference.
+
+por released during dropout
+   With vdd below the point where the regulator leaves dropout, the comparator saw vreg close to its target and released the ring early. The comparator's second stage is a PMOS stage from vdd, which holds por high until vdd has headroom.
+
+Reference moved 1 % at fast
+   The reference pull-up was too weak at ff, 125 C, so vreg moved with the leakage of the sink. The pull-up is 40 um wide and the sink current was doubled.
+
+Bias loops
+----------
+
+TPC loop margin of 33 degrees
+   The tap tree's switches put several picofarads on the chain, which made a second pole near the OTA's unity-gain frequency. The switches were halved in width and the dominant capacitor on the sink node grew to 6.5 pF (66 um square cap_cmim), which gives 58 degrees or more at every corner.
+
+Replica loop margin of 50.7 degrees at slow
+   At ss, -40 C with vcomp at 1.6 V the replica OTA's output pole was too close to the ring's bias pole. The compensation capacitor on vcs went from 1.35 pF to 3.75 pF.
+
+Trim steps spread over temperature
+   With a plain rhigh string the step at a given code moved by about 15 % between -40 C and 125 C, and the fast corner's range came out short. Every string unit is now rhigh with a series rsil part carrying 0.32 of its resistance, so the ratio of the units follows the ratio of R_fix to R_top at every code.
+
+Trim range short below code 32 at fast
+   With one proxy step of 0.80 % for every code, the trim sweep at fast gave 19.6 % below code 32 against the 20 % row, while the range above was 24.3 %. The ring's steps at ff, 125 C are about 0.68 % below code 32 and 0.71 % above. The string now has proxy steps of 0.844 % below code 32 and 0.736 % above, which moves range from the upper half to the lower one.
+
+Ring and converter
+------------------
+
+Duty cycle of 51 %
+   The converter's output inverter was unbalanced, so clk came out at 51 % duty at tt. The pull-down was made shorter and the pull-up wider, which gives 49.2 % to 49.5 % over the corners.
+
+Benches
+-------
+
+No DC operating point at 60 C
+   The whole circuit's operating point did not converge at 60 C with code 32, neither with gmin nor with source stepping, and neither tighter tolerances, a shunt resistance nor node sets helped. Each block converges alone. The frequency runs now start with vdd rising from zero in 1 us, so each run starts from the reset that por holds instead of from an operating point. At tt, 27 C both starts give 2.053 MHz to within 0.1 %.
+
+Time step too small with a 5 ns step
+   To save time the frequency runs were tried with a largest step of 5 ns. The run at code 63, tt ended at 4.9 us with a time step too small at vdd, and single periods scattered by 0.2 %. Every full-circuit run uses 2 ns.
+
+Code lost on reset
+   The supply bench set code 63 with alter and then reset the circuit for each supply level, and the reset restored code 0, so both codes gave the same figures. The code is now a parameter of the deck, changed with alterparam ahead of the reset.
+
+Trim sweep windows with one edge
+   A code's window could hold a single rising edge, which gives no period. The post script now needs two or more edges in every window and fails otherwise.
+
+Trim sweep steps scattered at slow
+   With 1 us of settling after each code change, the steps of the slow sweep scattered by about 0.04 % from one code to the next, because the replica loop was still moving about 2 us after the tap changed. The sweep now waits 1.5 us after each change before it counts.
+
+Trim sweep window with one edge at slow
+   With the graded string of 0.844 % and 0.736 % steps, code 1 at slow runs near 1.3 MHz, a period of about 0.77 us, and the 1.5 us window of a 3 us slot held a single rising edge, so the post script stopped. The slot is now 3.3 us, and its 1.8 us window holds two rising edges down to 1.1 MHz.
+
+Time step too small at -40 C in the trim bench
+   At tt, code 32 and -40 C the trim bench's run stopped at 4.56 us, as por began to fall, with a time step too small at vdd. The same run completes with a relative tolerance of 5e-4 (2.0443 MHz) or an absolute current tolerance of 1e-11 A (2.0446 MHz), so the circuit is sound and the Newton iteration fails at one time point; the device where it fails has not been found. The trim bench now repeats a stopped run once with reltol=5e-4 and prints a note, and fails if the repeat stops too. A deck bench cannot do the same, since signoff voids a deck run that prints the message.
+
+A planted fault that was not caught
+   The first planted start-up fault moved the kick onto the cascode gate, where the regulator still started within the limit. The fault now connects the kick to the wrong mirror gate, which is a slip of the same kind that the reg_start bench catches at tt and slow.

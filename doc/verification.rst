@@ -1,0 +1,121 @@
+Verification
+============
+
+Every row of the specification is judged by ``signoff run signoff/bunsen_clock.toml`` on the schematic netlists of the leaf blocks (regulator, bias_core, ring, converter, level_up) with the kit's corner models. The decks include the top level, spice/bunsen_clock.spice, and signoff supplies the models, the corner's temperature and parameters and the cells. Nothing is drawn yet, so no figure comes from an extracted layout.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Bench
+     - Stimulus and load
+     - Figures
+   * - clock
+     - Full circuit at code 32, vdd rising from 0 V in 1 us through 1 ohm, trim inputs through 1 kohm, clk into a 200 fF cap_cmim. Periods 3 to 5 after por falls.
+     - freq_mhz, duty_pct, idd_ua (average supply current over the same periods)
+   * - clock_long
+     - As clock, run to 17 us. No row; it prints periods 15 to 17 beside periods 3 to 5.
+     - freq_15_17_mhz, drift_15_17_pct
+   * - trim
+     - Tcl command bench. Codes 0, 32 and 63 at 3.3 V and 27 C give a log-interpolated first code, and neighbours are run until the code is the last one at or below 2.008 MHz. Then the trimmed code and code 32 run at -40, -7, 27, 60, 93 and 125 C at the corner's supply, all twelve runs in one ngspice session. A run that stops with a time step too small is repeated once with reltol=5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
+     - freq_mhz, code, temp_error_pct, untrimmed_error_pct
+   * - trimsweep
+     - Full circuit, all 64 codes in one transient, 3.3 us a code, counted from 1.5 us after each code change with two or more rising edges in every window.
+     - down_pct, up_pct, step_min_pct, step_max_pct
+   * - supply
+     - Full circuit at codes 0 and 63, vdd at 3.0, 3.3 and 3.6 V, six runs in one session.
+     - change_pct (worst of the two codes)
+   * - startup
+     - Full circuit, vdd from 0 V to the corner's supply in 10 us.
+     - valid_us, from vdd reaching 3.0 V to the first of four periods within 4 % of the settled period
+   * - reg_start
+     - Regulator with its real loads, 1 us and 1 ms ramps.
+     - settle_us (vreg within 1 %), por_us, both from vdd reaching 3.0 V and zero when the event comes first
+   * - reg_loop, tpc_loop, replica_loop
+     - Each loop broken at its port pair, with the cells that load it, at -40, 27 and 125 C.
+     - pm_deg, ugf_mhz, dc_gain_db and the amplifier's output against its range
+
+Every frequency figure is read at the midpoint of vdd_core on clk, so the converter is inside every measurement.
+
+Start of the frequency runs
+---------------------------
+
+The frequency benches start with vdd rising from 0 V in 1 us, and the ring is held by por until the regulator, the TPC loop and the replica loop are settled. They do not start from a DC operating point, because ngspice found no operating point of the whole circuit at 60 C with code 32 (doc/failures.rst). At tt, 27 C the two starts gave 2.054 MHz and 2.053 MHz. The longest release seen is 7.1 us (slow process at 125 C), so the trim runs last 12 us and the clock runs 11 us. A run whose release or periods fall outside the transient fails with a message, and gives no figure.
+
+Periods 3 to 5 against periods 15 to 17 (clock_long, schematic, ``signoff sim`` with no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Periods 3 to 5 (MHz)
+     - Periods 15 to 17 (MHz)
+     - Drift (%)
+   * - tt
+     - 2.0530
+     - 2.0530
+     - 0.0009
+   * - slow
+     - 1.6944
+     - 1.6945
+     - 0.0055
+   * - fast
+     - 2.5243
+     - 2.5242
+     - -0.0032
+
+Single periods scatter by about 0.1 % at tt with the 2 ns largest time step. This is the integration's own error, so every figure is taken over three periods or more and no bench uses a larger step (a 5 ns step ended with a time step too small at code 63).
+
+Trim rule
+---------
+
+The trim bench picks the last code whose frequency is at or below 2.00 MHz plus half a step (2.008 MHz), the rule that the trim logic will use with a count window of at least 4096 periods. tests/clocklib.test holds the case of a code at 1.984 MHz and the next at 2.001 MHz, where the rule must take the upper code.
+
+Temperature slope against the code
+----------------------------------
+
+Each string unit is rhigh with a series rsil part that carries 0.32 of its resistance, so that the rsil share of c is the same at low and high codes. The trim bench at the three corners (schematic, ``signoff sim signoff/bunsen_clock.toml trim --corner CORNER --samples 0``) gives the error after trim at the code each corner trims to:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Trimmed at 27 C (MHz)
+     - Error after trim (%)
+     - Frequency from -40 C to 125 C (MHz)
+   * - tt
+     - 29
+     - 2.0043
+     - 0.72
+     - 1.993 to 2.014
+   * - slow
+     - 54
+     - 2.0021
+     - 0.28
+     - 1.9945 to 2.003
+   * - fast
+     - 2
+     - 1.9976
+     - 1.76
+     - see the CI run in README.md
+
+The error grows as the trimmed code falls, from 0.28 % at code 54 to 1.76 % at code 2, so the correction is still strongest at low codes. All three meet the 4 % row and the 2 % stretch on the schematic.
+
+Planted fault
+-------------
+
+tests/faults/startup_kick_wrong_gate.patch connects the regulator's start-up kick to the NMOS mirror gate instead of the PMOS one, a slip in one node name. The regulator then starts late, and reg_startup fails (24 us at tt and slow, against 10 us). signoff applies the patch to a copy and runs that row alone.
+
+Measurement code
+----------------
+
+benches/clocklib.tcl holds every measurement: the table reader, crossings, frequency and duty, averages, the valid-clock time, the sweep figures, the trim rule and estimate, the worst error, settling, the phase margin and the analysis time. tests/clocklib.test checks each on a signal with a known answer, in both orders wherever a worst is picked, and with a missing or garbled input, which must fail. ``make test`` runs them.
+
+Not yet run
+-----------
+
+No bench has been run at the crossings (slow cold and fast hot at 3.0 V, passives against transistors), no device rating check exists, and nothing is drawn, so every row holds the schematic only. These stand in signoff/pending.

@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# installs what the benches and tests need and checks for the sign-off tool and the PDK
+set -euo pipefail
+
+need=()
+command -v make >/dev/null || need+=(make)
+command -v tclsh >/dev/null || need+=(tcl)
+echo 'package require tcltest' | tclsh >/dev/null 2>&1 || need+=(tcl)
+command -v ngspice >/dev/null || need+=(ngspice)
+command -v git >/dev/null || need+=(git)
+if [ ${#need[@]} -gt 0 ]; then
+    sudo=""
+    [ "$(id -u)" -eq 0 ] || sudo=sudo
+    $sudo apt-get update
+    DEBIAN_FRONTEND=noninteractive $sudo apt-get install -y "${need[@]}"
+fi
+
+command -v signoff >/dev/null || { echo "signoff is not installed; the project cannot be signed off without it"; exit 1; }
+test -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "the IHP SG13G2 PDK is not under PDK_ROOT=${PDK_ROOT:-/opt/pdk}"; exit 1; }
