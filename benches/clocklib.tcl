@@ -125,6 +125,30 @@ proc clock::valid_time {rises reference tolerance count} {
     error "the clock never gave $count good periods in a row"
 }
 
+# frequency in a window from the like edges inside it: the periods between rising edges and
+# those between falling edges are pooled, so each edge kind must give one period or more
+proc clock::window_frequency {rises falls from to} {
+    if {$to <= $from} {
+        error "empty window from $from to $to"
+    }
+    set periods 0
+    set span 0.0
+    foreach kind {rising falling} edges [list $rises $falls] {
+        set inside {}
+        foreach edge $edges {
+            if {$edge >= $from && $edge <= $to} {
+                lappend inside $edge
+            }
+        }
+        if {[llength $inside] < 2} {
+            error "[llength $inside] $kind edges in the window from [format %.4g $from] to [format %.4g $to] s"
+        }
+        incr periods [expr {[llength $inside] - 1}]
+        set span [expr {$span + [lindex $inside end] - [lindex $inside 0]}]
+    }
+    return [expr {$periods / $span / 1e6}]
+}
+
 # frequencies by code, 0 to 63
 proc clock::sweep_figures {frequencies} {
     if {[llength $frequencies] != 64} {

@@ -162,14 +162,23 @@ while 1 {
 }
 set trimmed [dict get $curve $code]
 
-# over temperature at the corner's supply
+# over temperature at the corner's supply; where that is 3.3 V, the search's own runs at
+# 27 C stand for the trimmed and untrimmed runs at 27 C, which would repeat them exactly
+set same_supply [expr {abs($env(SIGNOFF_VDD) - 3.3) < 1e-6}]
 set runs {}
 foreach temperature $temperatures {
+    if {$same_supply && $temperature == 27} {
+        continue
+    }
     set label [string map {- m} $temperature]
     lappend runs [list trimmed_$label $env(SIGNOFF_VDD) $temperature $code]
     lappend runs [list untrimmed_$label $env(SIGNOFF_VDD) $temperature 32]
 }
 set result [simulate temperature $runs]
+if {$same_supply} {
+    dict set result trimmed_27 $trimmed
+    dict set result untrimmed_27 [dict get $curve 32]
+}
 
 set trimmed_over_temperature {}
 set untrimmed_over_temperature {}

@@ -23,22 +23,18 @@ set release [lindex [clock::crossings $times [dict get $table v_xdut.por] 1.2 fa
 if {$release eq "" || $release > $start + $settle} {
     error "the ring was not released before the first code's window"
 }
-set rises [clock::crossings $times [dict get $table v_clk] [expr {$env(SIGNOFF_VDD_CORE) / 2.0}] rise]
+set level [expr {$env(SIGNOFF_VDD_CORE) / 2.0}]
+set rises [clock::crossings $times [dict get $table v_clk] $level rise]
+set falls [clock::crossings $times [dict get $table v_clk] $level fall]
 
 set frequencies {}
 for {set code 0} {$code < 64} {incr code} {
     set from [expr {$start + $code * $slot + $settle}]
     set to [expr {$start + ($code + 1) * $slot}]
-    set inside {}
-    foreach rise $rises {
-        if {$rise >= $from && $rise <= $to} {
-            lappend inside $rise
-        }
+    if {[catch {clock::window_frequency $rises $falls $from $to} frequency]} {
+        error "code $code: $frequency"
     }
-    if {[llength $inside] < 2} {
-        error "code $code has [llength $inside] rising edges in its window"
-    }
-    lappend frequencies [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0]) / 1e6}]
+    lappend frequencies $frequency
 }
 
 dict for {name value} [clock::sweep_figures $frequencies] {

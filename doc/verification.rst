@@ -23,7 +23,7 @@ Benches
      - Tcl command bench. Codes 0, 32 and 63 at 3.3 V and 27 C give a log-interpolated first code, and neighbours are run until the code is the last one at or below 2.008 MHz. Then the trimmed code and code 32 run at -40, -7, 27, 60, 93 and 125 C at the corner's supply, all twelve runs in one ngspice session. A run that stops with a time step too small is repeated once with reltol=5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
      - freq_mhz, code, temp_error_pct, untrimmed_error_pct
    * - trimsweep
-     - Full circuit, all 64 codes in one transient, 3.3 us a code, counted from 1.5 us after each code change with two or more rising edges in every window.
+     - Full circuit, all 64 codes in one transient, 3.3 us a code, counted from 1.5 us after each code change. Every window must hold two or more rising and two or more falling edges, and the periods between rising edges and between falling edges are pooled over their spans.
      - down_pct, up_pct, step_min_pct, step_max_pct
    * - supply
      - Full circuit at codes 0 and 63, vdd at 3.0, 3.3 and 3.6 V, six runs in one session.

@@ -85,6 +85,27 @@ proc geometric {step} {
     return $frequencies
 }
 
+test window-frequency-known {2 MHz at 40 % duty in a window, not 1 or 4 MHz} -body {
+    lassign [trapezoid 500e-9 200e-9 10e-9 8 1.2] times values
+    set rises [clock::crossings $times $values 0.6 rise]
+    set falls [clock::crossings $times $values 0.6 fall]
+    near [clock::window_frequency $rises $falls 1.0e-6 3.0e-6] 2.0 1e-6
+} -result 1
+
+test window-frequency-pooled {rising and falling periods are pooled over their spans, not averaged as frequencies} -body {
+    # two rising periods over 1.0 us and one falling period over 0.4 us: 3 / 1.4 us
+    list [near [clock::window_frequency {0 0.5e-6 1.0e-6} {0.2e-6 0.6e-6} 0 2e-6] [expr {3 / 1.4}] 1e-9] \
+         [near [clock::window_frequency {0.2e-6 0.6e-6} {0 0.5e-6 1.0e-6} 0 2e-6] [expr {3 / 1.4}] 1e-9]
+} -result {1 1}
+
+test window-frequency-one-edge {a window with a single rising edge must fail} -body {
+    clock::window_frequency {0.1e-6 0.9e-6} {0.3e-6 0.7e-6 1.1e-6} 0.5e-6 1.2e-6
+} -returnCodes error -match glob -result {1 rising edges in the window*}
+
+test window-frequency-empty {a window that ends before it starts must fail} -body {
+    clock::window_frequency {0 1e-6} {0.5e-6 1.5e-6} 2e-6 1e-6
+} -returnCodes error -match glob -result {empty window*}
+
 test sweep-figures-geometric {0.8 % steps give -22.5 % and +28.0 % around code 32} -body {
     set figures [clock::sweep_figures [geometric 0.008]]
     list [near [dict get $figures down_pct] [expr {100 * (1 - pow(1.008, -32))}] 1e-9] \
