@@ -13,7 +13,7 @@ Frequency runs start from power-up
    The architecture starts a frequency run from the operating point with the ring in reset. ngspice found no operating point of the whole circuit at 60 C, so every frequency run starts with vdd rising from 0 V in 1 us, and por holds the ring in its reset until the regulator and the two bias loops have settled (doc/verification.rst). The release comes at up to 7.1 us (slow process at 125 C), so a clock run lasts 11 us and a trim run 12 us instead of 6 us.
 
 CPU of a frequency run
-   The longer runs and the 2 ns largest step, which the integration needs (a 5 ns step failed at code 63), take about 60 s of CPU per frequency run at tt against the plan's 30 s. The CPU of every bench in the CI run is in README.md.
+   The longer runs and the 2 ns largest step, which the integration needs (a 5 ns step failed at code 63), take 37 s to 91 s of analysis per clock run (50 s at tt) against the plan's 30 s, and the slow trim sweep takes 1639 s, over the 20 minutes that the plan allows one run. The whole sign-off run kept to 42 minutes and 192 minutes of CPU on 8 cores. The CPU of every bench is in README.md, and the overrun stands in signoff/pending (runtime).
 
 Trim sweep slot of 3.3 us
    The plan steps the code every 2 us. The replica loop was still moving about 2 us after a tap change at the slow corner, so each slot waits 1.5 us, and the count window of 1.8 us must hold two rising edges at the slow corner's lowest codes (1.3 MHz), so each slot is 3.3 us.

@@ -64,7 +64,7 @@ A trim step of 0.911 % at slow from one window's scatter
    At slow the lowest codes have one or two periods in a window, and a frequency from the rising edges alone scattered by about 0.03 % from code to code. The steps below code 32 alternated between 0.77 % and 0.91 % around a mean near 0.85 %, and the largest, 0.911 % at code 4, missed the 0.9 % row. The post script now pools the periods between rising edges with those between falling edges, which gave 0.892 % as the largest step from the same run. The margin is small, and the string's lower half carries the larger proxy step so that the fast corner keeps 20 % of range below code 32.
 
 Time step too small at -40 C in the trim bench
-   At tt, code 32 and -40 C the trim bench's run stopped at 4.56 us, as por began to fall, with a time step too small at vdd. The same run completes with a relative tolerance of 5e-4 (2.0443 MHz) or an absolute current tolerance of 1e-11 A (2.0446 MHz), so the circuit is sound and the Newton iteration fails at one time point; the device where it fails has not been found. In the first whole sign-off run it came back in three of the six tt trim sessions (the nominal one and two mismatch samples), always at code 32 and -40 C and between 4.50 us and 4.63 us, so it belongs to that operating point rather than to chance. The trim bench now repeats a stopped run once with reltol=5e-4 and prints a note, and fails if the repeat stops too. A deck bench cannot do the same, since signoff voids a deck run that prints the message.
+   At tt, code 32 and -40 C the trim bench's run stopped at 4.56 us, as por began to fall, with a time step too small at vdd. The same run completes with a relative tolerance of 5e-4 (2.0443 MHz) or an absolute current tolerance of 1e-11 A (2.0446 MHz), so the circuit is sound and the Newton iteration fails at one time point; the device where it fails has not been found. In each of the two whole sign-off runs it came back in three of the six tt trim sessions (the nominal one and two mismatch samples), always at code 32 and -40 C and between 4.50 us and 4.63 us, so it belongs to that operating point rather than to chance. The trim bench now repeats a stopped run once with reltol=5e-4 and prints a note, and fails if the repeat stops too. A deck bench cannot do the same, since signoff voids a deck run that prints the message.
 
 A planted fault that was not caught
    The first planted start-up fault moved the kick onto the cascode gate, where the regulator still started within the limit. The fault now connects the kick to the wrong mirror gate, which is a slip of the same kind that the reg_start bench catches at tt and slow.

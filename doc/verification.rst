@@ -77,7 +77,7 @@ The trim bench picks the last code whose frequency is at or below 2.00 MHz plus 
 Temperature slope against the code
 ----------------------------------
 
-Each string unit is rhigh with a series rsil part that carries 0.32 of its resistance, so that the rsil share of c is the same at low and high codes. The trim bench at the three corners (schematic, ``signoff sim signoff/bunsen_clock.toml trim --corner CORNER --samples 0``) gives the error after trim at the code each corner trims to:
+Each string unit is rhigh with a series rsil part that carries 0.32 of its resistance, so that the rsil share of c is the same at low and high codes. The trim bench at the three corners (schematic; the same figures came from ``signoff sim signoff/bunsen_clock.toml trim --corner CORNER --samples 0`` and from the sign-off run of commit eca8f9a) gives the error after trim at the code each corner trims to:
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ Each string unit is rhigh with a series rsil part that carries 0.32 of its resis
      - 2
      - 1.9976
      - 1.76
-     - see the CI run in README.md
+     - 1.969 to 2.035
 
 The error grows as the trimmed code falls, from 0.28 % at code 54 to 1.76 % at code 2, so the correction is still strongest at low codes. All three meet the 4 % row and the 2 % stretch on the schematic.
 
