@@ -45,7 +45,7 @@ Start of the frequency runs
 
 The frequency benches start with vdd rising from 0 V in 1 us, and the ring is held by por until the regulator, the TPC loop and the replica loop are settled. They do not start from a DC operating point, because ngspice found no operating point of the whole circuit at 60 C with code 32 (doc/failures.rst). At tt, 27 C the two starts gave 2.054 MHz and 2.053 MHz. The longest release seen is 7.1 us (slow process at 125 C), so the trim runs last 12 us and the clock runs 11 us. A run whose release or periods fall outside the transient fails with a message, and gives no figure.
 
-Periods 3 to 5 against periods 15 to 17 (clock_long, schematic, ``signoff sim`` with no mismatch):
+Periods 3 to 5 against periods 15 to 17 (clock_long, schematic, ``signoff sim signoff/bunsen_clock.toml clock_long --corner CORNER --samples 0`` on commit dee4159):
 
 .. list-table::
    :header-rows: 1
@@ -55,17 +55,17 @@ Periods 3 to 5 against periods 15 to 17 (clock_long, schematic, ``signoff sim`` 
      - Periods 15 to 17 (MHz)
      - Drift (%)
    * - tt
-     - 2.0530
-     - 2.0530
-     - 0.0009
+     - 2.05386
+     - 2.05396
+     - 0.0050
    * - slow
-     - 1.6944
-     - 1.6945
-     - 0.0055
+     - 1.69461
+     - 1.69476
+     - 0.0086
    * - fast
-     - 2.5243
-     - 2.5242
-     - -0.0032
+     - 2.52429
+     - 2.52391
+     - -0.0149
 
 Single periods scatter by about 0.1 % at tt with the 2 ns largest time step. This is the integration's own error, so every figure is taken over three periods or more and no bench uses a larger step (a 5 ns step ended with a time step too small at code 63).
 
