@@ -80,7 +80,7 @@ The same run took 41 min 57 s on 8 cores and 191.6 min of CPU (user time of its 
 | reg_loop, tpc_loop, replica_loop | 9 each | 28 (3, 10, 15) |
 | clock_long | not run by `make check`, since no row uses it (`make clock_long CORNER=tt`; figures in doc/verification.rst) | none |
 
-A second whole run of the same circuit and benches (commit dee4159, which changed only text) took 50 min 55 s and 239.0 min of CPU, with every bench's analysis 25 % to 40 % slower on the same machine (slow trim sweep 1966 s, trim 854 s to 1017 s a run), so the figures above vary with the machine's speed by that much. The slow trim sweep, a single run of 27 to 33 minutes, is over the architecture's 20 minutes for one run, the second run was over its 45 minutes, and its CPU came within 1 minute of the 4 hours; these stand in signoff/pending (runtime).
+A second whole run of the same circuit and benches (commit dee4159, which changed only text) took 50 min 55 s and 239.0 min of CPU, with every bench's analysis 25 % to 40 % slower on the same machine (slow trim sweep 1966 s, trim 854 s to 1017 s a run), so the figures above vary with the machine's speed by that much. The slow trim sweep, a single run of 27 to 33 minutes, is over the architecture's 20 minutes for one run, the second run was over its 45 minutes, and its CPU came within 1 minute of the 4 hours; these stand in signoff/pending (runtime). A third run (commit 6c2abe1, text only changed again) took 48 min 45 s and 243.6 min of CPU, over both the 45 minutes and the 4 hours.
 
 ## Use
 
