@@ -4,8 +4,9 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set script [file join $root tools layout_rules.py]
-set folder [file join [tcltest::temporaryDirectory] layout_rule_cases]
+set folder [file join $root build tests layout_rule_cases]
 file delete -force $folder
+file mkdir $folder
 exec klayout -b -r [file join $here cases layout_rule_cases.py] -rd out=$folder
 
 set names {lu_b metal1_wide metal1_10um metal2to5_wide metal2to5_10um topmetal2_wide}
