@@ -3,14 +3,20 @@ CORNER ?= tt
 BENCHES := clock clock_long trim trimsweep supply startup reg_start reg_loop tpc_loop replica_loop
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup build sim test check pending runtime $(BENCHES)
+.PHONY: all setup build layout sim test check pending runtime $(BENCHES)
 
 all: build
 
 setup:
 	@bash tools/setup.sh
 
-build: setup spice/tpc_string.spice
+build: setup spice/tpc_string.spice layout
+
+# -zz rather than -b, because -b skips the autorun macros that register the kit's PCell library
+layout: build/layout/bias_core.gds
+
+build/layout/bias_core.gds: layout/bias_core.py spice/bias_core.spice spice/tpc_bias.spice spice/tpc_string.spice spice/replica_bias.spice
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias_core.py
 
 spice/tpc_string.spice: spice/tpc_string.tcl
 	tclsh spice/tpc_string.tcl

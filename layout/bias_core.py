@@ -22,6 +22,10 @@ PAD_LONG = 0.6   # via landing, along the stub (metal area rule)
 SPACE = 0.48     # closest pins whose stubs run side by side
 
 
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
+
+
 def um(text):
     scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
     text = text.strip().lower()
@@ -89,11 +93,17 @@ def pcell(name, **params):
     return library[key]
 
 
+def place(parent, child, x, y):
+    parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
 def rect(cell, layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
     cell.shapes(index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def via(cell, level, x, y):
+    x, y = snap(x), snap(y)
     rect(cell, VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
@@ -114,7 +124,7 @@ class Row:
         self.y = 0.0
 
     def pin(self, net, x, y, layer, side):
-        self.pins.append({"net": net, "x": x, "y": y, "layer": layer, "side": side})
+        self.pins.append({"net": net, "x": snap(x), "y": snap(y), "layer": layer, "side": side})
 
     def bbox(self):
         box = self.cell.dbbox()
@@ -154,7 +164,7 @@ def mos(row, path, x, width=None, swap=False):
     l = um(params["l"])
     kind = "pmosHV" if "pmos" in model else "nmosHV"
     cell = pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng="1")
-    row.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, 0)))
+    place(row.cell, cell, x, 0)
     length = l + 0.68
     left, right = (drain, source) if swap else (source, drain)
     for net, xc in ((left, x + 0.15), (right, x + length - 0.15)):
@@ -180,7 +190,7 @@ def mos(row, path, x, width=None, swap=False):
 def tie(row, kind, net, x1, x2, y, pin_x):
     # horizontal tap strip, one pin at pin_x
     cell = pcell(kind, w=f"{x2 - x1:.2f}u", l="1u")
-    row.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x1, y)))
+    place(row.cell, cell, x1, y)
     up = side(net, row.name) == "up"
     row.pin(net, pin_x, y + 0.5, 1, "up" if up else "down")
 
@@ -251,7 +261,7 @@ def resistor(row, path, x, ytop, flip=False):
     w, l = um(params["w"]), um(params["l"])
     cell = pcell(model, w=f"{w:g}u", l=f"{l:.3f}u")
     body = ytop - EXT[model]
-    row.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, body - l)))
+    place(row.cell, cell, x, body - l)
     lo = 0.15 if model == "rhigh" else 0.07
     top_head = (upper, body + lo + 0.13)
     bottom_head = (lower, body - l - lo - 0.13)
@@ -305,7 +315,7 @@ def array_row():
     stacks, height = pack(units, 9)
     pair = lambda a, b: ((f"xtpc.xrtop{a}"), (f"xtpc.xrfix{b}"))
     fixed = [pair(j, 9 - j) for j in range(1, 9)]
-    height = max(height, unit_height(fixed[0]))
+    height = snap(max(height, unit_height(fixed[0])), 0.01)
     layout = [("xtpc.xrdummy1", "xtpc.xrdummy3")]
     for k in range(9):
         layout.append(stacks[k])
@@ -355,7 +365,7 @@ def capacitors(row, x, height):
         drawn.add(path)
         size = f"{sizes[path]:g}u"
         cell = pcell("cmim", w=size, l=size)
-        row.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x + 0.6, y)))
+        place(row.cell, cell, x + 0.6, y)
     # bottom plates and their pin
     rect(row.cell, "m5", x, ysmall, x + 1.0, height + 1.0)
     via(row.cell, 4, x + 0.5, height + 0.7)
@@ -391,7 +401,7 @@ def tree_row(name, paths, targets):
     row = Row(name)
     x = -10.0
     for path in sorted(paths, key=lambda p: targets[p]):
-        x = max(x + 1.5, targets[path] - 0.15)
+        x = snap(max(x + 1.5, targets[path] - 0.15))
         mos(row, path, x, swap=True)
     box = row.cell.dbbox()
     tie(row, "ptap1", "vss", min(targets.values()) - 2.0, x + 3.0, box.bottom - 1.8, min(targets.values()) - 1.5)
@@ -460,7 +470,7 @@ left = min(row.bbox().left for row in stack_order) - 1.5
 spine = {}
 for net, where in sorted(nets_in.items()):
     if len(where) > 1:
-        spine[net] = left - PITCH * len(spine)
+        spine[net] = snap(left - PITCH * len(spine))
 
 for c, channel in enumerate(channels):
     spans = {}
@@ -489,7 +499,7 @@ for c, channel in enumerate(channels):
 y = 0.0
 for c, row in enumerate(stack_order):
     box = row.bbox()
-    row.y = y - box.bottom
+    row.y = snap(y - box.bottom)
     y = row.y + box.top
     if c < len(channels):
         y += max(3.5, PITCH * (len(channels[c]["tracks"]) + 1))
@@ -501,7 +511,7 @@ track_y = {}
 for c, channel in enumerate(channels):
     bottom = channel["below"].y + channel["below"].bbox().top
     for t, track in enumerate(channel["tracks"]):
-        ty = bottom + PITCH * (t + 1)
+        ty = snap(bottom + PITCH * (t + 1))
         for net, high, low in track:
             track_y[(c, net)] = ty
             rect(top, "m3", low - 0.15, ty - 0.15, high + 0.15, ty + 0.15)
@@ -538,7 +548,7 @@ if missing:
 for row in stack_order:
     box = row.bbox()
     for net, x1, x2 in row.wells:
-        rect(top, "nwell", x1, row.y + box.bottom - 0.2, x2, row.y + box.top + 0.2)
+        rect(top, "nwell", x1, row.y + box.bottom - 0.4, x2, row.y + box.top + 0.4)
 for name in ("quad_low",):
     lower, upper = rows["quad_low"], rows["quad_high"]
     for (net, x1, x2) in lower.wells:
@@ -551,14 +561,11 @@ for first, last in (("tree_b", "tree_a"), ("nmos", "vdd")):
     rect(top, "tgo", x1 - 0.5, low.y + box_low.bottom - 0.5, x2 + 0.5, high.y + box_high.top + 0.5)
 
 box = top.dbbox()
-x1, y1, x2, y2 = box.left - 2.0, box.bottom - 2.0, box.right + 2.0, box.top + 2.0
-for cell, x, y in ((pcell("ptap1", w=f"{x2 - x1:.2f}u", l="1u"), x1, y1 - 1.0),
-                   (pcell("ptap1", w=f"{x2 - x1:.2f}u", l="1u"), x1, y2),
-                   (pcell("ptap1", w="1u", l=f"{y2 - y1:.2f}u"), x1 - 1.0, y1),
-                   (pcell("ptap1", w="1u", l=f"{y2 - y1:.2f}u"), x2, y1)):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-for x, y in ((x1, y1), (x1, y2), (x2, y1), (x2, y2)):
-    rect(top, "m1", x - 0.92, y - 0.92, x + 0.92, y + 0.92)
+x1, y1, x2, y2 = (snap(value, 0.01) for value in (box.left - 2.0, box.bottom - 2.0, box.right + 2.0, box.top + 2.0))
+across = pcell("ptap1", w=f"{x2 - x1 + 2.0:.2f}u", l="1u")
+along = pcell("ptap1", w="1u", l=f"{y2 - y1:.2f}u")
+for cell, x, y in ((across, x1 - 1.0, y1 - 1.0), (across, x1 - 1.0, y2), (along, x1 - 1.0, y1), (along, x2, y1)):
+    place(top, cell, x, y)
 vss = spine.get("vss")
 ys = [track_y[key] for key in track_y if key[1] == "vss"]
 rect(top, "m2", vss - STUB / 2, y1 - 0.65, vss + STUB / 2, min(ys))

@@ -41,13 +41,18 @@ proc swing {target} {
     expr {($low + $high) / 2.0}
 }
 
+# lengths on the 5 nm drawing grid, because the resistor pcells draw l as given
+proc grid {length} {
+    format %.3f [expr {round($length / 0.005) * 0.005}]
+}
+
 # one string part as an rhigh and an rsil piece in series
 proc part {name upper lower ohms} {
     global share width rlength rend silwidth sillength silend
     set high [expr {((1 - $share) * $ohms - $rend) / $rlength}]
     set sil [expr {($share * $ohms - $silend) / $sillength}]
-    set text "x${name}h $upper ${name}_mid vss rhigh w=${width}u l=[format %.3f $high]u\n"
-    append text "x${name}s ${name}_mid $lower vss rsil w=${silwidth}u l=[format %.3f $sil]u"
+    set text "x${name}h $upper ${name}_mid vss rhigh w=${width}u l=[grid $high]u\n"
+    append text "x${name}s ${name}_mid $lower vss rsil w=${silwidth}u l=[grid $sil]u"
 }
 
 set f32 [proxy $vsw32]
