@@ -22,9 +22,4 @@ xtpc vdd vreg vss i_cp ota_tpc code5 code4 code3 code2 code1 code0
 
 xreplica vdd vreg vss ota_replica vcomp vctrl vcs vcs_fb replica_bias
 
-* wire loads
-xwbias i_bias vss cparasitic c=5f
-xwvcomp vcomp vss cparasitic c=10f
-xwtpc ota_tpc vss cparasitic c=5f
-xwreplica ota_replica vss cparasitic c=5f
 .ends

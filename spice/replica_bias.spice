@@ -6,8 +6,6 @@ xm2 tail vcs_fb vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xm3 vctrl vctrl vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * load-bias device with its gate on the output, so the output is vctrl
 xm4 vctrl vctrl vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw1 tail vss cparasitic c=2f
-xw2 vctrl vss cparasitic c=10f
 
 * ota input pair, wide and long for offset, own well to keep headroom at 3.0 V
 xm5 mirror vctrl i_ota i_ota sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -15,9 +13,6 @@ xm6 vcs vcomp i_ota i_ota sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=2
 * mirror load
 xm7 mirror mirror vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm8 vcs mirror vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xw3 i_ota vss cparasitic c=5f
-xw4 mirror vss cparasitic c=3f
-xw5 vcs vss cparasitic c=10f
 
 * dominant pole on vcs, 3.75 pF keeps 60 degrees at vcomp 1.6 V and -40 C
 xc1 vcs vss cap_cmim w=50u l=50u

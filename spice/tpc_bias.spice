@@ -64,12 +64,4 @@ xmload8 sink mirror vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd
 * dominant pole at the ota output
 xccomp sink vss cap_cmim w=66u l=66u
 
-* wire loads
-xwsense sense vss cparasitic c=5f
-xwicp i_cp vss cparasitic c=5f
-xwtop top vss cparasitic c=3f
-xwbottom bottom vss cparasitic c=5f
-xwmirror mirror vss cparasitic c=3f
-xwsink sink vss cparasitic c=3f
-xwota i_ota vss cparasitic c=3f
 .ends

@@ -100,7 +100,5 @@ for {set level 1} {$level <= 6} {incr level} {
     array unset next
 }
 
-puts $out "\n* wire loads"
-puts $out "xwvcomp vcomp vss cparasitic c=5f"
 puts $out ".ends"
 close $out
