@@ -356,30 +356,35 @@ def array_row():
 
 def capacitors(row, x, height):
     # cmim top plates on topmetal1, brought out at the top edge; bottom plates joined on metal5
-    big = "xtpc.xccomp"
+    halves = ["xtpc.xccomp1", "xtpc.xccomp2"]
     small = "xreplica.xc1"
-    sizes = {path: um(devices[path][2]["w"]) for path in (big, small)}
-    ybig = height - sizes[big] - 0.6
+    sizes = {path: um(devices[path][2]["w"]) for path in halves + [small]}
+    size = sizes[halves[0]]
+    ybig = height - size - 0.6
     ysmall = ybig - 2.4 - sizes[small]
-    for path, y in ((big, ybig), (small, ysmall)):
+    columns = [x + 0.6, x + 0.6 + size + 2.4]
+    for path, (px, py) in zip(halves + [small], [(columns[0], ybig), (columns[1], ybig), (columns[0], ysmall)]):
         drawn.add(path)
-        size = f"{sizes[path]:g}u"
-        cell = pcell("cmim", w=size, l=size)
-        place(row.cell, cell, x + 0.6, y)
+        side = f"{sizes[path]:g}u"
+        place(row.cell, pcell("cmim", w=side, l=side), px, py)
+    rect(row.cell, "m5", columns[0] + size, ybig - 0.6, columns[1], ybig + size + 0.6)
+
     # bottom plates and their pin
     rect(row.cell, "m5", x, ysmall, x + 1.0, height + 1.0)
     via(row.cell, 4, x + 0.5, height + 0.7)
     rect(row.cell, "m4", x + 0.5 - PAD / 2, height + 0.4, x + 0.5 + PAD / 2, height + 1.0)
     row.pin("vss", x + 0.5, height + 0.7, 4, "up")
-    # top plate of the big one, straight up
-    edge = x + 0.6 + sizes[big] / 2
-    plate_top = ybig + sizes[big] - 0.24
-    rect(row.cell, "tm1", edge - 0.82, plate_top - 1.0, edge + 0.82, height + 3.0)
-    top_pin(row, devices[big][1][0], edge, height + 2.2)
-    # top plate of the small one, out to the right and up past the big one
-    right = x + 0.6 + sizes[big] + 0.6 + 2.0
+
+    # top plates of the compensation halves, straight up
+    for path, px in zip(halves, columns):
+        edge = px + size / 2
+        rect(row.cell, "tm1", edge - 0.82, ybig + size - 1.24, edge + 0.82, height + 3.0)
+        top_pin(row, devices[path][1][0], edge, height + 2.2)
+
+    # top plate of the small one, out to the right and up past the halves
+    right = columns[1] + size + 0.6 + 2.0
     ymid = ysmall + sizes[small] / 2
-    rect(row.cell, "tm1", x + 0.6 + sizes[small] - 1.0, ymid - 0.82, right + 1.64, ymid + 0.82)
+    rect(row.cell, "tm1", columns[0] + sizes[small] - 1.0, ymid - 0.82, right + 1.64, ymid + 0.82)
     rect(row.cell, "tm1", right, ymid - 0.82, right + 1.64, height + 3.0)
     top_pin(row, devices[small][1][0], right + 0.82, height + 2.2)
 
@@ -566,6 +571,9 @@ across = pcell("ptap1", w=f"{x2 - x1 + 2.0:.2f}u", l="1u")
 along = pcell("ptap1", w="1u", l=f"{y2 - y1:.2f}u")
 for cell, x, y in ((across, x1 - 1.0, y1 - 1.0), (across, x1 - 1.0, y2), (along, x1 - 1.0, y1), (along, x2, y1)):
     place(top, cell, x, y)
+# metal1 across the corners, where the strips' own metal leaves notches
+for x in (x1 - 1.0, x2):
+    rect(top, "m1", x + 0.08, y1 - 0.97, x + 0.92, y2 + 0.97)
 vss = spine.get("vss")
 ys = [track_y[key] for key in track_y if key[1] == "vss"]
 rect(top, "m2", vss - STUB / 2, y1 - 0.65, vss + STUB / 2, min(ys))

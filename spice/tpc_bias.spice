@@ -61,7 +61,9 @@ xmload6 sink mirror vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd
 xmload7 sink mirror vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmload8 sink mirror vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* dominant pole at the ota output
-xccomp sink vss cap_cmim w=66u l=66u
+* dominant pole at the ota output, 15 pF in two parts under the largest mim area, because the
+* string and tap tree load the chain with about 0.7 pF of wiring that swings with the bottom node
+xccomp1 sink vss cap_cmim w=71u l=71u
+xccomp2 sink vss cap_cmim w=71u l=71u
 
 .ends
