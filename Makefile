@@ -32,6 +32,7 @@ test: setup
 check: build test
 	git diff --exit-code spice/tpc_string.spice
 	bash -c 'signoff run $(CONFIG); status=$$?; echo "cpu of signoff run, user and system (self, then children):"; times; exit $$status'
+	bash -c 'signoff run signoff/bias_core.toml; status=$$?; echo "cpu of signoff run, user and system (self, then children):"; times; exit $$status'
 	@$(MAKE) --no-print-directory runtime pending
 
 runtime:
