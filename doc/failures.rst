@@ -68,3 +68,15 @@ Time step too small at -40 C in the trim bench
 
 A planted fault that was not caught
    The first planted start-up fault moved the kick onto the cascode gate, where the regulator still started within the limit. The fault now connects the kick to the wrong mirror gate, which is a slip of the same kind that the reg_start bench catches at tt and slow.
+
+Layout
+------
+
+PCell library missing in batch mode
+   ``klayout -b`` skips the autorun macros, so the kit's library SG13_dev was never registered and every PCell call returned nothing. ``make layout`` now runs KLayout with ``-zz`` and KLAYOUT_PATH set to the kit's klayout folder, which runs the autorun macros without a window.
+
+Drawing grid
+   The first drawn core had thousands of off-grid shapes, because the row offsets, the resistor column height and the tree positions were computed in floating point, and the string's resistor lengths were given to 1 nm (0.803 um) while the PCells draw l exactly as given. Every placement is now snapped to 5 nm, and tpc_string.tcl rounds each length to 5 nm, which changes no unit's resistance by more than 0.2 %.
+
+TPC loop margin on the extracted core
+   With the 6.5 pF compensation cap of the schematic the extracted core gave a TPC loop phase margin of 37.5 deg (tpc_loop, slow, -40 C), against 58.4 deg on the schematic with its estimated wire loads. The string and tap tree carry about 0.7 pF of wiring to vss and to the code lines, and every tap swings with the chain's bottom node, so the sink current reaches the sense node through a pole near 3 MHz. Deleting only the string's and the tree's extracted capacitors from the netlist raised the margin from 46 deg to 61 deg (tt, 27 C). The compensation cap is now 15 pF, in two 71 um halves because the kit allows at most 5625 um2 of MIM per device.
