@@ -12,5 +12,7 @@ view.load_layer_props(colours)
 view.set_config("background-color", "#ffffff")
 view.max_hier()
 view.zoom_fit()
-view.save_image(target, 900, 1060)
+box = view.active_cellview().cell.dbbox()
+width = 900
+view.save_image(target, width, round(width * box.height() / box.width()))
 print(f"picture of {source} in {target}")
