@@ -12,11 +12,15 @@ setup:
 
 build: setup spice/tpc_string.spice layout
 
-# -zz rather than -b, because -b skips the autorun macros that register the kit's PCell library
-layout: build/layout/bias_core.gds
+layout: build/layout/bias_core.gds build/layout/bias_core_extracted.spice
 
+# -zz rather than -b, because -b skips the autorun macros that register the kit's PCell library
 build/layout/bias_core.gds: layout/bias_core.py spice/bias_core.spice spice/tpc_bias.spice spice/tpc_string.spice spice/replica_bias.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias_core.py
+
+build/layout/bias_core_extracted.spice: build/layout/bias_core.gds layout/lump.tcl
+	signoff extract signoff/bias_core.toml bias_core
+	tclsh layout/lump.tcl
 
 spice/tpc_string.spice: spice/tpc_string.tcl
 	tclsh spice/tpc_string.tcl

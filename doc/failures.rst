@@ -80,3 +80,6 @@ Drawing grid
 
 TPC loop margin on the extracted core
    With the 6.5 pF compensation cap of the schematic the extracted core gave a TPC loop phase margin of 37.5 deg (tpc_loop, slow, -40 C), against 58.4 deg on the schematic with its estimated wire loads. The string and tap tree carry about 0.7 pF of wiring to vss and to the code lines, and every tap swings with the chain's bottom node, so the sink current reaches the sense node through a pole near 3 MHz. Deleting only the string's and the tree's extracted capacitors from the netlist raised the margin from 46 deg to 61 deg (tt, 27 C). The compensation cap is now 15 pF, in two 71 um halves because the kit allows at most 5625 um2 of MIM per device.
+
+Full-circuit runs slowed by the extracted core
+   With Magic's netlist of bias_core, about 4,400 coupling capacitors, the clock bench at tt took 450 s of ngspice analysis against 51 s on the schematic, which would stretch the whole sign-off run far past its time. Most of those capacitors are under 1 fF. layout/lump.tcl moves each coupling under 1 fF to vss at both of its nets, and signoff/bunsen_clock.toml simulates that netlist. The clock bench at tt then took 49 s and gave 2.0543 MHz and 47.75 % duty, against 2.0540 MHz and 47.99 % with Magic's netlist. The TPC loop's margin reads lower on it (53.4 deg against 57.1 deg at slow, -40 C), because the grounded couplings load the string harder.
