@@ -43,12 +43,23 @@ bias_core is drawn by layout/bias_core.py, a KLayout script that reads the schem
 
 signoff/bias_core.toml judges the drawn core as a configuration of kind analog. It runs the kit's DRC deck, LVS against the schematic, the TPC loop's phase margin on the extracted core at tt, slow and fast, and tools/layout_rules.py for LU.b and the wide-metal spacing rules. signoff/bunsen_clock.toml simulates the extracted core in place of its schematic. It takes Magic's netlist with every coupling under 1 fF moved to vss at both of its nets (layout/lump.tcl, run by `make layout`), because the full netlist made the full-circuit benches about 9 times slower.
 
-| Check | Result (commit of this paragraph) |
-|---|---|
-| drc, kit deck | no violation |
-| lvs | 317 devices and 22 ports match |
-| layout_rules: LU.b and five wide-spacing rules | 0 violations each |
-| tpc_pm, extracted, worst of -40, 27, 125 C (deg) | tt 58.9, slow 57.1, fast 61.7 |
+The figures below come from `signoff run signoff/bias_core.toml --only drc,lvs,spec,faults` and from `signoff sim signoff/bunsen_clock.toml BENCH --corner C` on the circuit and layout of commit 415929b, which later commits leave unchanged, extracted unless marked. The TPC loop's rows of signoff/bias_core.toml use Magic's whole netlist, and those of signoff/bunsen_clock.toml the one of layout/lump.tcl.
+
+| Check or row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| drc, kit deck | no violation | none | | |
+| lvs | match | 317 devices and 22 ports match | | |
+| layout_rules: LU.b and five wide-spacing rules | 0 each | 0 each | | |
+| faults: nmos_row_short_tie | caught | by lu_b, 7 violations | | |
+| tpc_pm, Magic's netlist, worst of -40, 27, 125 C (deg) | at least 50 | 58.9 | 57.1 | 61.7 |
+| tpc_pm, lumped netlist (deg) | at least 50 | 55.3 | 53.4 | 58.2 |
+| tpc_pm, schematic without wire loads (deg) | at least 50 | 76.7 | 75.7 at -40 and 125 C, 27 C not measured | 78.1 |
+| replica_pm, lumped netlist (deg) | at least 50 | 73.9 | 75.3 | 72.1 |
+| clock: code 32 frequency (MHz), lumped netlist | 1.52 to 2.66 | 2.0543 | | |
+| clock: duty (%), lumped netlist | 45 to 55 | 47.75 | | |
+| clock: supply current (uA), lumped netlist | at most 300 | 125.46 | | |
+
+The schematic's TPC loop at slow, 27 C gives no margin, because its AC solution breaks down above 5 kHz (a loop gain that climbs to 236 dB). The replica loop at slow, 27 C settles in a wrong operating point on the lumped netlist (vcs at 3.00 V, vctrl 1227 mV from vcomp) after the gmin and source stepping fail, so its 75.3 deg at that point belongs to no working state. On Magic's netlist the same happens at tt, 27 C.
 
 ## Results
 
