@@ -43,7 +43,7 @@ bias_core is drawn by layout/bias_core.py, a KLayout script that reads the schem
 
 signoff/bias_core.toml judges the drawn core as a configuration of kind analog. It runs the kit's DRC deck, LVS against the schematic, the TPC loop's phase margin on the extracted core at tt, slow and fast, and tools/layout_rules.py for LU.b and the wide-metal spacing rules. signoff/bunsen_clock.toml simulates the extracted core in place of its schematic. It takes Magic's netlist with every coupling under 1 fF moved to vss at both of its nets (layout/lump.tcl, run by `make layout`), because the full netlist made the full-circuit benches about 9 times slower.
 
-The figures below come from `signoff run signoff/bias_core.toml --only drc,lvs,spec,faults` and from `signoff sim signoff/bunsen_clock.toml BENCH --corner C` on the circuit and layout of commit 415929b, which later commits leave unchanged, extracted unless marked. The TPC loop's rows of signoff/bias_core.toml use Magic's whole netlist, and those of signoff/bunsen_clock.toml the one of layout/lump.tcl.
+The figures below come from `signoff run signoff/bias_core.toml --only drc,lvs,spec,faults` and from `signoff sim signoff/bunsen_clock.toml BENCH --corner C` on the circuit and layout of commit 3fa10ba, which later commits leave unchanged, extracted unless marked. The TPC loop's rows of signoff/bias_core.toml use Magic's whole netlist, and those of signoff/bunsen_clock.toml the one of layout/lump.tcl.
 
 | Check or row | Limit | tt | slow | fast |
 |---|---|---|---|---|
