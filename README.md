@@ -58,6 +58,7 @@ The figures below come from `signoff run signoff/bias_core.toml --only drc,lvs,s
 | clock: code 32 frequency (MHz), lumped netlist | 1.52 to 2.66 | 2.0543 | | |
 | clock: duty (%), lumped netlist | 45 to 55 | 47.75 | | |
 | clock: supply current (uA), lumped netlist | at most 300 | 125.46 | | |
+| startup: valid clock after vdd reaches 3.0 V (us), lumped netlist | at most 20 | 3.975 | 5.160 | |
 
 The schematic's TPC loop at slow, 27 C gives no margin, because its AC solution breaks down above 5 kHz (a loop gain that climbs to 236 dB). The replica loop at slow, 27 C settles in a wrong operating point on the lumped netlist (vcs at 3.00 V, vctrl 1227 mV from vcomp) after the gmin and source stepping fail, so its 75.3 deg at that point belongs to no working state. On Magic's netlist the same happens at tt, 27 C.
 
