@@ -32,12 +32,15 @@ sim: build
 test: setup
 	tclsh tests/run.tcl
 
-# what CI runs; the shell's times line gives the CPU of the whole sign-off run
+# what CI runs: every configuration in signoff/, then the times line (the CPU of the sign-off runs),
+# the analysis time of each bench and the open items, before the status of the runs is returned
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: build test
 	git diff --exit-code spice/tpc_string.spice
-	bash -c 'signoff run $(CONFIG); status=$$?; echo "cpu of signoff run, user and system (self, then children):"; times; exit $$status'
-	bash -c 'signoff run signoff/bias_core.toml; status=$$?; echo "cpu of signoff run, user and system (self, then children):"; times; exit $$status'
-	@$(MAKE) --no-print-directory runtime pending
+	bash -c 'status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+		echo "cpu of the sign-off runs, user and system (self, then children):"; times; \
+		make --no-print-directory runtime pending; exit $$status'
 
 runtime:
 	@echo "ngspice analysis time of each bench in the last sign-off run:"
