@@ -1,5 +1,18 @@
 namespace eval clock {}
 
+# the top level without its includes, for decks that take the cells from signoff's netlist
+proc clock::top_level {root} {
+    set channel [open [file join $root spice bunsen_clock.spice]]
+    set kept {}
+    foreach line [split [read $channel] "\n"] {
+        if {![string match -nocase ".include*" $line]} {
+            lappend kept $line
+        }
+    }
+    close $channel
+    return [join $kept "\n"]
+}
+
 # table written by ngspice's wrdata with wr_singlescale and wr_vecnames, scale first
 proc clock::read_table {path} {
     if {![file readable $path]} {
@@ -33,6 +46,13 @@ proc clock::read_table {path} {
         error "$path holds too few points"
     }
     return $columns
+}
+
+proc clock::difference {a b} {
+    if {[llength $a] != [llength $b]} {
+        error "[llength $a] samples against [llength $b]"
+    }
+    lmap x $a y $b {expr {$x - $y}}
 }
 
 # linear interpolation between samples
@@ -104,12 +124,20 @@ proc clock::average {times values from to} {
     return [expr {$area / ($to - $from)}]
 }
 
+# mean of the last three periods
+proc clock::settled_period {rises} {
+    if {[llength $rises] < 4} {
+        error "only [llength $rises] rising edges, too few to find a settled period"
+    }
+    expr {([lindex $rises end] - [lindex $rises end-3]) / 3.0}
+}
+
 # end of the first run of good periods, each within tolerance of the settled one
 proc clock::valid_time {rises reference tolerance count} {
     if {[llength $rises] < $count + 4} {
         error "only [llength $rises] rising edges, too few to find a settled period"
     }
-    set settled [expr {([lindex $rises end] - [lindex $rises end-3]) / 3.0}]
+    set settled [clock::settled_period $rises]
     set good 0
     for {set index 1} {$index < [llength $rises]} {incr index} {
         set period [expr {[lindex $rises $index] - [lindex $rises [expr {$index - 1}]]}]
@@ -301,4 +329,113 @@ proc clock::change_pct {frequencies nominal} {
         }
     }
     expr {100.0 * ([tcl::mathfunc::max {*}$frequencies] - [tcl::mathfunc::min {*}$frequencies]) / $nominal}
+}
+
+# peak to peak over a window, from the samples inside it
+proc clock::peak_to_peak {times values from to} {
+    if {$to <= $from} {
+        error "empty window from $from to $to"
+    }
+    set inside {}
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            lappend inside $value
+        }
+    }
+    if {[llength $inside] < 2} {
+        error "[llength $inside] samples in the window from [format %.4g $from] to [format %.4g $to] s"
+    }
+    expr {[tcl::mathfunc::max {*}$inside] - [tcl::mathfunc::min {*}$inside]}
+}
+
+# ripple against the distance from the mean rail to where fb_good meets ref_top
+proc clock::ripple_share {ripple vreg ref_top fb_good} {
+    foreach value [list $ripple $vreg $ref_top $fb_good] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {$fb_good <= 0 || $vreg <= 0} {
+        error "vreg $vreg V and fb_good $fb_good V must be positive"
+    }
+    set distance [expr {$vreg * (1 - $ref_top / $fb_good)}]
+    if {$distance <= 0} {
+        error "fb_good $fb_good V is not above ref_top $ref_top V, so the rail does not read as good"
+    }
+    expr {$ripple / $distance}
+}
+
+# high and low pulses between alternate edges that end before a time, each as {level width}
+proc clock::pulses {rises falls until} {
+    set edges {}
+    foreach edge $rises {
+        lappend edges [list $edge high]
+    }
+    foreach edge $falls {
+        lappend edges [list $edge low]
+    }
+    set edges [lsort -real -index 0 $edges]
+    set found {}
+    foreach this [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+        lassign $this start level
+        set end [lindex $next 0]
+        if {$level eq [lindex $next 1]} {
+            error "two [expr {$level eq "high" ? "rising" : "falling"}] edges in a row at $start and $end s"
+        }
+        if {$end > $until} {
+            break
+        }
+        lappend found [list $level [expr {$end - $start}]]
+    }
+    return $found
+}
+
+# pulses of either level shorter than the limit
+proc clock::runt_count {pulses limit} {
+    if {$limit <= 0} {
+        error "runt limit $limit s is not positive"
+    }
+    set count 0
+    foreach pulse $pulses {
+        if {[lindex $pulse 1] < $limit} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# time after a start during which a is above its level while b is above half of c, on
+# piecewise linear waveforms sampled at the same times
+proc clock::time_high_while {times a level b c from} {
+    set total 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            a0 [lrange $a 0 end-1] a1 [lrange $a 1 end] \
+            b0 [lrange $b 0 end-1] b1 [lrange $b 1 end] \
+            c0 [lrange $c 0 end-1] c1 [lrange $c 1 end] {
+        set left [expr {max($t0, $from)}]
+        if {$t1 <= $left} {
+            continue
+        }
+        set right $t1
+        # each condition is linear in the interval, so it holds on one sub-interval
+        foreach u0 [list [expr {$a0 - $level}] [expr {$b0 - 0.5 * $c0}]] \
+                u1 [list [expr {$a1 - $level}] [expr {$b1 - 0.5 * $c1}]] {
+            if {$u0 <= 0 && $u1 <= 0} {
+                set right $left
+                break
+            }
+            if {$u0 < 0 || $u1 < 0} {
+                set cross [expr {$t0 + ($t1 - $t0) * $u0 / ($u0 - $u1)}]
+                if {$u0 < 0} {
+                    set left [expr {max($left, $cross)}]
+                } else {
+                    set right [expr {min($right, $cross)}]
+                }
+            }
+        }
+        if {$right > $left} {
+            set total [expr {$total + $right - $left}]
+        }
+    }
+    return $total
 }

@@ -19,11 +19,11 @@ xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock
 xload clk 0 cap_cmim w=11.5u l=11.5u
 
 .control
-save clk vdd
+save clk vdd xdut.por xdut.vreg
 tran 2n 30u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(clk) v(vdd)
+wrdata startup.txt v(clk) v(vdd) v(xdut.por) v(xdut.vreg)
 rusage time
 .endc
 .end

@@ -21,7 +21,7 @@ xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock
 xload clk 0 cap_cmim w=11.5u l=11.5u
 
 .control
-save clk xdut.por
+save clk xdut.por xdut.outp xdut.outn
 set wr_singlescale
 set wr_vecnames
 let core_level = @vcore[dc]
@@ -32,8 +32,18 @@ foreach code 0 63
   foreach level 3.0 3.3 3.6
     alterparam supply_level = $level
     reset
+    * each run ends 5.4 us after por falls, six ring periods down to 1.2 MHz
+    stop when v(xdut.por) > 1.5
     tran 2n 12u
-    wrdata supply_{$code}_{$level}.txt v(clk) v(xdut.por)
+    delete all
+    stop when v(xdut.por) < 1.2
+    resume
+    delete all
+    let run_end = time[length(time)-1] + 5.4u
+    stop when time > $&run_end
+    resume
+    delete all
+    wrdata supply_{$code}_{$level}.txt v(clk) v(xdut.por) v(xdut.outp) v(xdut.outn)
     rusage time
     destroy
   end

@@ -2,7 +2,6 @@
 # post script of the supply bench: frequency change from 3.0 to 3.6 V at codes 0 and 63
 source [file join [file dirname [info script]] clocklib.tcl]
 
-set half [expr {$env(SIGNOFF_VDD_CORE) / 2.0}]
 set changes {}
 foreach code {0 63} {
     set frequencies {}
@@ -13,9 +12,10 @@ foreach code {0 63} {
         if {$release eq ""} {
             error "code $code at $level V: the ring was never released"
         }
-        set rises [clock::crossings $times [dict get $table v_clk] $half rise]
-        set falls [clock::crossings $times [dict get $table v_clk] $half fall]
-        lassign [clock::frequency_duty $rises $falls $release 3 5] frequency duty
+        set ring [clock::difference [dict get $table v_xdut.outp] [dict get $table v_xdut.outn]]
+        set rises [clock::crossings $times $ring 0.0 rise]
+        set falls [clock::crossings $times $ring 0.0 fall]
+        set frequency [lindex [clock::frequency_duty $rises $falls $release 3 5] 0]
         dict set frequencies $level $frequency
         puts [format "freq_code%d_%sv_mhz = %.5f" $code [string map {. p} $level] $frequency]
     }

@@ -185,10 +185,13 @@ test clock-post-known-signal {the clock bench's post script on ngspice's own out
     regexp {freq_mhz = (\S+)} $output -> frequency
     regexp {duty_pct = (\S+)} $output -> duty
     regexp {idd_ua = (\S+)} $output -> current
-    list [near $frequency 2.0 0.002] [near $duty 40.0 0.3] [near $current 100.0 0.5]
+    regexp {vreg_ripple_mv = (\S+)} $output -> ripple
+    regexp {vreg_ripple_share = (\S+)} $output -> share
+    list [near $frequency 2.0 0.002] [near $duty 40.0 0.3] [near $current 100.0 0.5] \
+        [near $ripple 76.0 0.1] [near $share [expr {0.076 / (2.4 * (1 - 1.0 / 1.03))}] 0.002]
 } -cleanup {
     removeDirectory known_clock
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
 # loop gain of two real poles, with its exact phase margin
 proc two_pole {gain_db pole1 pole2} {
@@ -307,5 +310,78 @@ test change-pct-both-orders {2.00 and 2.01 MHz about 2.00 MHz give 0.5 %, in any
 test change-pct-garbled {a frequency that is no number must fail} -body {
     clock::change_pct {2.00 x2.01} 2.00
 } -returnCodes error -match glob -result {*no frequency*}
+
+
+test peak-to-peak-window {only the samples inside the window count} -body {
+    near [clock::peak_to_peak {0 1 2 3 4 5} {5 1 2 3.5 2 -4} 1.0 4.0] 2.5 1e-12
+} -result 1
+
+test peak-to-peak-empty {a window with fewer than two samples must fail} -body {
+    clock::peak_to_peak {0 1 2 3} {1 2 3 4} 1.2 1.8
+} -returnCodes error -match glob -result {0 samples in the window*}
+
+test ripple-share-known {76 mV against a rail 3 % above its threshold} -body {
+    near [clock::ripple_share 0.076 2.4 1.0 1.03] [expr {0.076 / (2.4 * (1 - 1.0 / 1.03))}] 1e-9
+} -result 1
+
+test ripple-share-swapped {ref_top above fb_good, as with the two swapped, must fail} -body {
+    clock::ripple_share 0.076 2.4 1.03 1.0
+} -returnCodes error -match glob -result {*does not read as good}
+
+test ripple-share-garbled {a mean that is no number must fail} -body {
+    clock::ripple_share 0.076 2,4 1.0 1.03
+} -returnCodes error -match glob -result {*is not a number}
+
+test pulses-known {high and low pulses up to a time, in order} -body {
+    set pulses [clock::pulses {1.0 2.0 3.0} {1.4 2.9 3.5} 3.0]
+    list [llength $pulses] [lindex $pulses 0 0] [near [lindex $pulses 0 1] 0.4 1e-12] \
+        [lindex $pulses 3 0] [near [lindex $pulses 3 1] 0.1 1e-12]
+} -result {4 high 1 low 1}
+
+test pulses-swapped-edge {two rising edges in a row must fail} -body {
+    clock::pulses {1.0 1.2 3.0} {1.4 2.9} 5.0
+} -returnCodes error -match glob -result {two rising edges in a row*}
+
+test runt-count-both-levels {short pulses of either level count, long ones do not} -body {
+    list [clock::runt_count {{high 0.4} {low 0.05} {high 0.1} {low 0.45}} 0.125] \
+        [clock::runt_count {{low 0.4} {high 0.05} {low 0.1} {high 0.45}} 0.125]
+} -result {2 2}
+
+test time-high-while-known {high while the gate is above half its reference, from a start} -body {
+    # a is above its level from 0.5 to 3.5, b above half of c up to 1.5
+    set times {0 1 2 3 4}
+    near [clock::time_high_while $times {0 1 1 1 0} 0.5 {2 2 0 0 0} {2 2 2 2 2} 0.5] 1.0 1e-12
+} -result 1
+
+test time-high-while-inverted {the same clk with the gate inverted gives the other share} -body {
+    set times {0 1 2 3 4}
+    near [clock::time_high_while $times {0 1 1 1 0} 0.5 {0 0 2 2 2} {2 2 2 2 2} 0.5] 2.0 1e-12
+} -result 1
+
+test startup-post-known {runts, clk in reset and valid time of a known start-up} -setup {
+    set folder [makeDirectory known_startup]
+    file copy -force [file join $here cases startup_runts.txt] [file join $folder startup.txt]
+} -body {
+    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=3.3 SIGNOFF_VDD_CORE=1.2 tclsh [file join $benches startup.tcl]]
+    regexp {valid_us = (\S+)} $output -> valid
+    regexp {clk_runts = (\S+)} $output -> runts
+    regexp {clk_high_in_reset_ns = (\S+)} $output -> high
+    list [near $valid [expr {5.2 - 3.0 / 3.3}] 0.001] $runts [near $high 400.0 0.5]
+} -cleanup {
+    removeDirectory known_startup
+} -result {1 2 1}
+
+foreach {name file pattern} {missing no_such_file.txt {*no waveform file*} garbled garbled_startup.txt {*is not a number*}} {
+    test startup-post-$name "a $name start-up file must fail" -setup {
+        set folder [makeDirectory startup_$name]
+        if {[file exists [file join $here cases $file]]} {
+            file copy -force [file join $here cases $file] [file join $folder startup.txt]
+        }
+    } -body {
+        exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=3.3 SIGNOFF_VDD_CORE=1.2 tclsh [file join $benches startup.tcl]
+    } -cleanup {
+        removeDirectory startup_$name
+    } -returnCodes error -match glob -result $pattern
+}
 
 cleanupTests
