@@ -1,40 +1,135 @@
 #!/usr/bin/env tclsh
-# post script of the trim sweep: the settled frequency in each code's slot
+# trim sweep of all 64 codes in four runs of 16, each from its own power-up, run side by side
 source [file join [file dirname [info script]] clocklib.tcl]
 
-proc deck_parameter {path name} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line "^\\.param .*\\m$name=(\\S+)" $text -> value]} {
-        error "$path sets no $name"
+set root [file normalize [file join [file dirname [info script]] ..]]
+set folder $env(SIGNOFF_DIR)
+
+# each slot settles 1.5 us and counts over the last 1.8 us, which holds two rising
+# edges down to 1.1 MHz (code 0 at slow is about 1.3 MHz)
+set start 6.5e-6
+set slot 3.3e-6
+set settle 1.5e-6
+set edge 20e-9
+set parts 4
+set codes_per_part 16
+set jobs [expr {[info exists env(SWEEP_JOBS)] ? $env(SWEEP_JOBS) : $parts}]
+
+# bit held at the first code through power-up, then one code a slot
+proc bit_wave {bit first count level} {
+    global start slot edge
+    set value [expr {(($first >> $bit) & 1) * $level}]
+    set points [list 0 $value]
+    for {set index 1} {$index < $count} {incr index} {
+        set next [expr {((($first + $index) >> $bit) & 1) * $level}]
+        if {$next != $value} {
+            set time [expr {$start + $index * $slot}]
+            lappend points [format %.6g $time] $value [format %.6g [expr {$time + $edge}]] $next
+            set value $next
+        }
     }
-    return [expr {[string map {u e-6 n e-9} $value]}]
+    return "pwl([join $points { }])"
 }
 
-set deck [file join [file dirname [info script]] trimsweep.sp]
-set start [deck_parameter $deck sweep_start]
-set slot [deck_parameter $deck sweep_slot]
-set settle [deck_parameter $deck sweep_settle]
-
-set table [clock::read_table [file join $env(SIGNOFF_DIR) trimsweep.txt]]
-set times [dict get $table time]
-set release [lindex [clock::crossings $times [dict get $table v_xdut.por] 1.2 fall] 0]
-if {$release eq "" || $release > $start + $settle} {
-    error "the ring was not released before the first code's window"
+proc write_deck {part first} {
+    global env root folder start slot codes_per_part
+    set level $env(SIGNOFF_VDD_CORE)
+    set lines [list "* trim sweep part $part" \
+        ".include \"$env(SIGNOFF_HEADER)\"" \
+        ".include \"$env(SIGNOFF_NETLIST)\"" \
+        [clock::top_level $root] \
+        "vsupply supply 0 pwl(0 0 1u $env(SIGNOFF_VDD))" \
+        "rsupply supply vdd 1" \
+        "vcore core 0 $level" \
+        "rcore core vdd_core 1"]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines "vbit$bit bit$bit 0 [bit_wave $bit $first $codes_per_part $level]" "rtrim$bit bit$bit trim$bit 1k"
+    }
+    set end [expr {$start + $codes_per_part * $slot}]
+    lappend lines "xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock" \
+        "xload clk 0 cap_cmim w=11.5u l=11.5u" \
+        ".control" "save xdut.por xdut.outp xdut.outn" "tran 2n $end" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata part$part.txt v(xdut.por) v(xdut.outp) v(xdut.outn)" "rusage time" ".endc" ".end"
+    set channel [open [file join $folder part$part.sp] w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $end
 }
-set level [expr {$env(SIGNOFF_VDD_CORE) / 2.0}]
-set rises [clock::crossings $times [dict get $table v_clk] $level rise]
-set falls [clock::crossings $times [dict get $table v_clk] $level fall]
+
+# side by side, at most jobs at once
+proc run_parts {names jobs} {
+    global folder running failures
+    set running 0
+    set failures {}
+    set waiting $names
+    while {[llength $waiting] || $running} {
+        while {$running < $jobs && [llength $waiting]} {
+            set waiting [lassign $waiting name]
+            set log [open [file join $folder $name.log] w]
+            set pipe [open "|ngspice -b $name.sp 2>@1" r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list part_output $pipe $log $name]
+            incr running
+        }
+        vwait running
+    }
+    if {[llength $failures]} {
+        error "ngspice failed in [join $failures {, }]"
+    }
+}
+
+proc part_output {pipe log name} {
+    global running failures
+    puts -nonewline $log [read $pipe]
+    if {[eof $pipe]} {
+        fconfigure $pipe -blocking 1
+        if {[catch {close $pipe} message] && [lindex $::errorCode 0] ne "NONE"} {
+            lappend failures "$name ($message)"
+        }
+        close $log
+        incr running -1
+    }
+}
+
+cd $folder
+set names {}
+for {set part 0} {$part < $parts} {incr part} {
+    set end [write_deck $part [expr {$part * $codes_per_part}]]
+    lappend names part$part
+}
+run_parts $names $jobs
 
 set frequencies {}
-for {set code 0} {$code < 64} {incr code} {
-    set from [expr {$start + $code * $slot + $settle}]
-    set to [expr {$start + ($code + 1) * $slot}]
-    if {[catch {clock::window_frequency $rises $falls $from $to} frequency]} {
-        error "code $code: $frequency"
+foreach name $names {
+    set channel [open $name.log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*(error\M|fatal)|timestep too small} $line]} {
+            error "ngspice in $name: [string trim $line]; see $name.log"
+        }
     }
-    lappend frequencies $frequency
+    set table [clock::read_table $name.txt]
+    set times [dict get $table time]
+    if {[lindex $times end] < $end * 0.9999} {
+        error "$name: the run stopped at [lindex $times end] s; see $name.log"
+    }
+    set release [lindex [clock::crossings $times [dict get $table v_xdut.por] 1.2 fall] 0]
+    if {$release eq "" || $release > $start + $settle} {
+        error "$name: the ring was not released before the first code's window"
+    }
+    set ring [clock::difference [dict get $table v_xdut.outp] [dict get $table v_xdut.outn]]
+    set rises [clock::crossings $times $ring 0.0 rise]
+    set falls [clock::crossings $times $ring 0.0 fall]
+    for {set index 0} {$index < $codes_per_part} {incr index} {
+        set from [expr {$start + $index * $slot + $settle}]
+        set to [expr {$start + ($index + 1) * $slot}]
+        if {[catch {clock::window_frequency $rises $falls $from $to} frequency]} {
+            error "code [llength $frequencies]: $frequency"
+        }
+        lappend frequencies $frequency
+    }
 }
 
 dict for {name value} [clock::sweep_figures $frequencies] {
