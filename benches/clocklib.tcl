@@ -210,21 +210,18 @@ proc clock::search_rule {curve threshold} {
     return $code
 }
 
-# log-linear guess from codes 0, 32 and 63
-proc clock::estimate_code {f0 f32 f63 threshold} {
-    foreach value [list $f0 $f32 $f63] {
+# geometric guess from code 32 and the string's proxy steps (%) below and above it
+proc clock::estimate_code {f32 threshold below above} {
+    foreach value [list $f32 $threshold] {
         if {!([string is double -strict $value] && $value > 0 && $value < Inf)} {
             error "frequency '$value' is not a positive number"
         }
     }
-    if {!($f0 < $f32 && $f32 < $f63)} {
-        error "frequencies $f0, $f32, $f63 do not rise with the code"
+    if {!([string is double -strict $below] && $below > 0 && [string is double -strict $above] && $above > 0)} {
+        error "steps '$below' and '$above' must be positive"
     }
-    if {$threshold < $f32} {
-        set code [expr {32 * log($threshold / $f0) / log($f32 / $f0)}]
-    } else {
-        set code [expr {32 + 31 * log($threshold / $f32) / log($f63 / $f32)}]
-    }
+    set step [expr {$threshold < $f32 ? $below : $above}]
+    set code [expr {32 + log($threshold / $f32) / log(1 + $step / 100.0)}]
     return [expr {max(0, min(63, int(floor($code))))}]
 }
 

@@ -9,18 +9,6 @@ set target 2.0
 set threshold [expr {$target * 1.004}]
 set temperatures {-40 -7 27 60 93 125}
 
-proc top_level {root} {
-    set channel [open [file join $root spice bunsen_clock.spice]]
-    set kept {}
-    foreach line [split [read $channel] "\n"] {
-        if {![string match -nocase ".include*" $line]} {
-            lappend kept $line
-        }
-    }
-    close $channel
-    return [join $kept "\n"]
-}
-
 proc bench_body {} {
     # vdd rises from zero in 1 us in every run, so each starts from the reset that por holds
     return {
@@ -46,14 +34,26 @@ xload clk 0 cap_cmim w=11.5u l=11.5u
 }
 }
 
+# a run that ends a span after por falls; the span holds six ring periods
+proc stopped_run {span} {
+    return [list "stop when v(xdut.por) > 1.5" "tran 2n 14u" "delete all" \
+        "stop when v(xdut.por) < 1.2" "resume" "delete all" \
+        "let run_target = time\[length(time)-1\] + $span" "stop when time > \$&run_target" "resume" "delete all"]
+}
+
+# codes below 16 run down to 1.2 MHz at slow, the others stay above 1.55 MHz
+proc span {code} {
+    expr {$code < 16 ? 5.4e-6 : 4.2e-6}
+}
+
 # one ngspice session; each run is {name supply temperature code}
 proc simulate {session runs} {
     global env root folder
     set lines [list "* trim session $session" \
         ".include \"$env(SIGNOFF_HEADER)\"" \
         ".include \"$env(SIGNOFF_NETLIST)\"" \
-        [top_level $root] [bench_body] \
-        ".control" "save clk xdut.por" "set wr_singlescale" "set wr_vecnames" \
+        [clock::top_level $root] [bench_body] \
+        ".control" "save xdut.por xdut.outp xdut.outn" "set wr_singlescale" "set wr_vecnames" \
         "let core_level = @vcore\[dc\]"]
     foreach run $runs {
         lassign $run name supply temperature code
@@ -62,14 +62,14 @@ proc simulate {session runs} {
         for {set bit 0} {$bit < 6} {incr bit} {
             lappend alters [expr {($code >> $bit) & 1 ? "alter vbit$bit dc=\$&core_level" : "alter vbit$bit dc=0"}]
         }
-        lappend lines {*}$alters "tran 2n 12u"
+        lappend lines {*}$alters {*}[stopped_run [span $code]]
         # a run that stops with a time step too small is repeated once with half the
         # relative tolerance; reset restores the deck's options and sources, so the
         # temperature and the code are set again
-        lappend lines "let run_end = time\[length(time)-1\]" "if run_end lt 11.99e-6" \
+        lappend lines "let run_end = time\[length(time)-1\]" "if run_end lt run_target" \
             "echo \"retry $name: stopped at \$&run_end s, repeated with reltol=5e-4\"" \
-            "destroy" "reset" "option temp=$temperature reltol=5e-4" {*}$alters "tran 2n 12u" "end"
-        lappend lines "wrdata $name.txt v(clk) v(xdut.por)" "rusage time" "destroy"
+            "destroy" "reset" "option temp=$temperature reltol=5e-4" {*}$alters {*}[stopped_run [span $code]] "end"
+        lappend lines "wrdata $name.txt v(xdut.por) v(xdut.outp) v(xdut.outn)" "rusage time" "destroy"
     }
     lappend lines ".endc" ".end"
     set deck [file join $folder $session.sp]
@@ -109,16 +109,16 @@ proc simulate {session runs} {
         set name [lindex $run 0]
         set table [clock::read_table [file join $folder $name.txt]]
         set times [dict get $table time]
-        if {[lindex $times end] < 11.99e-6} {
-            error "$name: the run stopped at [lindex $times end] s; see $log"
-        }
         set release [lindex [clock::crossings $times [dict get $table v_xdut.por] 1.2 fall] 0]
         if {$release eq ""} {
             error "$name: the ring was never released"
         }
-        set half [expr {$env(SIGNOFF_VDD_CORE) / 2.0}]
-        set rises [clock::crossings $times [dict get $table v_clk] $half rise]
-        set falls [clock::crossings $times [dict get $table v_clk] $half fall]
+        if {[lindex $times end] < $release + 0.999 * [span [lindex $run 3]]} {
+            error "$name: the run stopped at [lindex $times end] s; see $log"
+        }
+        set ring [clock::difference [dict get $table v_xdut.outp] [dict get $table v_xdut.outn]]
+        set rises [clock::crossings $times $ring 0.0 rise]
+        set falls [clock::crossings $times $ring 0.0 fall]
         dict set found $name [lindex [clock::frequency_duty $rises $falls $release 3 5] 0]
     }
     return $found
@@ -128,11 +128,10 @@ cd $folder
 
 # trim at 3.3 V, 27 C
 set curve [dict create]
-set result [simulate trim_ends {{code0 3.3 27 0} {code32 3.3 27 32} {code63 3.3 27 63}}]
-foreach code {0 32 63} {
-    dict set curve $code [dict get $result code$code]
-}
-set code [clock::estimate_code [dict get $curve 0] [dict get $curve 32] [dict get $curve 63] $threshold]
+# code 32 and the string's proxy steps give the first code
+set result [simulate trim_centre {{code32 3.3 27 32}}]
+dict set curve 32 [dict get $result code32]
+set code [clock::estimate_code [dict get $curve 32] $threshold 0.844 0.736]
 
 # neighbours until the code is the last one at or below the threshold
 set session 0

@@ -140,23 +140,27 @@ test search-rule-missing {a curve without the codes that the search visits must 
     clock::search_rule {0 1.5 1 1.6} 2.0
 } -returnCodes error -match glob -result {*no frequency at code 32}
 
-test estimate-code-geometric {the estimate lands within one code of the rule} -body {
-    set curve [dict create]
-    for {set code 0} {$code < 64} {incr code} {
-        dict set curve $code [expr {1.7 * pow(1.008, $code)}]
+test estimate-code-geometric {the estimate lands within one code of the rule on either side of code 32} -body {
+    set found {}
+    foreach base {1.5 1.7 1.9} {
+        set curve [dict create]
+        for {set code 0} {$code < 64} {incr code} {
+            dict set curve $code [expr {$base * pow(1.0083, min($code, 32)) * pow(1.0075, max($code - 32, 0))}]
+        }
+        set rule [clock::search_rule $curve 2.008]
+        set estimate [clock::estimate_code [dict get $curve 32] 2.008 0.844 0.736]
+        lappend found [expr {abs($estimate - $rule) <= 1}]
     }
-    set rule [clock::search_rule $curve 2.008]
-    set estimate [clock::estimate_code [dict get $curve 0] [dict get $curve 32] [dict get $curve 63] 2.008]
-    expr {abs($estimate - $rule) <= 1}
-} -result 1
+    set found
+} -result {1 1 1}
 
-test estimate-code-falling {a curve that falls with the code must fail} -body {
-    clock::estimate_code 2.5 2.0 1.6 2.008
-} -returnCodes error -match glob -result {*do not rise*}
+test estimate-code-no-step {a step that is not positive must fail} -body {
+    clock::estimate_code 2.0 2.008 0.844 -0.736
+} -returnCodes error -match glob -result {*must be positive}
 
 test estimate-code-garbled {a frequency that is no number must fail} -body {
-    clock::estimate_code 1.6 nan 2.5 2.008
-} -returnCodes error -match glob -result {*not a positive number}
+    clock::estimate_code 2,0 2.008 0.844 0.736
+} -returnCodes error -match glob -result {*is not a positive number}
 
 test worst-error-both-orders {the larger error is found in either order} -body {
     list [near [clock::worst_error_pct {1.9 2.06} 2.0] 5.0 1e-9] [near [clock::worst_error_pct {2.06 1.9} 2.0] 5.0 1e-9] \
