@@ -31,8 +31,8 @@ proc bit_wave {bit first count level} {
     return "pwl([join $points { }])"
 }
 
-proc write_deck {part first} {
-    global env root folder start slot codes_per_part
+proc write_deck {part first count} {
+    global env root folder start slot
     set level $env(SIGNOFF_VDD_CORE)
     set lines [list "* trim sweep part $part" \
         ".include \"$env(SIGNOFF_HEADER)\"" \
@@ -43,9 +43,9 @@ proc write_deck {part first} {
         "vcore core 0 $level" \
         "rcore core vdd_core 1"]
     for {set bit 0} {$bit < 6} {incr bit} {
-        lappend lines "vbit$bit bit$bit 0 [bit_wave $bit $first $codes_per_part $level]" "rtrim$bit bit$bit trim$bit 1k"
+        lappend lines "vbit$bit bit$bit 0 [bit_wave $bit $first $count $level]" "rtrim$bit bit$bit trim$bit 1k"
     }
-    set end [expr {$start + $codes_per_part * $slot}]
+    set end [expr {$start + $count * $slot}]
     lappend lines "xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock" \
         "xload clk 0 cap_cmim w=11.5u l=11.5u" \
         ".control" "save xdut.por xdut.outp xdut.outn" "tran 2n $end" \
@@ -92,16 +92,22 @@ proc part_output {pipe log name} {
     }
 }
 
+# the ring still drifts by about 0.02 % at fast a few periods after its release, so every
+# run but the first starts one code early and drops that code's slot
 cd $folder
 set names {}
+set ends {}
+set skips {}
 for {set part 0} {$part < $parts} {incr part} {
-    set end [write_deck $part [expr {$part * $codes_per_part}]]
+    set skip [expr {$part > 0}]
+    lappend ends [write_deck $part [expr {$part * $codes_per_part - $skip}] [expr {$codes_per_part + $skip}]]
     lappend names part$part
+    lappend skips $skip
 }
 run_parts $names $jobs
 
 set frequencies {}
-foreach name $names {
+foreach name $names end $ends skip $skips {
     set channel [open $name.log]
     set text [read $channel]
     close $channel
@@ -122,7 +128,7 @@ foreach name $names {
     set ring [clock::difference [dict get $table v_xdut.outp] [dict get $table v_xdut.outn]]
     set rises [clock::crossings $times $ring 0.0 rise]
     set falls [clock::crossings $times $ring 0.0 fall]
-    for {set index 0} {$index < $codes_per_part} {incr index} {
+    for {set index $skip} {$index < $codes_per_part + $skip} {incr index} {
         set from [expr {$start + $index * $slot + $settle}]
         set to [expr {$start + ($index + 1) * $slot}]
         if {[catch {clock::window_frequency $rises $falls $from $to} frequency]} {
