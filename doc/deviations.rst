@@ -10,13 +10,137 @@ Proxy steps differ below and above code 32
    The plan grades the string for near-geometric steps of 0.80 %. The string is graded for 0.844 % steps below code 32 and 0.736 % above, because the ring's own steps at the fast corner are smaller below code 32 and the fast range below code 32 came out at 19.6 % with one step for all codes (doc/failures.rst).
 
 Frequency runs start from power-up
-   The architecture starts a frequency run from the operating point with the ring in reset. ngspice found no operating point of the whole circuit at 60 C, so every frequency run starts with vdd rising from 0 V in 1 us, and por holds the ring in its reset until the regulator and the two bias loops have settled (doc/verification.rst). The release comes at up to 7.1 us (slow process at 125 C), so a clock run lasts 11 us and a trim run 12 us instead of 6 us.
+   The architecture starts a frequency run from the operating point with the ring in reset. ngspice found no operating point of the whole circuit at 60 C, so every frequency run starts with vdd rising from 0 V in 1 us, and por holds the ring in its reset until the regulator and the two bias loops have settled (doc/verification.rst). The release comes at up to 7.1 us (slow process at 125 C). A run ends a fixed span after por falls, which ngspice's stop conditions find during the transient: 4.2 us (six ring periods down to 1.55 MHz) at code 16 and above, and 5.4 us (down to 1.2 MHz) below code 16 and in the supply bench. A run whose span holds too few periods fails.
+
+Periods from the ring's differential output
+   The frequency is read on v(xdut.outp) - v(xdut.outn), the buffer output of the ring, whose zero crossings are slow and smooth, and the duty cycle on clk at half of vdd_core. With the 2 ns largest step, single periods of clk scatter by 0.045 % (standard deviation) at code 0 and tt against 0.018 % on the ring output, and by 0.0035 % for both at code 32. The supply change at tt fell from 0.016 % to 0.0032 % with this reading, from the same runs, because the clk reading's own scatter was larger than the change.
 
 CPU of a frequency run
-   The longer runs and the 2 ns largest step, which the integration needs (a 5 ns step failed at code 63), take 37 s to 91 s of analysis per clock run (50 s at tt) against the plan's 30 s, and the slow trim sweep takes 1639 s, over the 20 minutes that the plan allows one run. The whole sign-off run kept to 42 minutes and 192 minutes of CPU on 8 cores. The CPU of every bench is in README.md, and the overrun stands in signoff/pending (runtime).
+   Every simulation uses KLU, which gave the same figures on the clock bench at tt and on the three loop benches (phase margins within 0.001 degree). The largest step stays at 2 ns. With 5 ns, three of the six supply runs at tt stopped with a time step too small at vdd (at 4.8 us, 5.3 us and 11.7 us), and with 10 ns the clock deck at tt stopped at its release, so the 2.6 times shorter analysis of the 5 ns step cannot be had until that failure is understood (doc/failures.rst). The CPU of every bench is in README.md.
 
 Trim sweep slot of 3.3 us
    The plan steps the code every 2 us. The replica loop was still moving about 2 us after a tap change at the slow corner, so each slot waits 1.5 us, and the count window of 1.8 us must hold two rising edges at the slow corner's lowest codes (1.3 MHz), so each slot is 3.3 us.
 
+Trim sweep in four runs
+   One transient of all 64 codes took 1639 s to 1966 s at slow, over the 10 minutes allowed for one run. The sweep is a command bench that runs codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63 as four transients side by side, each with its own power-up and its first code held through it. The ring's frequency still moves by about 0.02 % in the first slot after the release at fast, which showed as steps 0.02 % too large into codes 16, 32 and 48 and too small out of them. Every run but the first therefore starts one code early and drops that slot, so that each code from 16 on is counted after a code change, as in the single transient. The power-ups and the repeated codes add 14 % to the simulated time.
+
+Trim search from code 32
+   The trim bench used to run codes 0, 32 and 63 and interpolate. It now runs code 32 alone and takes the first code from the string's proxy steps (0.844 % below code 32 and 0.736 % above), and the search through the neighbours then finds the code as before.
+
+Runts counted against a quarter period
+   A start-up pulse of clk counts as a runt when it is shorter than a quarter of the settled period, half of a settled high or low time. Half of a period would count every healthy high pulse, since the duty cycle is 49.3 %.
+
 Trim rule
    The trim bench keeps the last code at or below 2.008 MHz, 2.00 MHz plus half a step, instead of the code nearest to 2.00 MHz, so that it trims as the trim logic will (design review R2-2).
+
+Figures of the faster benches
+-----------------------------
+
+The figures below come from the schematic. Before is the sign-off run of commit eca8f9a, except the clock bench at tt, which is the old deck run again (build/speed/clock_base). After is ``signoff sim`` at one corner in build/speed/. The trim sweep's clk column reads the same new runs in the old way, on clk edges, and trim_step at slow (0.898 % against 0.892 %) and trim_down at fast (20.484 % against 20.48 %) did not move beyond the scatter of their reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+     - After, read on clk
+   * - clock.freq_mhz
+     - tt
+     - 2.053856
+     - 2.053869
+     -
+   * - clock.duty_pct
+     - tt
+     - 49.299
+     - 49.292
+     -
+   * - clock.idd_ua
+     - tt
+     - 125.15
+     - 125.16
+     -
+   * - supply.change_pct
+     - tt
+     - 0.016
+     - 0.0032
+     - 0.0164
+   * - trim.freq_mhz (code)
+     - tt
+     - 2.0043 (29)
+     - 2.0042 (29)
+     -
+   * - trim.temp_error_pct
+     - tt
+     - 0.72
+     - 0.7065
+     -
+   * - trim.temp_error_pct
+     - fast
+     - 1.76 (code 2)
+     - 1.7644 (code 2)
+     -
+   * - trim.untrimmed_error_pct
+     - fast
+     - 0.41
+     - 0.448
+     -
+   * - trimsweep.step_max_pct
+     - tt
+     - 0.835
+     - SWEEP_TT_S
+     -
+   * - trimsweep.step_max_pct
+     - slow
+     - 0.892
+     - 0.8723
+     - 0.898
+   * - trimsweep.down_pct
+     - slow
+     - 23.86
+     - 23.878
+     - 23.905
+   * - trimsweep.step_max_pct
+     - fast
+     - 0.737
+     - 0.7323
+     - 0.756
+   * - trimsweep.down_pct
+     - fast
+     - 20.48
+     - 20.484
+     - 20.504
+   * - startup.valid_us
+     - tt
+     - 4.09
+     - 4.0886
+     -
+
+The clk readings of the sweeps come from the first split runs (build/speed/trimsweep_slow and trimsweep_fast), before each later run started one code early. At fast that first split put steps of 0.756 % and 0.742 % at the part boundaries into codes 32 and 16, which the clk reading shares, so the clk column there includes that error too. On the ring's output the steps below code 32 at slow rise smoothly from 0.841 % to 0.873 %, where clk edges scatter them between 0.81 % and 0.90 %, so trim_step at slow is now 0.872 % with its scatter well below the 0.028 % left to the limit. The two split runs at slow, with and without the repeated codes, gave 0.8734 % and 0.8723 % and the same 23.878 % below code 32.
+
+The clock bench also prints the ripple of vreg over the measured periods and its share of the distance from the mean of vreg to the rail-good threshold, where fb_good equals ref_top. The start-up bench prints the count of clk pulses shorter than a quarter of the settled period before the clock is valid, and the time clk spends above half of vdd_core while por is above half of vreg, once vreg is within 10 % of its final level. No row reads them yet. The start-up bench's 10 us ramp shows no runt at any corner, but on the clock bench's 1 us ramp at tt clk falls at 0.975 us and rises again at 1.025 us, a 50 ns low pulse that the clock bench does not count. From ``signoff sim`` in build/speed/ (clock_stop, clock_slow, clock_fast, startup_new, startup_slow, startup_fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - clock.vreg_ripple_mv
+     - 76.04
+     - 89.44
+     - 60.97
+   * - clock.vreg_ripple_share
+     - 1.085
+     - 1.227
+     - 0.891
+   * - startup.clk_runts
+     - 0
+     - 0
+     - 0
+   * - startup.clk_high_in_reset_ns
+     - 3649
+     - 3896
+     - 3544

@@ -82,6 +82,21 @@ The same run took 41 min 57 s on 8 cores and 191.6 min of CPU (user time of its 
 
 A second whole run of the same circuit and benches (commit dee4159, which changed only text) took 50 min 55 s and 239.0 min of CPU, with every bench's analysis 25 % to 40 % slower on the same machine (slow trim sweep 1966 s, trim 854 s to 1017 s a run), so the figures above vary with the machine's speed by that much. The slow trim sweep, a single run of 27 to 33 minutes, is over the architecture's 20 minutes for one run, the second run was over its 45 minutes, and its CPU came within 1 minute of the 4 hours; these stand in signoff/pending (runtime). A third run (commit 6c2abe1, text only changed again) took 48 min 45 s and 243.6 min of CPU, over both the 45 minutes and the 4 hours.
 
+The benches have changed since, and no whole sign-off run of the new ones has been made. Every simulation now uses KLU. A frequency run ends 4.2 us after por falls (5.4 us below code 16 and in the supply bench) instead of at a fixed 11 or 12 us, and periods are read on the ring's differential output. The trim sweep is four runs of 16 codes side by side, and the trim search starts from code 32 alone. The largest step stays at 2 ns, because a 5 ns step stopped three of the six supply runs at tt (doc/failures.rst). Analysis time of each changed bench at one corner, from `signoff sim signoff/bunsen_clock.toml BENCH --corner CORNER --samples 0` runs in build/speed/, not from a sign-off run:
+
+| Bench | Corner | Runs | Analysis time (s) |
+|---|---|---|---|
+| trim | tt | 13 in 3 sessions | 498 |
+| trim | fast | 17 in 5 sessions | 557 |
+| trimsweep | slow | 4, one at a time | 981 (215 to 278 each) |
+| trimsweep | fast | 4, one at a time | 1136 (240 to 316 each) |
+| clock | tt, slow, fast | 1 each | 38, 41, 30 |
+| supply | tt | 6 | 220 |
+| startup | tt, slow, fast | 1 each | 99, 121, 135 |
+| reg_loop, tpc_loop, replica_loop | tt | 3 each | 13.5 (1.7, 5.6, 6.2) |
+
+These runs shared the machine with other simulations (load average 6 to 11 on 8 cores), which slows every run, and the four sweep runs took about 300 s each when three of them ran side by side. The old clock deck and the new one, run side by side, took 56.4 s and 38.4 s, so the new clock run needs 32 % less analysis (the old deck alone, with little other load, took 46.7 s). No sweep run is longer than 6 minutes, against 27 to 33 minutes for the single transient. Scaled from the sign-off run of eca8f9a by the measured shares, the full-circuit benches would still need about 125 minutes of CPU over all corners and samples, against the 50 minutes aimed for, so the overrun stays an open item (runtime in signoff/pending).
+
 ## Use
 
 Two commands do the whole set-up on a fresh machine with the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk). Each installs make's missing tools (Tcl, ngspice, git) from Debian's packages first.
