@@ -89,7 +89,7 @@ The figures below come from the schematic. Before is the sign-off run of commit 
    * - trimsweep.step_max_pct
      - tt
      - 0.835
-     - SWEEP_TT_S
+     - 0.8207
      -
    * - trimsweep.step_max_pct
      - slow

@@ -70,7 +70,7 @@ A planted fault that was not caught
    The first planted start-up fault moved the kick onto the cascode gate, where the regulator still started within the limit. The fault now connects the kick to the wrong mirror gate, which is a slip of the same kind that the reg_start bench catches at tt and slow.
 
 Time step too small with KLU and a 5 ns step
-   With KLU and a 5 ns largest step, three of the six supply runs at tt stopped with a time step too small at vdd (4.8 us, 5.3 us and 11.7 us), and the clock deck at tt with a 10 ns step stopped at 4.96 us, at the ring's first edges after por fell. At -40 C and code 32 the same deck with a 5 ns step stopped at 5.57 us, as the trim bench's runs did with 2 ns. In the last accepted points before the stop, outp and outn of the ring's buffer switch by 0.8 V in 10 ns while both comparators of the converter switch, and the failed Newton iterations drive every rsil unit of the tap string past its jmax. The 10 ns stop at tt stayed with linear resistors in place of the kit's rsil, rhigh and rppd, with the shorted PMOS dummies of bias_core removed, with vdd fed through 1 mohm or decoupled by 15 pF, with plain capacitors in place of cap_cmim and its 55 mohm series resistor, with the sparse solver instead of KLU, with trapezoidal integration or gear of order 2, and with abstol=1e-11, chgtol=1e-12, trtol=50, itl4=100 or gmin=1e-10. Without the converter it stopped at 13.2 us instead, and reltol=5e-4 moved it from 4.96 us to 5.70 us. The step falls to 1e-20 s before the run stops, so the Newton iteration, not the truncation error, fails. The device where the iteration fails is not found, so every full-circuit run keeps the 2 ns step.
+   With KLU and a 5 ns largest step, three of the six supply runs at tt stopped with a time step too small at vdd (4.8 us, 5.3 us and 11.7 us), and the clock deck at tt with a 10 ns step stopped at 4.96 us, at the ring's first edges after por fell. At -40 C and code 32 the same deck with a 5 ns step stopped at 5.57 us, as the trim bench's runs did with 2 ns. In the last accepted points before the stop, outp and outn of the ring's buffer switch by 0.8 V in 10 ns while both comparators of the converter switch, and the failed Newton iterations drive every rsil unit of the tap string past its jmax. The 10 ns stop at tt stayed with linear resistors in place of the kit's rsil, rhigh and rppd, with the shorted PMOS dummies of bias_core removed, with vdd fed through 1 mohm or decoupled by 15 pF, with plain capacitors in place of cap_cmim and its 55 mohm series resistor, with the sparse solver instead of KLU, with trapezoidal integration or gear of order 2, and with abstol=1e-11, chgtol=1e-12, trtol=50, itl4=100 or gmin=1e-10. Without the converter it stopped at 13.2 us instead, and reltol=5e-4 moved it from 4.96 us to 5.70 us. The step falls to 1e-20 s before the run stops, so the Newton iteration, not the truncation error, fails. The node that ngspice names is not the cause: with vdd fed straight from its source the 10 ns run stopped naming vdd_core, and with vdd_core fed straight too it named trim5, the next node of the netlist. The iteration therefore fails at every node at once, as when a device returns a value that is not a number or far out of range, which fits the jmax warnings of the string. The device where the iteration fails is not found, so every full-circuit run keeps the 2 ns step.
 
 No operating point of the whole circuit
    The operating point of the whole circuit at code 32 fails in gmin stepping with a singular matrix at nodes of the tap string (an rsil unit's internal node, tap38, r34_mid) and at an internal node of a ring tail transistor, then in source stepping. With por held at 2.4 V by .ic the point converged at 60 C but not at 27 C, and with por and vreg both held it converged at 27 C, and with a 5 ns step the ring then ran at 2.05290 MHz against 2.05291 MHz from power-up. A start that converges at some temperatures only would void runs at random, so the frequency runs still start from power-up.

@@ -88,6 +88,7 @@ The benches have changed since, and no whole sign-off run of the new ones has be
 |---|---|---|---|
 | trim | tt | 13 in 3 sessions | 498 |
 | trim | fast | 17 in 5 sessions | 557 |
+| trimsweep | tt | 4, two at a time | 1158 (267 to 307 each) |
 | trimsweep | slow | 4, one at a time | 981 (215 to 278 each) |
 | trimsweep | fast | 4, one at a time | 1136 (240 to 316 each) |
 | clock | tt, slow, fast | 1 each | 38, 41, 30 |
