@@ -13,6 +13,7 @@ set settle 1.5e-6
 set edge 20e-9
 set parts 4
 set codes_per_part 16
+# runs at once, all of them unless SWEEP_JOBS asks for fewer
 set jobs [expr {[info exists env(SWEEP_JOBS)] ? $env(SWEEP_JOBS) : $parts}]
 
 # bit held at the first code through power-up, then one code a slot
