@@ -74,3 +74,6 @@ Time step too small with KLU and a 5 ns step
 
 No operating point of the whole circuit
    The operating point of the whole circuit at code 32 fails in gmin stepping with a singular matrix at nodes of the tap string (an rsil unit's internal node, tap38, r34_mid) and at an internal node of a ring tail transistor, then in source stepping. With por held at 2.4 V by .ic the point converged at 60 C but not at 27 C, and with por and vreg both held it converged at 27 C, and with a 5 ns step the ring then ran at 2.05290 MHz against 2.05291 MHz from power-up. A start that converges at some temperatures only would void runs at random, so the frequency runs still start from power-up.
+
+Impact ionization behind the stopped runs
+   The stopped runs come from the impact-ionization current of the kit's sg13_hv PSP models (swimpact=1 in sg13g2_moshv_parm.lib). With a copy of the kit's model cards that sets swimpact=0 for both device types, and nothing else changed, every case that had stopped ran through: the clock deck with a 10 ns step at 27 C and at 60 C, the -40 C case with a 5 ns step, and all six supply runs at tt with a 5 ns step. With swimpact=0 for NMOS only or for PMOS only, the 10 ns run still stopped, at 5.2 us and 10.8 us. Switching the term off is no fix, because it moves the frequency by about 0.1 % (code 0 at tt, 1.58651 MHz against 1.58793 MHz, and code 32 at -40 C, 2.04282 MHz against 2.04441 MHz), so the substrate current of some devices biased near 3 V carries a share of a bias current. The devices whose impact-ionization current fails the iteration are not found. Every bench keeps the kit's models and the 2 ns step, and the trim bench keeps its repeat with reltol=5e-4.
