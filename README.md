@@ -92,7 +92,7 @@ The benches have changed since, and no whole sign-off run of the new ones has be
 | trimsweep | slow | 4, one at a time | 981 (215 to 278 each) |
 | trimsweep | fast | 4, one at a time | 1136 (240 to 316 each) |
 | clock | tt, slow, fast | 1 each | 38, 41, 30 |
-| supply | tt | 6 | 220 |
+| supply | tt, slow, fast | 6 each | 220, 222, 251 |
 | startup | tt, slow, fast | 1 each | 99, 121, 135 |
 | reg_loop, tpc_loop, replica_loop | tt | 3 each | 13.5 (1.7, 5.6, 6.2) |
 
