@@ -18,7 +18,7 @@ xcore vdd vreg vss i_cp i_bias code5 code4 code3 code2 code1 code0
 
 xring vreg vss vctrl vcs por outp outn ring
 
-xconverter vreg vdd_core vss i_cmp outp outn clk converter
+xconverter vreg vdd_core vss i_cmp outp outn por clk converter
 
 * trim inputs up to vreg
 xshift5 vreg vdd_core vss trim5 code5 code_b5 level_up

@@ -49,20 +49,24 @@ xmb2c i_bias bm_ncas ib_b vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u
 xmb2 ib_b bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * error amplifier
-* 4 uA tail, pair gm near 40 uS
+* 8 uA tail, so the loop crosses near 3 MHz and vreg holds 2 % on a 1 us supply step
 xmt1c ea_tail bm_ncas ea_ta vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmt1 ea_ta bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmt2c ea_tail bm_ncas ea_tb vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmt2 ea_tb bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmt3c ea_tail bm_ncas ea_tc vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmt3 ea_tc bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmt4c ea_tail bm_ncas ea_td vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmt4 ea_td bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmi1 ea_diode fb ea_tail vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmi2 pass_gate vref ea_tail vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xml1 ea_diode ea_diode vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xml2 pass_gate ea_diode vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * miller compensation
-* 3.7 pF puts the crossover near 1 MHz, well below the vreg pole at 120 uA
-xcc pass_gate comp_mid cap_cmim w=50u l=50u
-xrz comp_mid vreg vss rppd w=1u l=10u
+* 1.8 pF with a 20 kohm zero resistor keeps 70 degrees at a 3 MHz crossover
+xcc pass_gate comp_mid cap_cmim w=35u l=35u
+xrz comp_mid vreg vss rppd w=1u l=80u
 
 * pass device and decoupling
 * 0.6 V dropout at 3.0 V with 200 uA and the ring's peaks
@@ -71,9 +75,10 @@ xcdec1 vreg vss cap_cmim w=70u l=70u
 xcdec2 vreg vss cap_cmim w=70u l=70u
 
 * divider
-* about 3 uA, vreg = 1.206 vref; xrg places fb_good 3 % above fb
-xrt vreg_fb fb_good vss rhigh w=1u l=88u
-xrg fb_good fb vss rhigh w=1u l=15u
+* about 3 uA, vreg = 603/500 vref; rail bad below 0.901 of it (fb_good), good again above 0.951 (fb_release)
+xrt vreg_fb fb_good vss rhigh w=1u l=48u
+xrg fb_good fb_release vss rhigh w=1u l=29u
+xrh fb_release fb vss rhigh w=1u l=26u
 xrb1 fb div1 vss rhigh w=1u l=100u
 xrb2 div1 div2 vss rhigh w=1u l=100u
 xrb3 div2 div3 vss rhigh w=1u l=100u
@@ -111,22 +116,32 @@ xmco3 i_cmp cm_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u
 xmco4 i_cmp cm_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmco5 i_cmp cm_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* rail-good threshold select
+* the lower tap while por is asserted gives 5 % of hysteresis; gates only, so the taps stay exact
+xmsg1 fb_good por_n2 rg_in vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsg2 fb_good por rg_in vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsr1 fb_release por rg_in vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsr2 fb_release por_n2 rg_in vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * rail-good comparator
 * the first stage only swings down to its tail near 1.1 V, so a pmos
 * second stage makes the logic level; it is held off whenever vreg is low
 xmgtc rg_tail bm_ncas rg_ta vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmgt rg_ta bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmg1 rg_out fb_good rg_tail vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmg1 rg_out rg_in rg_tail vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmg2 rg_diode ref_top rg_tail vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmgl1 rg_diode rg_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmgl2 rg_out rg_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmgq good rg_out vreg vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmgs good bm_ngate vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* rail-bad filter: xmgs pulls good down at about 0.13 uA, so good must stay low about 1 us
+* before por asserts, while a good rail recharges xcgood at once and a train of dips never adds up
+xcgood good vss cap_cmim w=8u l=8u
 xmgn not_good good vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmgp not_good good vreg vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * por delay
-* about 0.13 uA, a copy of i_cp, into 0.4 pF gives 3 to 4 us
+* about 0.13 uA, a copy of i_cp, into 0.4 pF gives 3 to 4 us of rail-good before release
 xmdb dly_src cp_gate vreg vreg sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmds delay not_good dly_src vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmdr delay not_good vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -147,6 +162,8 @@ xw5 ref_top vss cparasitic c=4f
 xw6 vref vss cparasitic c=3f
 xw7 fb vss cparasitic c=3f
 xw8 fb_good vss cparasitic c=3f
+xw21 fb_release vss cparasitic c=3f
+xw22 rg_in vss cparasitic c=2f
 xw9 ea_tail vss cparasitic c=3f
 xw10 ea_diode vss cparasitic c=3f
 xw11 pass_gate vss cparasitic c=5f
