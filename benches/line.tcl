@@ -19,6 +19,22 @@ proc line::interval_extremes {starts ends} {
     return [list $shortest $longest]
 }
 
+# first time after start that the signal leaves its value at start by more than the tolerance
+proc line::departure {times values start tolerance} {
+    set level ""
+    foreach time $times value $values {
+        if {$time < $start} {
+            continue
+        }
+        if {$level eq ""} {
+            set level $value
+        } elseif {abs($value - $level) > $tolerance} {
+            return $time
+        }
+    }
+    return ""
+}
+
 proc line::figures {times clk vdd vreg por level} {
     set por_level [expr {[lindex $vreg end] / 2.0}]
     set release [lindex [clock::crossings $times $por $por_level fall] 0]
@@ -27,19 +43,7 @@ proc line::figures {times clk vdd vreg por level} {
     }
 
     # settled window from the third rising edge after the release to the first step
-    set top ""
-    set step ""
-    foreach time $times value $vdd {
-        if {$time < $release} {
-            continue
-        }
-        if {$top eq ""} {
-            set top $value
-        } elseif {abs($value - $top) > 0.05} {
-            set step $time
-            break
-        }
-    }
+    set step [line::departure $times $vdd $release 0.05]
     if {$step eq ""} {
         error "vdd never stepped after the release"
     }
@@ -62,9 +66,11 @@ proc line::figures {times clk vdd vreg por level} {
     set falls [clock::after $falls $first]
     set end [lindex $times end]
     set longest [expr {max($end - [lindex $rises end], $end - [lindex $falls end])}]
+    set shortest Inf
     foreach edges [list $rises $falls] {
         foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
             set longest [expr {max($longest, $later - $earlier)}]
+            set shortest [expr {min($shortest, $later - $earlier)}]
         }
     }
     lassign [line::interval_extremes $rises $falls] high_min
@@ -85,6 +91,7 @@ proc line::figures {times clk vdd vreg por level} {
     return [dict create \
         freq_mhz [expr {1e-6 / $settled}] \
         period_excess_pct [expr {100.0 * ($longest / $settled - 1)}] \
+        period_shortfall_pct [expr {100.0 * (1 - $shortest / $settled)}] \
         high_min_pct [expr {100.0 * $high_min / $settled}] \
         low_min_pct [expr {100.0 * $low_min / $settled}] \
         vreg_excursion_pct [expr {100.0 * $excursion / $mean}] \
@@ -95,7 +102,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set table [clock::read_table [file join $env(SIGNOFF_DIR) line.txt]]
     set figures [line::figures [dict get $table time] [dict get $table v_clk] [dict get $table v_vdd] \
         [dict get $table v_xdut.vreg] [dict get $table v_xdut.por] [expr {$env(SIGNOFF_VDD_CORE) / 2.0}]]
-    foreach name {freq_mhz period_excess_pct high_min_pct low_min_pct vreg_excursion_pct} {
+    foreach name {freq_mhz period_excess_pct period_shortfall_pct high_min_pct low_min_pct vreg_excursion_pct} {
         puts [format "%s = %.4f" $name [dict get $figures $name]]
     }
     puts "por_asserts = [dict get $figures por_asserts]"

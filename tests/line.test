@@ -82,9 +82,15 @@ test unequal-duty {a 40 % clock gives 40 % high and 60 % low, not the reverse} -
     list [near [dict get $figures high_min_pct] 40.0 0.1] [near [dict get $figures low_min_pct] 60.0 0.1]
 } -result {1 1}
 
-test stretched-period {a low time twice as long gives a 50 % longer period} -body {
+test stretched-period {a low time twice as long gives a 50 % longer period, and none shorter} -body {
     set figures [scene long 7.1e-6]
-    list [near [dict get $figures period_excess_pct] 50.0 0.2] [near [dict get $figures low_min_pct] 50.0 0.1]
+    list [near [dict get $figures period_excess_pct] 50.0 0.2] [near [dict get $figures low_min_pct] 50.0 0.1] \
+        [near [dict get $figures period_shortfall_pct] 0.0 0.2]
+} -result {1 1 1}
+
+test shortened-period {a 50 ns high pulse splits a period into 100 ns and 400 ns} -body {
+    set figures [scene runt 7.1e-6]
+    list [near [dict get $figures period_shortfall_pct] 80.0 0.2] [near [dict get $figures period_excess_pct] 0.0 0.2]
 } -result {1 1}
 
 test runt-pulse {a 50 ns high pulse inside a high phase is 10 % of the period} -body {
