@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := clock clock_long trim trimsweep supply startup reg_start reg_loop tpc_loop replica_loop
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup build sim test check pending runtime $(BENCHES)
+.PHONY: all setup build sim test check pending runtime crossings rating $(BENCHES)
 
 all: build
 
@@ -35,6 +35,13 @@ runtime:
 pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+# outside sign-off: the blocks' shortest benches at the crossings, and the device rating at 3.6 V
+crossings: build
+	tclsh crossings/run.tcl 3
+
+rating: build
+	signoff sim tools/rating.toml rating --corner tt,slow,fast -j 3 --out build/rating
 
 # one bench at one corner: make trim CORNER=slow
 $(BENCHES): build

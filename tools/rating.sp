@@ -32,9 +32,11 @@ foreach code 0 63
     reset
   end
   tran 5n 13u
+  * a 5 ns grid keeps the table to a few hundred megabytes
+  linearize
   wrdata rating_{$code}.txt all
   rusage time
-  destroy
+  destroy all
 end
 .endc
 .end
