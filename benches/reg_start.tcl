@@ -3,8 +3,11 @@
 source [file join [file dirname [info script]] clocklib.tcl]
 
 # a rail outside this window never came up
-set rail_low 2.2
-set rail_high 2.7
+# vref is two nmos gate-source drops and a ptat drop, so the rail follows the nmos threshold from
+# 2.186 V (ff, wcs passives, 125 C) to 2.650 V (ss, bcs passives, 125 C); the window adds 3 % to both,
+# and the blocks on vreg need headroom that follows the same threshold
+set rail_low 2.12
+set rail_high 2.75
 
 foreach ramp {1us 1ms} {
     set table [clock::read_table [file join $env(SIGNOFF_DIR) reg_start_$ramp.txt]]

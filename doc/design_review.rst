@@ -72,3 +72,73 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - blocks freq_trimmed for a part trimmed by the logic
      - The search compares with 2.00 MHz plus half a step (0.4 %), and the trim bench picks its code by the same rule (the last code at or below 2.008 MHz). The logic's window must be at least 4096 periods.
      - tests/clocklib.test (search-rule-half-step), trim; the logic bench is not built yet
+
+Review of the changed plan
+--------------------------
+
+The first circuit lost its clock on a legal supply step (vdd from 3.6 V to 3.0 V in 1 us), because the rail-good comparator sat 3 % under vreg and por asserted at once. The change asserts por only below 0.901 of the regulated rail (fb_good, 555 of 603 divider units) and releases it above 0.951 (fb_release, 526 units), with a filter on the rail-bad path. The regulator's error amplifier runs at 8 uA with a 1.8 pF Miller capacitor and a 20 kohm zero resistor. The converter has a por input and holds clk low while por is asserted, and the converter and each level shifter feed their switching stages from a local branch of vreg. The changed plan was reviewed in the same way as the first one. The runs named below are schematic runs at the corner given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R3-1
+     - Both thresholds compare a tap of vreg with ref_top, and vreg follows vref, so on a slow ramp (1 ms) por releases once the regulator tracks, with vdd near 2.4 V to 2.5 V and the amplifiers on vdd short of headroom.
+     - function at start-up on slow ramps
+     - None yet. No row covers the clock below 3.0 V, and on the 10 us ramp por releases at 10.0 us, after vdd has reached 3.0 V (tt). A release term that needs vdd above about 2.7 V is open.
+     - startup at tt (release time); the slow ramp is not run with the whole circuit
+   * - R3-2
+     - A filter that discharges the por delay capacitor through a copy of the beta-multiplier current loses that current when vdd falls to about 1 V, so the delay stays charged and the next ramp starts with por released.
+     - blocks a reset on a re-ramp
+     - The filter moved to the good node (xcgood, 96 fF, pulled down by xmgs at about 0.13 uA), and the delay capacitor keeps the hard discharge of the first circuit. A dip to 1 V and back is still not run, and the delay capacitor then falls only as far as vreg lets it.
+     - line at tt, slow and fast (por_asserts 0); the interrupted ramp is open
+   * - R3-3
+     - A feed-forward capacitor from vdd to the pass gate together with a faster error amplifier could drop the regulator loop under 50 degrees.
+     - blocks reg_pm
+     - The feed-forward capacitor gave 47.5 degrees at fast and was dropped. The faster loop keeps 71.5 to 77.2 degrees at its 2.3 MHz to 4.0 MHz crossover.
+     - reg_loop at tt, slow and fast
+   * - R3-4
+     - On a 1 us step the loop must slew the pass gate through the Miller capacitor, so vreg lags by about the step's slope over the crossover frequency, and more decoupling does not help.
+     - costs margin
+     - The crossover rose from about 1 MHz to about 3 MHz. vreg stays within -3.5 % and +3.0 % on the 1 us steps (ripple included), against 9.9 % to the assert threshold.
+     - line at tt, slow and fast
+   * - R3-5
+     - A fast dip of vreg shortens periods, which a check of the longest period alone misses. Several dips in a row could add up in a filter that recovers slowly.
+     - costs margin
+     - The line bench also prints the shortest period (row line_shortfall, at most 5 %) and includes 100 ns steps. The good node recharges at once when the rail is good, so dips do not add up. The replica's hold capacitance is unchanged.
+     - line at tt, slow and fast
+   * - R3-6
+     - At ss with bcs passives the rail is 2.614 V, and the PMOS-input amplifiers on vdd, whose inputs hang from vreg, keep little drop for their tails at 3.0 V.
+     - costs margin
+     - The loop benches run at that crossing and show their margins. The tails' drain-source voltages are not printed, and no code change is run there.
+     - crossings (tpc_loop, replica_loop, clock at ss_bcs_cold and ss_bcs_hot)
+   * - R3-7
+     - Between about 2.3 V and 3.0 V of vdd the rail stays above the assert threshold, so the clock runs on while the amplifiers on vdd lose headroom.
+     - below the operating range
+     - None. The clock is specified from 3.0 V to 3.6 V, and the behaviour below is not run.
+     - not run
+   * - R3-8
+     - Comparator loads on vreg mirrored into stages on the local branch would skew one edge, and a local RC far shorter than the regulator's response cannot keep the converter's half-period load step off vreg.
+     - costs margin (duty)
+     - The comparator loads moved to the local branch with the stages that they drive. vreg ripple fell from 75 mV to 58 mV peak to peak, 24 % of the distance to the assert threshold. What remains is the regulator's answer to the converter's current, which changes with the clock phase.
+     - clock at tt (duty 50.21 %); a start-up run at tt with vreg, fb_good and ref_top saved
+   * - R3-9
+     - A NAND with the clock input on the upper NMOS at vdd_core of 1.08 V pulls down slowly and skews the rising edge of clk.
+     - costs margin (duty)
+     - enable, at the local rail's level, drives the upper NMOS and the clock path the lower one.
+     - clock at tt and at the crossings
+   * - R3-10
+     - If vdd comes up before vdd_core, the level shifters settle at random and the code changes when vdd_core arrives, with clk already enabled.
+     - start-up order
+     - None yet. Every bench raises vdd_core first, and the other order is not run.
+     - not run
+   * - R3-11
+     - The rail's window in reg_start did not follow the stated rule at its lower end, and no run covered the blocks at either end.
+     - costs margin
+     - The window is a setting of the reg_start post script, not a row. It is set from the rail measured at the crossings, with its reason beside it.
+     - reg_start at the crossings

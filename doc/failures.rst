@@ -68,3 +68,18 @@ Time step too small at -40 C in the trim bench
 
 A planted fault that was not caught
    The first planted start-up fault moved the kick onto the cascode gate, where the regulator still started within the limit. The fault now connects the kick to the wrong mirror gate, which is a slip of the same kind that the reg_start bench catches at tt and slow.
+
+por on a line step inside the supply range
+   Running at code 32, a fall of vdd from 3.6 V to 3.0 V in 1 us pulled vreg 7 % low, because the error amplifier had to slew the pass gate through its Miller capacitor with a crossover near 1 MHz. The rail-good comparator sat 3 % under vreg, so por asserted and held the ring for about 3.4 us at tt. The amplifier now runs at 8 uA with a 1.8 pF Miller capacitor and a 20 kohm zero resistor (crossover 2.3 MHz to 4.0 MHz), and por asserts only below 0.901 of the rail, after about 1 us, and releases above 0.951. The line bench shows no assertion at tt, slow and fast.
+
+A feed-forward capacitor that did not help
+   A capacitor from vdd to the pass gate was tried against the line dip. Once the loop makes the pass gate follow vdd, that capacitor carries no current, so the dip on the 1 us step stayed at 2.276 V (tt), and the extra gate capacitance took the phase margin to 47.5 degrees at fast. It was removed.
+
+Time step too small in the line bench at slow
+   With a 5 ns largest step and the default relative tolerance the line bench stopped at 12.76 us at slow, with vdd flat at 3.0 V. The same deck ran with reltol=1e-4 (125 s of analysis) and with a 2 ns step (101 s). The line bench and the rating deck use reltol=1e-4.
+
+clk high before the regulator starts
+   clk's buffer runs from vdd_core, which comes up before vreg, and with the vreg stages unpowered its input sat low, so clk was high from the first nanosecond and gave a runt as vreg rose. The converter's output stage is now a NAND of the clock path and an enable made from por on the local rail. The enable is low whenever vreg is absent, so clk is low from the start (start-up run at tt, no high sample before the release at 10.02 us).
+
+Ripple on vreg from the converter
+   The converter's push-pull mirror draws about 25 uA in one half of the period and little in the other, and the regulator answers that step with about 60 mV on vreg. A local RC branch (2 kohm and 3 pF) for the switching stages removes the edges but not the half-period step, so vreg still ripples 58 mV peak to peak at tt, 24 % of the distance to the assert threshold.
