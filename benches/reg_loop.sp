@@ -10,6 +10,10 @@ lbreak vreg vreg_fb 1e6
 cbreak vreg_fb inject 1
 vinject inject 0 dc 0 ac 1
 
+* the op starts with the rail-good latch released, as it runs; without it the op fell into a
+* state with a dead error-amplifier tail at some corners (slow, -40 C among them)
+.nodeset v(por)=0
+
 * real load
 rload vreg 0 20k
 xcload vreg 0 cap_cmim w=45u l=45u

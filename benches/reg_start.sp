@@ -12,7 +12,7 @@ xlbias i_bias i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u p
 xlcmp i_cmp i_cmp 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcpor por 0 cap_cmim w=5u l=5u
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 save vdd vreg por

@@ -95,7 +95,7 @@ The first circuit lost its clock on a legal supply step (vdd from 3.6 V to 3.0 V
    * - R3-2
      - A filter that discharges the por delay capacitor through a copy of the beta-multiplier current loses that current when vdd falls to about 1 V, so the delay stays charged and the next ramp starts with por released.
      - blocks a reset on a re-ramp
-     - The filter moved to the good node (xcgood, 96 fF, pulled down by xmgs at about 0.13 uA), and the delay capacitor keeps the hard discharge of the first circuit. A dip to 1 V and back is still not run, and the delay capacitor then falls only as far as vreg lets it.
+     - The filter moved to the good node (xcgood, an NMOS gate capacitor pulled down by xmgs at about 0.13 uA, so the rail must stay bad for 1 to 2.5 us), and the delay capacitor keeps the hard discharge of the first circuit. A dip to 1 V and back is still not run, and the delay capacitor then falls only as far as vreg lets it.
      - line at tt, slow and fast (por_asserts 0); the interrupted ramp is open
    * - R3-3
      - A feed-forward capacitor from vdd to the pass gate together with a faster error amplifier could drop the regulator loop under 50 degrees.

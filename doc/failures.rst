@@ -83,3 +83,9 @@ clk high before the regulator starts
 
 Ripple on vreg from the converter
    The converter's push-pull mirror draws about 25 uA in one half of the period and little in the other, and the regulator answers that step with about 60 mV on vreg. A local RC branch (2 kohm and 3 pF) for the switching stages removes the edges but not the half-period step, so vreg still ripples 58 mV peak to peak at tt, 24 % of the distance to the assert threshold.
+
+Operating point of the regulator with the rail-good latch
+   With the hysteresis, por feeds back into the rail-good comparator, and the regulator's operating point in the reg_loop bench failed at several corners (tt at 125 C, slow and ss with typical passives at -40 C, fs at -40 C). Newton's iteration stopped in a state with the error amplifier's tail node at 0 V and the pass gate at 0 V, and gmin and source stepping failed. A node set of por at 0 V, the state in which the loop runs, gives the operating point at every corner of the sign-off and crossings configurations. Node sets of more nodes (vreg, the pass gate, the tail) did not help.
+
+Time step too small on the 1 ms ramp
+   The rail-good comparator flips while vdd ramps at 3 mV/us, and with the new por scheme the 1 ms ramp of reg_start stopped with a time step too small at the beta multiplier (fast at 27 C, sf and fs at 125 C, ss with bcs passives at 27 C). A MIM capacitor on the good node made it more frequent and was replaced by a gate capacitor. An absolute tolerance of 1e-11 A did not help, and KLU did, at each of those corners, so reg_start uses KLU.

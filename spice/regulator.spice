@@ -134,9 +134,10 @@ xmgl1 rg_diode rg_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.
 xmgl2 rg_out rg_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmgq good rg_out vreg vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmgs good bm_ngate vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* rail-bad filter: xmgs pulls good down at about 0.13 uA, so good must stay low about 1 us
-* before por asserts, while a good rail recharges xcgood at once and a train of dips never adds up
-xcgood good vss cap_cmim w=8u l=8u
+* rail-bad filter: xmgs pulls good down at about 0.13 uA, so the rail must stay bad for 1 to 2.5 us
+* before por asserts, while a good rail recharges xcgood at once and a train of dips never adds up;
+* a gate capacitor, because a mim capacitor here stopped the 1 ms ramp with a time step too small
+xcgood vss good vss vss sg13_hv_nmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmgn not_good good vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmgp not_good good vreg vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
