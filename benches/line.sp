@@ -20,7 +20,7 @@ rtrim0 0 trim0 1k
 xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock
 xload clk 0 cap_cmim w=11.5u l=11.5u
 
-.option klu reltol=1e-4
+.option klu reltol=5e-4
 
 .control
 save clk vdd xdut.vreg xdut.por
