@@ -126,7 +126,7 @@ The first circuit lost its clock on a legal supply step (vdd from 3.6 V to 3.0 V
      - Comparator loads on vreg mirrored into stages on the local branch would skew one edge, and a local RC far shorter than the regulator's response cannot keep the converter's half-period load step off vreg.
      - costs margin (duty)
      - The comparator loads moved to the local branch with the stages that they drive. vreg ripple fell from 75 mV to 58 mV peak to peak, 24 % of the distance to the assert threshold. What remains is the regulator's answer to the converter's current, which changes with the clock phase.
-     - clock at tt (duty 50.21 %); a start-up run at tt with vreg, fb_good and ref_top saved
+     - clock at tt (duty 50.24 %); start-up runs at tt and slow with vreg, fb_good and ref_top saved (ripple 24 % and 27 % of the distance)
    * - R3-9
      - A NAND with the clock input on the upper NMOS at vdd_core of 1.08 V pulls down slowly and skews the rising edge of clk.
      - costs margin (duty)
