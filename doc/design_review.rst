@@ -135,8 +135,8 @@ The first circuit lost its clock on a legal supply step (vdd from 3.6 V to 3.0 V
    * - R3-10
      - If vdd comes up before vdd_core, the level shifters settle at random and the code changes when vdd_core arrives, with clk already enabled.
      - start-up order
-     - None yet. Every bench raises vdd_core first, and the other order is not run.
-     - not run
+     - None yet. Every bench raises vdd_core first. A start-up run at tt with vdd_core rising 5 us after vdd gave a first clk high time of 98 ns (against a half period of 243 ns) as vdd_core came up, then regular periods at the code-32 frequency.
+     - a start-up run at tt with vdd_core late; no bench of the sign-off configuration
    * - R3-11
      - The rail's window in reg_start did not follow the stated rule at its lower end, and no run covered the blocks at either end.
      - costs margin
