@@ -49,7 +49,7 @@ xmb2c i_bias bm_ncas ib_b vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u
 xmb2 ib_b bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * error amplifier
-* 8 uA tail, so the loop crosses near 3 MHz and vreg holds 2 % on a 1 us supply step
+* 8 uA tail, so the loop crosses near 3 MHz and vreg holds 3 % through a 1 us supply step
 xmt1c ea_tail bm_ncas ea_ta vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmt1 ea_ta bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmt2c ea_tail bm_ncas ea_tb vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
