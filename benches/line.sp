@@ -24,7 +24,7 @@ xload clk 0 cap_cmim w=11.5u l=11.5u
 
 .control
 save clk vdd xdut.vreg xdut.por
-tran 5n 24u
+tran 2n 24u
 set wr_singlescale
 set wr_vecnames
 wrdata line.txt v(clk) v(vdd) v(xdut.vreg) v(xdut.por)

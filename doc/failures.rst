@@ -76,7 +76,7 @@ A feed-forward capacitor that did not help
    A capacitor from vdd to the pass gate was tried against the line dip. Once the loop makes the pass gate follow vdd, that capacitor carries no current, so the dip on the 1 us step stayed at 2.276 V (tt), and the extra gate capacitance took the phase margin to 47.5 degrees at fast. It was removed.
 
 Time step too small in the line bench at slow
-   With a 5 ns largest step and the default relative tolerance the line bench stopped at 12.76 us at slow, with vdd flat at 3.0 V. The same deck ran with reltol=1e-4 (125 s of analysis) and with a 2 ns step (101 s). After the gate capacitor went into the rail-bad filter, reltol=1e-4 stopped too, at 4.43 us near por's release at slow, where the trim bench meets the same trouble at -40 C. With reltol=5e-4 the run took 87 s and with a 2 ns step 144 s, with the same figures within 0.04 % of the period. The line bench uses reltol=5e-4 and the rating deck reltol=1e-4.
+   With a 5 ns largest step and the default relative tolerance the line bench stopped at 12.76 us at slow, with vdd flat at 3.0 V. The same deck ran with reltol=1e-4 (125 s of analysis) and with a 2 ns step (101 s). After the gate capacitor went into the rail-bad filter, reltol=1e-4 stopped too, at 4.43 us near por's release at slow, where the trim bench meets the same trouble at -40 C. With reltol=5e-4 the run took 87 s and with a 2 ns step 144 s, with the same figures within 0.04 % of the period. At ss with bcs passives and -40 C (a crossing) reltol=5e-4 with a 5 ns step stopped at 3.26 us as well, and a 2 ns step with either tolerance ran through. The line bench uses a 2 ns step with reltol=5e-4, and the rating deck a 5 ns step with reltol=1e-4.
 
 clk high before the regulator starts
    clk's buffer runs from vdd_core, which comes up before vreg, and with the vreg stages unpowered its input sat low, so clk was high from the first nanosecond and gave a runt as vreg rose. The converter's output stage is now a NAND of the clock path and an enable made from por on the local rail. The enable is low whenever vreg is absent, so clk is low from the start (start-up run at tt, no high sample before the release at 10.02 us).

@@ -245,6 +245,8 @@ Figures of commit 8ddc443 (schematic, ``make crossings``, run folder build/cross
 
 Every block works at every crossing, and every row that the sign-off configuration holds there is met, except the 150 uA stretch of the supply current at ss_bcs_hot (166.3 uA), a row that the specification states at 3.3 V, 27 C, typical only. The code-32 frequency stays between 1.52 MHz and 2.66 MHz. At ss_bcs_hot it is 2.532 MHz, so a trim to 2.00 MHz needs 21.0 % below code 32, more than the 20.48 % that trimsweep measured below code 32 at the fast corner. The trim sweep has not been run at the crossings.
 
+The line bench is not part of ``make crossings``, but it was run once at ss_bcs_cold and ff_wcs_hot, the two ends of the rail (``signoff sim crossings/crossings.toml line``, schematic). At ss_bcs_cold with a 2 ns step the longest period was 1.53 % over the settled one and the shortest 1.59 % under it, the shortest high and low times 47.9 % and 49.4 % of the period, and por did not assert. At ff_wcs_hot with a 5 ns step the figures were 2.29 %, 1.97 %, 46.8 % and 48.0 %, again with no assertion.
+
 Before the change, reg_start at ff_wcs_hot (27 and 125 C) read the rail as never up (2.196 V and 2.186 V against a window from 2.2 V), with 24.2 us and 186.7 us of settling. The rail follows the NMOS threshold through vref, so the window is now 2.12 V to 2.75 V, 3 % beyond the rails measured here, and the reg_rail row holds it at every corner of both configurations. The same runs first showed two failures of the benches themselves, an operating point that the reg_loop bench did not find and a time step too small on the 1 ms ramp (doc/failures.rst). Both are mended, and the table holds the runs after the mend.
 
 Not yet run
