@@ -92,3 +92,24 @@ No operating point of the whole circuit
 
 Impact ionization behind the stopped runs
    The stopped runs come from the impact-ionization current of the kit's sg13_hv PSP models (swimpact=1 in sg13g2_moshv_parm.lib). With a copy of the kit's model cards that sets swimpact=0 for both device types, and nothing else changed, every case that had stopped ran through: the clock deck with a 10 ns step at 27 C and at 60 C, the -40 C case with a 5 ns step, and all six supply runs at tt with a 5 ns step. With swimpact=0 for NMOS only or for PMOS only, the 10 ns run still stopped, at 5.2 us and 10.8 us. Switching the term off is no fix, because it moves the frequency by about 0.1 % (code 0 at tt, 1.58651 MHz against 1.58793 MHz, and code 32 at -40 C, 2.04282 MHz against 2.04441 MHz), so the substrate current of some devices biased near 3 V carries a share of a bias current. The devices whose impact-ionization current fails the iteration are not found. Every bench keeps the kit's models and the 2 ns step, and the trim bench keeps its repeat with reltol=5e-4.
+
+por on a line step inside the supply range
+   Running at code 32, a fall of vdd from 3.6 V to 3.0 V in 1 us pulled vreg 7 % low, because the error amplifier had to slew the pass gate through its Miller capacitor with a crossover near 1 MHz. The rail-good comparator sat 3 % under vreg, so por asserted and held the ring for about 3.4 us at tt. The amplifier now runs at 8 uA with a 1.8 pF Miller capacitor and a 20 kohm zero resistor (crossover 2.3 MHz to 4.0 MHz), and por asserts only below 0.901 of the rail, after about 1 us, and releases above 0.951. The line bench shows no assertion at tt, slow and fast.
+
+A feed-forward capacitor that did not help
+   A capacitor from vdd to the pass gate was tried against the line dip. Once the loop makes the pass gate follow vdd, that capacitor carries no current, so the dip on the 1 us step stayed at 2.276 V (tt), and the extra gate capacitance took the phase margin to 47.5 degrees at fast. It was removed.
+
+Time step too small in the line bench at slow
+   With a 5 ns largest step and the default relative tolerance the line bench stopped at 12.76 us at slow, with vdd flat at 3.0 V. The same deck ran with reltol=1e-4 (125 s of analysis) and with a 2 ns step (101 s). After the gate capacitor went into the rail-bad filter, reltol=1e-4 stopped too, at 4.43 us near por's release at slow, where the trim bench meets the same trouble at -40 C. With reltol=5e-4 the run took 87 s and with a 2 ns step 144 s, with the same figures within 0.04 % of the period. At ss with bcs passives and -40 C (a crossing) reltol=5e-4 with a 5 ns step stopped at 3.26 us as well, and a 2 ns step with either tolerance ran through. The line bench uses a 2 ns step with reltol=5e-4, and the rating deck a 5 ns step with reltol=1e-4.
+
+clk high before the regulator starts
+   clk's buffer runs from vdd_core, which comes up before vreg, and with the vreg stages unpowered its input sat low, so clk was high from the first nanosecond and gave a runt as vreg rose. The converter's output stage is now a NAND of the clock path and an enable made from por on the local rail. The enable is low whenever vreg is absent, so clk is low from the start (start-up run at tt, no high sample before the release at 10.02 us).
+
+Ripple on vreg from the converter
+   The converter's push-pull mirror draws about 25 uA in one half of the period and little in the other, and the regulator answers that step with about 60 mV on vreg. A local RC branch (2 kohm and 3 pF) for the switching stages removes the edges but not the half-period step, so vreg still ripples 58 mV peak to peak at tt, 24 % of the distance to the assert threshold.
+
+Operating point of the regulator with the rail-good latch
+   With the hysteresis, por feeds back into the rail-good comparator, and the regulator's operating point in the reg_loop bench failed at several corners (tt at 125 C, slow and ss with typical passives at -40 C, fs at -40 C). Newton's iteration stopped in a state with the error amplifier's tail node at 0 V and the pass gate at 0 V, and gmin and source stepping failed. A node set of por at 0 V, the state in which the loop runs, gives the operating point at every corner of the sign-off and crossings configurations. Node sets of more nodes (vreg, the pass gate, the tail) did not help.
+
+Time step too small on the 1 ms ramp
+   The rail-good comparator flips while vdd ramps at 3 mV/us, and with the new por scheme the 1 ms ramp of reg_start stopped with a time step too small at the beta multiplier (fast at 27 C, sf and fs at 125 C, ss with bcs passives at 27 C). A MIM capacitor on the good node made it more frequent and was replaced by a gate capacitor. An absolute tolerance of 1e-11 A did not help, and KLU did, at each of those corners, so reg_start uses KLU.
