@@ -15,10 +15,10 @@ set rises [clock::crossings $times $clk $core_half rise]
 set falls [clock::crossings $times $clk $core_half fall]
 set valid [clock::valid_time $rises $reference 0.04 4]
 
-# a runt is shorter than half of a settled half period, since a healthy high or low
-# time is itself close to half a period
+# a runt is shorter than 40 % of the settled period, the shortest high or low time that
+# the line rows allow, since a healthy high or low time is itself close to half a period
 set pulses [clock::pulses $rises $falls [expr {$reference + $valid}]]
-set runts [clock::runt_count $pulses [expr {0.25 * [clock::settled_period $rises]}]]
+set runts [clock::runt_count $pulses [expr {0.4 * [clock::settled_period $rises]}]]
 
 # clk high while por is asserted, once vreg is within 10 % of its final level
 set vreg [dict get $table v_xdut.vreg]

@@ -67,8 +67,8 @@ proc simulate {session runs} {
         # relative tolerance; reset restores the deck's options and sources, so the
         # temperature and the code are set again
         lappend lines "let run_end = time\[length(time)-1\]" "if run_end lt run_target" \
-            "echo \"retry $name: stopped at \$&run_end s, repeated with reltol=5e-4\"" \
-            "destroy" "reset" "option temp=$temperature reltol=5e-4" {*}$alters {*}[stopped_run [span $code]] "end"
+            "echo \"retry $name: stopped at \$&run_end s, repeated with reltol=2.5e-4\"" \
+            "destroy" "reset" "option temp=$temperature reltol=2.5e-4" {*}$alters {*}[stopped_run [span $code]] "end"
         lappend lines "wrdata $name.txt v(xdut.por) v(xdut.outp) v(xdut.outn)" "rusage time" "destroy"
     }
     lappend lines ".endc" ".end"

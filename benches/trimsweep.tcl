@@ -5,11 +5,12 @@ source [file join [file dirname [info script]] clocklib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 
-# each slot settles 1.5 us and counts over the last 1.8 us, which holds two rising
-# edges down to 1.1 MHz (code 0 at slow is about 1.3 MHz)
+# each slot settles 2.7 us and counts over the last 1.8 us, which holds two rising
+# edges down to 1.1 MHz (code 0 at slow is about 1.3 MHz); on the extracted core the
+# frequency rings for about 2 us after a code change, by 0.8 % in the first period at slow
 set start 6.5e-6
-set slot 3.3e-6
-set settle 1.5e-6
+set slot 4.5e-6
+set settle 2.7e-6
 set edge 20e-9
 set parts 4
 set codes_per_part 16

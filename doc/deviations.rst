@@ -27,8 +27,8 @@ Trim sweep in four runs
 Trim search from code 32
    The trim bench used to run codes 0, 32 and 63 and interpolate. It now runs code 32 alone and takes the first code from the string's proxy steps (0.844 % below code 32 and 0.736 % above), and the search through the neighbours then finds the code as before.
 
-Runts counted against a quarter period
-   A start-up pulse of clk counts as a runt when it is shorter than a quarter of the settled period, half of a settled high or low time. Half of a period would count every healthy high pulse, since the duty cycle is 49.3 %.
+Runts counted against 40 % of a period
+   A start-up pulse of clk counts as a runt when it is shorter than 40 % of the settled period, the shortest high or low time that the line rows allow. Half of a period would count every healthy high pulse, since the duty cycle is close to 50 % and either phase can be the shorter.
 
 Trim rule
    The trim bench keeps the last code at or below 2.008 MHz, 2.00 MHz plus half a step, instead of the code nearest to 2.00 MHz, so that it trims as the trim logic will (design review R2-2).
