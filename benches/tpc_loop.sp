@@ -61,6 +61,10 @@ cinject sink_fb inject 1
 vinject inject 0 dc 0 ac 1
 xmgate 0 sink 0 0 sg13_hv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
+* a stricter pivot threshold, because the default lets sparse pick pivots at the
+* string's mid nodes that wreck the ac solution above 5 khz at slow, 27 c
+.option pivrel=1e-2
+
 .control
 op
 let sink_v = v(sink)
