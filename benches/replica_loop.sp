@@ -56,12 +56,8 @@ xwn outn 0 cparasitic c=20f
 xwvctrl vctrl 0 cparasitic c=25f
 xwvcs vcs 0 cparasitic c=25f
 
-* a stricter pivot threshold, because the default lets sparse pick pivots at the tpc
-* string's mid nodes and the operating point then fails at 27 c
-.option pivrel=1e-2
-
-* start the loop near its own point, because the break holds vcs_fb through a
-* transient fallback and leaves vcs at the rail
+* start the loop near its own point, because from 0 v the operating point fails at 27 c
+* and the break then holds vcs_fb through the transient fallback, which leaves vcs at the rail
 .nodeset v(vcs)=0.9 v(vcs_fb)=0.9 v(vctrl)=1.2
 
 .control
