@@ -58,7 +58,7 @@ xwvcs vcs 0 cparasitic c=25f
 
 * start the loop near its own point, because from 0 v the operating point fails at 27 c
 * and the break then holds vcs_fb through the transient fallback, which leaves vcs at the rail
-.nodeset v(vcs)=0.9 v(vcs_fb)=0.9 v(vctrl)=1.2
+.nodeset v(vcs)=0.9 v(vcs_fb)=0.9
 
 .control
 op
