@@ -56,8 +56,9 @@ xwn outn 0 cparasitic c=20f
 xwvctrl vctrl 0 cparasitic c=25f
 xwvcs vcs 0 cparasitic c=25f
 
-* start the loop near its own point, because from 0 v the operating point fails at 27 c
-* and the break then holds vcs_fb through the transient fallback, which leaves vcs at the rail
+* start vcs within 0.1 v of where the loop settles at every corner, because from 0 v the
+* operating point fails at 27 c and the break then holds vcs_fb through the transient
+* fallback, which leaves vcs at the rail
 .nodeset v(vcs)=0.9 v(vcs_fb)=0.9
 
 .control
