@@ -39,14 +39,9 @@ rstart gate 0 200meg
 xcore vdd vreg 0 i_cp i_bias code5 code4 code3 code2 code1 code0
 + code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 sink sink vctrl vcs vcs_fb bias_core
 
-* dc through the inductor, ac injected at the replica tail gate
-lbreak vcs vcs_fb 1e6
-cinject vcs_fb inject 1
-vinject inject 0 dc 0 ac 1
-
-* replica tail gate, repeated on the ota side because the injection hides it
-xmtail dtail vcs 0 0 sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-vdtail dtail 0 0.6
+* series injection between the ota output and the replica tail gate, so the loop stays
+* closed through the operating point and any transient fallback of it
+vinject vcs_fb vcs dc 0 ac 1
 
 * ring as the real load, held in reset as at power-up
 rreset vreg rst 100k
@@ -55,11 +50,6 @@ xwp outp 0 cparasitic c=20f
 xwn outn 0 cparasitic c=20f
 xwvctrl vctrl 0 cparasitic c=25f
 xwvcs vcs 0 cparasitic c=25f
-
-* start vcs within 0.1 v of where the loop settles at every corner, because from 0 v the
-* operating point fails at 27 c and the break then holds vcs_fb through the transient
-* fallback, which leaves vcs at the rail
-.nodeset v(vcs)=0.9 v(vcs_fb)=0.9
 
 .control
 op

@@ -55,15 +55,9 @@ xmload10 vreg vctrl vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u 
 xwvctrl vctrl 0 cparasitic c=25f
 xwvcs vcs 0 cparasitic c=25f
 
-* loop break, the dummy gate stands in for the sink gate that the break hides from the ota
-lbreak sink sink_fb 1e9
-cinject sink_fb inject 1
-vinject inject 0 dc 0 ac 1
-xmgate 0 sink 0 0 sg13_hv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-
-* a stricter pivot threshold, because the default lets sparse pick pivots at the
-* string's mid nodes that wreck the ac solution above 5 khz at slow, 27 c
-.option pivrel=1e-2
+* series injection between the ota output and the sink gates, so the loop stays closed
+* through the operating point, and no huge break elements spoil the ac solution
+vinject sink_fb sink dc 0 ac 1
 
 .control
 op
