@@ -85,7 +85,7 @@ Full-circuit runs slowed by the extracted core
    With Magic's netlist of bias_core, about 4,400 coupling capacitors, the clock bench at tt took 450 s of ngspice analysis against 51 s on the schematic, which would stretch the whole sign-off run far past its time. Most of those capacitors are under 1 fF. layout/lump.tcl moves each coupling under 1 fF to vss at both of its nets, and signoff/bunsen_clock.toml simulates that netlist. The clock bench at tt then took 49 s and gave 2.0543 MHz and 47.75 % duty, against 2.0540 MHz and 47.99 % with Magic's netlist. The TPC loop's margin reads lower on it (53.4 deg against 57.1 deg at slow, -40 C), because the grounded couplings load the string harder.
 
 Wrong operating point of the replica loop bench at 27 C
-   At 27 C the Newton iteration of replica_loop found no operating point, after gmin and source stepping, at tt on the schematic and on Magic's netlist and at slow on the lumped netlist. Its first step reported a singular matrix at mid nodes of the TPC string, where the short rhigh half of a unit meets its rsil half. On the schematic ngspice then stopped, and on the extracted netlists its transient fallback ended with vcs at 3.243 V but vcs_fb at 2.6 mV (tt, 27 C, Magic's netlist), because the 1 MH break and the 1 F injection cap held vcs_fb through that transient. The replica tail was off and vctrl sat at 2.461 V, 1297.9 mV away from vcomp, while the AC analysis converged on its own and still showed 73.6 deg of margin. A node set on vcs and vcs_fb, a pivot threshold (pivrel) of 1e-2 and the KLU solver each mended some of these runs and broke others (slow, 27 C on the schematic, tt, 125 C on Magic's netlist, tt, -40 C on the lumped netlist). The bench now injects in series between vcs and vcs_fb with a 0 V source, so the loop stays closed in the operating point and in any fallback, and the dummy tail gate is gone. The rows replica_op_error and replica_op_headroom judge the point itself (vctrl within 10 mV of vcomp, at least 0.2 V across the OTA output device).
+   At 27 C the Newton iteration of replica_loop found no operating point, after gmin and source stepping, at tt on the schematic and on Magic's netlist and at slow on the lumped netlist. Its first step reported a singular matrix at mid nodes of the TPC string, where the short rhigh half of a unit meets its rsil half. On the schematic ngspice then stopped, and on the extracted netlists its transient fallback ended with vcs at 3.243 V but vcs_fb at 2.6 mV (tt, 27 C, Magic's netlist), because the 1 MH break and the 1 F injection cap held vcs_fb through that transient. The replica tail was off and vctrl sat at 2.461 V, 1297.9 mV away from vcomp, while the AC analysis converged on its own and still showed 73.6 deg of margin. A node set on vcs and vcs_fb, a pivot threshold (pivrel) of 1e-2 and the KLU solver each mended some of these runs and broke others (slow, 27 C on the schematic, tt, 125 C on Magic's netlist, tt, -40 C on the lumped netlist). The bench now injects in series between vcs and vcs_fb with a 0 V source, so the loop stays closed in the operating point and in any fallback, and the dummy tail gate is gone. The rows replica_op_error and replica_op_headroom judge the point itself (vctrl within 10 mV of vcomp, at least 0.2 V across the OTA output device). With the series injection the bench is right at tt, slow and fast on the schematic and the lumped netlist and at tt on Magic's netlist, except at tt, -40 C on the lumped netlist, where the operating point and its transient fallback both fail, so that run gives no figure. The same deck converges there with a node set of 0.9 V on vcs and vcs_fb, which has not yet been run at the other corners. The slow and fast corners on Magic's netlist have not been run with the series injection.
 
 No TPC loop margin on the schematic at slow, 27 C
    The operating point of tpc_loop was right there (sink gate 0.916 V, vcomp 1.118 V), but the AC solution broke down above 5 kHz, with a loop gain that climbed to 236 dB. A smaller break inductor (1e6 H to 1e8 H), a smaller injection cap and 27.01 C changed nothing, while pivrel=1e-2 or the KLU solver gave 79.4 deg at 0.588 MHz. The pivot threshold also moved the first operating point of the lumped netlist at slow, -40 C to a wrong state (sink gate 2.505 V, vcomp 2.101 V). The bench now uses the same series injection as the replica loop, without the 1 GH break and the 1 F cap, and gives 79.6 deg at slow, 27 C on the schematic. The row tpc_op_sink holds the sink gate between 0.6 V and 1.2 V.
