@@ -43,6 +43,9 @@ xcore vdd vreg 0 i_cp i_bias code5 code4 code3 code2 code1 code0
 * closed through the operating point and any transient fallback of it
 vinject vcs_fb vcs dc 0 ac 1
 
+* near the tail gate's own level; without it the extracted core at tt, -40 C finds no point
+.nodeset v(vcs)=0.9 v(vcs_fb)=0.9
+
 * ring as the real load, held in reset as at power-up
 rreset vreg rst 100k
 xring vreg 0 vctrl vcs rst outp outn ring
