@@ -73,6 +73,46 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - The search compares with 2.00 MHz plus half a step (0.4 %), and the trim bench picks its code by the same rule (the last code at or below 2.008 MHz). The logic's window must be at least 4096 periods.
      - tests/clocklib.test (search-rule-half-step), trim; the logic bench is not built yet
 
+Review of the first circuit
+---------------------------
+
+The whole circuit on the schematic was reviewed by reading every netlist and the waveforms of power-ups at tt and slow, and by runs of supply and code changes while running, slow ramps and the crossings of the specification's ranges. The findings and their repairs are below. "Extracted" names runs with the drawn bias_core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L-1
+     - A step of vdd from 3.6 V to 3.0 V in 1 us dipped vreg by 7.7 %, por re-asserted and clk stopped for 3.95 us at tt.
+     - blocks the main function
+     - The regulator's loop crosses at 2.3 MHz to 4.0 MHz, and por asserts only below 0.901 of the regulated rail, releases above 0.951 and needs the rail bad for 1 us to 2.5 us (review of the changed plan below). On the schematic no por assertion and at most 2.7 % of period error remain. On the extracted core por stays released, but the falling edges of clk move by up to 11.6 % of the period at the 100 ns steps, so line_period and line_shortfall are open.
+     - line at tt, slow and fast (rows line_period, line_shortfall, line_high, line_low, line_por)
+   * - L-2
+     - At ff with wcs passives vreg settled 9 % low and reg_start read the rail as never up; at ss with bcs passives it was 9 % high.
+     - blocks reg_startup at a crossing
+     - The reference is unchanged. The rail's window is 2.12 V to 2.75 V, 3 % beyond the rails measured at the crossings (2.186 V to 2.650 V), and the por thresholds are ratios of the rail.
+     - reg_start at every corner and at the crossings (row reg_rail)
+   * - L-3
+     - vreg rippled 76 mV peak to peak at the clk edges at tt, more than the rail-good comparator's 3 % window.
+     - costs margin
+     - The converter's switching stages and each level shifter run from a local RC branch of vreg, and the assert threshold is 10 % below vreg. The ripple is 53 mV at tt on the extracted core, 22 % of the distance to the threshold.
+     - clock at tt, slow and fast (row rail_ripple)
+   * - L-4
+     - clk sat high while por held the ring and gave a 50 ns runt at power-up.
+     - function at start-up
+     - The converter takes por and holds clk low while it is asserted and while vreg is absent.
+     - startup at tt, slow and fast (rows startup_runts, startup_reset_low)
+   * - L-5
+     - CI took 47 minutes and 212 minutes of CPU on 8 cores, with the slow trim sweep a single run of 32 minutes.
+     - blocks CI on 2 cores
+     - KLU, runs that end six periods after the release, periods on the ring's output and a trim sweep of four runs. A 5 ns step stops runs (cold_stop), so the overrun stays open.
+     - the CPU table in the README, from the clean-clone CI run
+
 Review of the changed plan
 --------------------------
 

@@ -119,3 +119,12 @@ Wrong operating point of the replica loop bench at 27 C
 
 No TPC loop margin on the schematic at slow, 27 C
    The operating point of tpc_loop was right there (sink gate 0.916 V, vcomp 1.118 V), but the AC solution broke down above 5 kHz, with a loop gain that climbed to 236 dB. A smaller break inductor (1e6 H to 1e8 H), a smaller injection cap and 27.01 C changed nothing, while pivrel=1e-2 or the KLU solver gave 79.4 deg at 0.588 MHz. The pivot threshold also moved the first operating point of the lumped netlist at slow, -40 C to a wrong state (sink gate 2.505 V, vcomp 2.101 V). The bench now uses the same series injection as the replica loop, without the 1 GH break and the 1 F cap, and gives 79.6 deg at slow, 27 C on the schematic. The row tpc_op_sink holds the sink gate between 0.6 V and 1.2 V.
+
+Trim sweep steps on the extracted core
+   With the extracted core the slow trim sweep gave a largest step of 0.9525 % against 0.9 % and a smallest of 0.66 %, while the schematic gave 0.8686 %. After each code change the frequency rang for about 2 us, by 0.8 % in the first counted period, where the schematic settled within one period, so the count window caught part of the swing. The slot is now 4.5 us with the count from 2.7 us after the change, which gave 0.8717 % at slow and a range below code 32 of 20.51 % at fast on the extracted core.
+
+Time step too small on the extracted core at slow
+   With the extracted core and the default relative tolerance the start-up bench stopped at 12.7 us at slow and two of the four slow sweep runs stopped near 31 us and 37 us, each with a time step too small at vdd. With reltol=5e-4 for every run both ran through (start-up 4.48 us at slow), so the [spice] options carry it and the trim bench's repeat of a stopped run now uses reltol=2.5e-4.
+
+Line steps on the extracted core
+   The line bench meets its rows on the schematic (2.73 % longest and 2.87 % shortest period against the settled one at slow) but not on the extracted core (11.57 % and 9.54 % at slow, 7.5 % and 9.1 % at tt). The rising edges of clk stay within 2 % of the settled period, and the falling edges move at the 100 ns steps. Moving the extracted couplings of vcs and vctrl to vss left the figures unchanged, so the path is elsewhere in the drawn core. The rows stand in signoff/pending.

@@ -1,7 +1,7 @@
 Verification
 ============
 
-Every row of the specification is judged by ``signoff run signoff/bunsen_clock.toml`` on the schematic netlists of the leaf blocks (regulator, bias_core, ring, converter, level_up) with the kit's corner models. The decks include the top level, spice/bunsen_clock.spice, and signoff supplies the models, the corner's temperature and parameters and the cells. Nothing is drawn yet, so no figure comes from an extracted layout.
+Every row of the specification is judged by ``signoff run signoff/bunsen_clock.toml`` with the kit's corner models. The regulator, ring, converter and level_up run as schematics, and bias_core runs as its extracted layout (capacitance only), so every full-circuit and loop figure of that run includes the drawn core. The extracted netlist is Magic's, through ``signoff extract``, with every coupling capacitance under 1 fF moved to vss at both of its nets by layout/lump.tcl (``make layout``). Magic's full netlist, with about 4,400 couplings, made the clock bench nine times slower for the same frequency within 0.01 %. ``signoff run signoff/bias_core.toml`` judges the drawn core alone on Magic's full netlist: DRC in the kit's deck, LVS, the TPC loop's phase margin and the project's own layout rules. The decks include the top level, spice/bunsen_clock.spice, and signoff supplies the models, the corner's temperature and parameters and the cells.
 
 Benches
 -------
@@ -14,36 +14,42 @@ Benches
      - Stimulus and load
      - Figures
    * - clock
-     - Full circuit at code 32, vdd rising from 0 V in 1 us through 1 ohm, trim inputs through 1 kohm, clk into a 200 fF cap_cmim. Periods 3 to 5 after por falls.
-     - freq_mhz, duty_pct, idd_ua (average supply current over the same periods)
+     - Full circuit at code 32, vdd rising from 0 V in 1 us through 1 ohm, trim inputs through 1 kohm, clk into a 200 fF cap_cmim. The run ends 4.2 us after por falls. Periods 3 to 5 after the release.
+     - freq_mhz, duty_pct, idd_ua (average supply current over the same periods), vreg_ripple_mv, vreg_ripple_share
    * - clock_long
      - As clock, run to 17 us. No row; it prints periods 15 to 17 beside periods 3 to 5.
      - freq_15_17_mhz, drift_15_17_pct
    * - trim
-     - Tcl command bench. Codes 0, 32 and 63 at 3.3 V and 27 C give a log-interpolated first code, and neighbours are run until the code is the last one at or below 2.008 MHz. Then the trimmed code and code 32 run at -40, -7, 27, 60, 93 and 125 C at the corner's supply, all twelve runs in one ngspice session. A run that stops with a time step too small is repeated once with reltol=5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
+     - Tcl command bench. Code 32 at 3.3 V and 27 C and the string's steps give a first code, and neighbours are run until the code is the last one at or below 2.008 MHz. Then the trimmed code and code 32 run at -40, -7, 27, 60, 93 and 125 C at the corner's supply, all in one ngspice session, each run ending 4.2 us after its release (5.4 us below code 16). A run that stops with a time step too small is repeated once with reltol=2.5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
      - freq_mhz, code, temp_error_pct, untrimmed_error_pct
    * - trimsweep
-     - Full circuit, all 64 codes in one transient, 3.3 us a code, counted from 1.5 us after each code change. Every window must hold two or more rising and two or more falling edges, and the periods between rising edges and between falling edges are pooled over their spans.
+     - Tcl command bench. Four transients side by side, of codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63, each from its own power-up, 4.5 us a code, counted from 2.7 us after each code change. Every run after the first starts one code early and drops that slot. Every window must hold two or more rising and two or more falling edges.
      - down_pct, up_pct, step_min_pct, step_max_pct
    * - supply
      - Full circuit at codes 0 and 63, vdd at 3.0, 3.3 and 3.6 V, six runs in one session.
      - change_pct (worst of the two codes)
    * - startup
      - Full circuit, vdd from 0 V to the corner's supply in 10 us.
-     - valid_us, from vdd reaching 3.0 V to the first of four periods within 4 % of the settled period
+     - valid_us, from vdd reaching 3.0 V to the first of four periods within 4 % of the settled period; clk_runts, the clk pulses under 40 % of the settled period before that; clk_high_in_reset_ns, the time clk is above half of vdd_core while por is above half of vreg, once vreg is within 10 % of its final level
+   * - line
+     - Full circuit at code 32, vdd up to 3.6 V, then steps to 3.0 V and back with 1 us edges, then with 100 ns edges, 24 us in all, through 1 ohm.
+     - period_excess_pct and period_shortfall_pct (longest and shortest clk period against the settled one), high_min_pct and low_min_pct (shortest high and low time as a share of the settled period), vreg's excursion, por_asserts after the release
    * - reg_start
      - Regulator with its real loads, 1 us and 1 ms ramps.
-     - settle_us (vreg within 1 %), por_us, both from vdd reaching 3.0 V and zero when the event comes first
+     - settle_us (vreg within 1 %), por_us, both from vdd reaching 3.0 V and zero when the event comes first, vreg_final_v
    * - reg_loop, tpc_loop, replica_loop
      - Each loop broken at its port pair, with the cells that load it, at -40, 27 and 125 C.
      - pm_deg, ugf_mhz, dc_gain_db and the amplifier's output against its range
+   * - layout_rules
+     - tools/layout_rules.py on build/layout/bias_core.gds (signoff/bias_core.toml, no corners).
+     - lu_b_violations and the wide-metal spacing counts
 
-Every frequency figure is read at the midpoint of vdd_core on clk, so the converter is inside every measurement.
+Periods are read on the ring's differential output (outp minus outn), whose edges are smooth, and duty on clk at the midpoint of vdd_core, so the converter is inside the duty figure.
 
 Start of the frequency runs
 ---------------------------
 
-The frequency benches start with vdd rising from 0 V in 1 us, and the ring is held by por until the regulator, the TPC loop and the replica loop are settled. They do not start from a DC operating point, because ngspice found no operating point of the whole circuit at 60 C with code 32 (doc/failures.rst). At tt, 27 C the two starts gave 2.054 MHz and 2.053 MHz. The longest release seen is 7.1 us (slow process at 125 C), so the trim runs last 12 us and the clock runs 11 us. A run whose release or periods fall outside the transient fails with a message, and gives no figure.
+The frequency benches start with vdd rising from 0 V in 1 us, and the ring is held by por until the regulator, the TPC loop and the replica loop are settled. They do not start from a DC operating point, because ngspice finds no operating point of the whole circuit at 60 C with code 32, and with por held by .ic it converged at 27 C only with vreg held too (doc/failures.rst). Each run stops 4.2 us after por falls (``stop when`` and ``resume``), which holds six ring periods down to 1.55 MHz. Every run uses KLU, gear integration, a 2 ns largest step and reltol=5e-4. A run whose release or periods fall outside the transient fails with a message, and gives no figure.
 
 Periods 3 to 5 against periods 15 to 17 (clock_long, schematic, ``signoff sim signoff/bunsen_clock.toml clock_long --corner CORNER --samples 0`` on commit dee4159):
 
@@ -67,7 +73,7 @@ Periods 3 to 5 against periods 15 to 17 (clock_long, schematic, ``signoff sim si
      - 2.52391
      - -0.0149
 
-Single periods scatter by about 0.1 % at tt with the 2 ns largest time step. This is the integration's own error, so every figure is taken over three periods or more and no bench uses a larger step (a 5 ns step ended with a time step too small at code 63).
+A single period read on the ring's output scatters by 0.0035 % at code 32 and 0.018 % at code 0 (tt, 2 ns step, schematic), against 0.0035 % and 0.045 % on clk. A 5 ns step stops with a time step too small in some runs (doc/failures.rst), so every bench keeps 2 ns.
 
 Trim rule
 ---------
@@ -249,7 +255,14 @@ The line bench is not part of ``make crossings``, but it was run once at ss_bcs_
 
 Before the change, reg_start at ff_wcs_hot (27 and 125 C) read the rail as never up (2.196 V and 2.186 V against a window from 2.2 V), with 24.2 us and 186.7 us of settling. The rail follows the NMOS threshold through vref, so the window is now 2.12 V to 2.75 V, 3 % beyond the rails measured here, and the reg_rail row holds it at every corner of both configurations. The same runs first showed two failures of the benches themselves, an operating point that the reg_loop bench did not find and a time step too small on the 1 ms ramp (doc/failures.rst). Both are mended, and the table holds the runs after the mend.
 
+Device rating
+-------------
+
+tools/rating.tcl flattens the whole circuit from the top and reads every node voltage of tools/rating.sp, a run of the top at 3.6 V (codes 0 and 63, por released, clk running) that begins with the 1 us start-up ramp and ends with the line bench's 100 ns steps inside 3.0 V to 3.6 V. Every pair of terminals of every device (gate, drain, source and bulk of each MOS, both ends of each resistor and capacitor) is held under the 3.3 V rating in the steady window after the release, and every transient peak above 3.3 V is listed with its device. ``make rating`` runs it through tools/rating.toml, outside CI, because it writes about 180 MB of tables a code and corner. tests/rating.test checks it on a device over and under the limit, a missing node and a garbled table.
+
+On the schematic of the changed circuit (``make rating``, run folders build/repair/rating_ttF and rating_sfG) none of the 561 devices passes 3.3 V. The largest steady voltage is 2.875 V at tt, 2.755 V at slow and 3.048 V at fast, and the largest transient 3.175 V, 3.219 V and 3.048 V, each across the gate and source of the regulator's start-up device xmsu2. The rating check has not been run on the extracted core.
+
 Not yet run
 -----------
 
-No bench has been run at the crossings (slow cold and fast hot at 3.0 V, passives against transistors), no device rating check exists, and nothing is drawn, so every row holds the schematic only. These stand in signoff/pending.
+The trim sweep has not been run at the crossings, and the whole circuit has not been run on a slow (1 ms) supply ramp, on a dip to 1 V and back, or below 3.0 V. These stand in signoff/pending with the other open items.
