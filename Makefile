@@ -40,7 +40,7 @@ check: build test
 	git diff --exit-code spice/tpc_string.spice
 	bash -c 'status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 		echo "cpu of the sign-off runs, user and system (self, then children):"; times; \
-		make --no-print-directory runtime pending; exit $$status'
+		make --no-print-directory runtime || status=1; make --no-print-directory pending; exit $$status'
 
 runtime:
 	@echo "ngspice analysis time of each bench in the last sign-off run:"

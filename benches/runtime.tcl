@@ -20,8 +20,9 @@ proc logs {folder} {
     return $found
 }
 
+# every bench run lies under spec/; the cells' folders hold extraction and lvs logs
 set table [dict create]
-foreach path [lsort [logs $root]] {
+foreach path [lsort [logs [file join $root spec]]] {
     set channel [open $path]
     set text [read $channel]
     close $channel

@@ -119,7 +119,7 @@ The figures below come from the schematic. Before is the sign-off run of commit 
 
 The clk readings of the sweeps come from the first split runs (build/speed/trimsweep_slow and trimsweep_fast), before each later run started one code early. At fast that first split put steps of 0.756 % and 0.742 % at the part boundaries into codes 32 and 16, which the clk reading shares, so the clk column there includes that error too. On the ring's output the steps below code 32 at slow rise smoothly from 0.841 % to 0.873 %, where clk edges scatter them between 0.81 % and 0.90 %, so trim_step at slow is now 0.872 % with its scatter well below the 0.028 % left to the limit. The two split runs at slow, with and without the repeated codes, gave 0.8734 % and 0.8723 % and the same 23.878 % below code 32.
 
-The clock bench also prints the ripple of vreg over the measured periods and its share of the distance from the mean of vreg to the rail-good threshold, where fb_good equals ref_top. The start-up bench prints the count of clk pulses shorter than a quarter of the settled period before the clock is valid, and the time clk spends above half of vdd_core while por is above half of vreg, once vreg is within 10 % of its final level. No row reads them yet. The start-up bench's 10 us ramp shows no runt at any corner, but on the clock bench's 1 us ramp at tt clk falls at 0.975 us and rises again at 1.025 us, a 50 ns low pulse that the clock bench does not count. From ``signoff sim`` in build/speed/ (clock_stop, clock_slow, clock_fast, startup_new, startup_slow, startup_fast):
+The clock bench also prints the ripple of vreg over the measured periods and its share of the distance from the mean of vreg to the rail-good threshold, where fb_good equals ref_top. The start-up bench prints the count of clk pulses shorter than 40 % of the settled period before the clock is valid, and the time clk spends above half of vdd_core while por is above half of vreg, once vreg is within 10 % of its final level. The rows rail_ripple, startup_runts and startup_reset_low read them. The figures below are from the circuit before the converter held clk low and before the local rails. The start-up bench's 10 us ramp shows no runt at any corner, but on the clock bench's 1 us ramp at tt clk falls at 0.975 us and rises again at 1.025 us, a 50 ns low pulse that the clock bench does not count. From ``signoff sim`` in build/speed/ (clock_stop, clock_slow, clock_fast, startup_new, startup_slow, startup_fast):
 
 .. list-table::
    :header-rows: 1

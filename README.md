@@ -43,85 +43,65 @@ bias_core is drawn by layout/bias_core.py, a KLayout script that reads the schem
 
 signoff/bias_core.toml judges the drawn core as a configuration of kind analog. It runs the kit's DRC deck, LVS against the schematic, the TPC loop's phase margin on the extracted core at tt, slow and fast, and tools/layout_rules.py for LU.b and the wide-metal spacing rules. signoff/bunsen_clock.toml simulates the extracted core in place of its schematic. It takes Magic's netlist with every coupling under 1 fF moved to vss at both of its nets (layout/lump.tcl, run by `make layout`), because the full netlist made the full-circuit benches about 9 times slower.
 
-The figures below come from `signoff run signoff/bias_core.toml --only drc,lvs,spec,faults` and from `signoff sim signoff/bunsen_clock.toml BENCH --corner C` on the circuit and layout of commit 3fa10ba, which later commits leave unchanged, extracted unless marked. The TPC loop's rows of signoff/bias_core.toml use Magic's whole netlist, and those of signoff/bunsen_clock.toml the one of layout/lump.tcl.
+## Results
+
+Every figure below comes from the whole sign-off run of commit 64674d4: `.ci/run` (`make check`) on a clean clone with an empty HOME, 2026-12-24. signoff/bias_core.toml gave SIGNOFF PASS and signoff/bunsen_clock.toml SIGNOFF OPEN. The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
 
 | Check or row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| drc, kit deck | no violation | none | | |
-| lvs | match | 317 devices and 22 ports match | | |
-| layout_rules: LU.b and five wide-spacing rules | 0 each | 0 each | | |
-| faults: nmos_row_short_tie | caught | by lu_b, 7 violations | | |
-| tpc_pm, Magic's netlist, worst of -40, 27, 125 C (deg) | at least 50 | 58.9 | 57.1 | 61.7 |
-| tpc_pm, lumped netlist (deg) | at least 50 | 55.3 | 53.4 | 58.2 |
-| tpc_pm, schematic without wire loads (deg) | at least 50 | 76.7 | 75.7 at -40 and 125 C, 27 C not measured | 78.1 |
-| replica_pm, lumped netlist (deg) | at least 50 | 73.9 | 75.3 | 72.1 |
-| clock: code 32 frequency (MHz), lumped netlist | 1.52 to 2.66 | 2.0543 | | |
-| clock: duty (%), lumped netlist | 45 to 55 | 47.75 | | |
-| clock: supply current (uA), lumped netlist | at most 300 | 125.46 | | |
-| startup: valid clock after vdd reaches 3.0 V (us), lumped netlist | at most 20 | 3.975 | 5.160 | |
+| drc (kit deck), lvs, bias_core | clean, match | clean, 317 devices and 22 ports match | | |
+| lu_b and the five wide-metal spacing rows (tools/layout_rules.py) | 0 each | 0 each | | |
+| fault nmos_row_short_tie | caught | caught by lu_b | | |
+| tpc_pm on Magic's full netlist (deg) | at least 50 | 59.13 | 57.30 | 61.95 |
+| clock_typical, clock_corners: code 32 frequency (MHz) | 1.52 to 2.66 | 2.0540 | 1.6946 | 2.5244 |
+| untrimmed_spread: sigma/mean, 20 samples (reported) | none | 2.10 % | | |
+| freq_trimmed: trimmed frequency at 3.3 V, 27 C (MHz) | 1.99 to 2.01 | 2.0043 | | |
+| temp_error: error after trim, -40 to 125 C (%) | at most 4 (stretch 2) | 0.71 | 0.28 | 1.77 |
+| temp_error_mismatch: worst of 5 samples (%) | at most 4 | 1.08 | | |
+| temp_error_untrimmed: code 32 from its 27 C value (%, reported) | none | 0.46 | 0.61 | 0.45 |
+| trim_down: range below code 32 (%) | at least 20 | 22.69 | 23.85 | 20.51 |
+| trim_up: range above code 32 (%) | at least 20 | 25.09 | 26.66 | 22.22 |
+| trim_monotonic: smallest step (%) | above 0 | 0.712 | 0.747 | 0.640 |
+| trim_step: largest step (%) | at most 0.9 | 0.823 | 0.872 | 0.734 |
+| supply_change: 3.0 to 3.6 V, codes 0 and 63 (%) | at most 0.5 | 0.0039 | 0.0057 | 0.0081 |
+| duty (%) | 45 to 55 | 49.07 | 48.80 | 49.28 |
+| duty_mismatch: 20 samples (%) | 45 to 55 | 48.36 to 49.77 | | |
+| supply_current at 3.3 V, 27 C (uA) | at most 300 (stretch 150) | 128.0 | | |
+| startup: valid clock after vdd reaches 3.0 V (us) | at most 20 | 3.45 | 4.48 | 2.48 |
+| reg_startup: worst of both ramps (us) | at most 10 | 1.61 | 1.81 | 1.33 |
+| reg_pm (deg) | at least 50 | 73.9 | 76.3 | 71.5 |
+| tpc_pm, lumped netlist (deg) | at least 50 | 55.5 | 53.6 | 58.4 |
+| replica_pm (deg) | at least 50 | 74.5 | 75.9 | 72.8 |
+| tpc_op_sink: chain sink gate (V) | 0.6 to 1.2 | 0.892 to 0.894 | 0.914 to 0.920 | 0.869 to 0.880 |
+| replica_op_error: vctrl against vcomp (mV) | -10 to 10 | -0.44 to -0.31 | -0.42 to -0.30 | -0.48 to -0.33 |
+| replica_op_headroom (V) | at least 0.2 | 1.084 | 1.043 | 1.121 |
+| reg_rail: vreg after both ramps (V) | 2.12 to 2.75 | 2.402 to 2.412 | 2.501 to 2.513 | 2.304 to 2.325 |
+| line_period: longest period over the settled one (%) | at most 5 | 7.52, missed | 11.57, missed | 7.16, missed |
+| line_shortfall: shortest period under the settled one (%) | at most 5 | 9.08, missed | 9.54, missed | 5.67, missed |
+| line_high, line_low: shortest high and low time (% of the period) | at least 40 | 44.2, 46.7 | 40.1, 42.6 | 48.4, 45.6 |
+| line_por: por assertions through the steps | 0 | 0 | 0 | 0 |
+| rail_ripple: vreg ripple over the distance to the threshold | at most 0.5 | 0.222 | 0.250 | 0.185 |
+| startup_runts, startup_reset_low | 0 | 0, 0 | 0, 0 | 0, 0 |
 
-The schematic's TPC loop at slow, 27 C gives no margin, because its AC solution breaks down above 5 kHz (a loop gain that climbs to 236 dB). The replica loop at slow, 27 C settles in a wrong operating point on the lumped netlist (vcs at 3.00 V, vctrl 1227 mV from vcomp) after the gmin and source stepping fail, so its 75.3 deg at that point belongs to no working state. On Magic's netlist the same happens at tt, 27 C.
-
-## Results
-
-Every figure below comes from the schematic, in the whole sign-off run of commit eca8f9a: `.ci/run` (`make check`) on a clean clone with an empty HOME, 2026-12-24, verdict SIGNOFF OPEN. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt.
-
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| clock_typical, clock_corners: code 32 frequency (MHz) | 1.52 to 2.66 | 2.0539 | 1.6946 | 2.5243 |
-| untrimmed_spread: sigma/mean, 20 samples (reported) | none | 2.72 % | | |
-| freq_trimmed: trimmed frequency at 3.3 V, 27 C (MHz) | 1.99 to 2.01 | 2.0043 (code 29) | | |
-| temp_error: error after trim, -40 to 125 C (%) | at most 4 (stretch 2) | 0.72 | 0.28 (code 54) | 1.76 (code 2) |
-| temp_error_mismatch: worst of 5 samples (%) | at most 4 | 1.20 | | |
-| temp_error_untrimmed: code 32 from its 27 C value (%, reported) | none | 0.46 | 0.61 | 0.41 |
-| trim_down: range below code 32 (%) | at least 20 | 22.68 | 23.86 | 20.48 |
-| trim_up: range above code 32 (%) | at least 20 | 25.08 | 26.66 | 22.22 |
-| trim_monotonic: smallest step (%) | above 0 | 0.707 | 0.742 | 0.632 |
-| trim_step: largest step (%) | at most 0.9 | 0.835 | 0.892 | 0.737 |
-| supply_change: 3.0 to 3.6 V, codes 0 and 63 (%) | at most 0.5 | 0.016 | 0.021 | 0.036 |
-| duty (%) | 45 to 55 | 49.30 | 49.43 | 49.31 |
-| duty_mismatch: 10 samples (%) | 45 to 55 | 48.74 to 49.84 | | |
-| supply_current at 3.3 V, 27 C (uA) | at most 300 (stretch 150) | 125.2 | | |
-| startup: valid clock after vdd reaches 3.0 V (us) | at most 20 | 4.09 | 5.14 | 3.41 |
-| reg_startup: worst of -40, 27, 125 C, 1 us and 1 ms ramps (us) | at most 10 | 1.48 | 1.54 | 1.28 |
-| reg_pm: worst of -40, 27, 125 C (deg) | at least 50 | 74.1 | 75.7 | 72.7 |
-| tpc_pm: worst of -40, 27, 125 C (deg) | at least 50 | 60.2 | 58.4 | 63.0 |
-| replica_pm: worst of -40, 27, 125 C (deg) | at least 50 | 72.8 | 74.2 | 71.2 |
-
-The trim rows are met with little margin: the largest step at slow is 0.892 % against 0.9 %, and the range below code 32 at fast is 20.48 % against 20 %. The error after trim grows toward low codes (doc/verification.rst). The rows of the model, the trim logic, its flow and the cosimulation have no bench yet and stand in signoff/pending, with every part not yet built.
+The line rows meet their limits on the schematic of bias_core (2.73 % and 2.87 % at slow, `signoff sim signoff/bunsen_clock.toml line --corner slow --schematic`) and miss them on the extracted core, where the falling edges of clk move at the 100 ns steps. They stand in signoff/pending. The rows of the model, the trim logic, its flow and the cosimulation have no bench yet and stand there too, with every part not yet built.
 
 ### CPU
 
-The same run took 41 min 57 s on 8 cores and 191.6 min of CPU (user time of its children, from the shell's `times`). ngspice's analysis time of each bench, summed over its corners and samples (`make runtime`):
+The same run took 32 min 53 s on 8 cores and 246.7 min of CPU (user time of signoff run's children, from the shell's `times`), against the 20 minutes and 80 minutes that it may take, so the overrun stands in signoff/pending (runtime). The trim sweep starts four ngspice runs a corner inside one signoff job, so the machine ran up to 17 processes on 8 cores, and every analysis time below is inflated by that sharing. ngspice's analysis time of each bench, summed over its corners and samples (`make runtime`):
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| trim | 3 corners and 5 samples, 8 command runs | 5967 (705 to 822 each) |
-| trimsweep | 3 corners | 3004 (slow 1639, tt 656, fast 709) |
-| clock | 3 corners and 20 samples | 1039 (37 to 91 each) |
-| supply | 3 corners, 6 runs each | 888 (slow 459) |
-| startup | 3 corners | 363 (slow 182) |
-| reg_start | 9, two ramps each | 189 |
-| reg_loop, tpc_loop, replica_loop | 9 each | 28 (3, 10, 15) |
-| clock_long | not run by `make check`, since no row uses it (`make clock_long CORNER=tt`; figures in doc/verification.rst) | none |
+| trimsweep | 3 corners, 4 runs each | 12911 (934 to 1167 a run) |
+| trim | 3 corners and 5 samples, 24 runs in 8 sessions | 5157 |
+| supply | 3 corners, 6 runs each | 2203 |
+| clock | 3 corners and 20 samples | 1000 (34 to 55 each) |
+| startup | 3 corners | 1054 |
+| line | 3 corners | 503 |
+| reg_start | 9, two ramps each | 315 |
+| reg_loop, tpc_loop, replica_loop | 9 each | 70 (19, 21, 30) |
+| clock_long | not run by `make check`, since no row uses it | none |
 
-A second whole run of the same circuit and benches (commit dee4159, which changed only text) took 50 min 55 s and 239.0 min of CPU, with every bench's analysis 25 % to 40 % slower on the same machine (slow trim sweep 1966 s, trim 854 s to 1017 s a run), so the figures above vary with the machine's speed by that much. The slow trim sweep, a single run of 27 to 33 minutes, is over the architecture's 20 minutes for one run, the second run was over its 45 minutes, and its CPU came within 1 minute of the 4 hours; these stand in signoff/pending (runtime). A third run (commit 6c2abe1, text only changed again) took 48 min 45 s and 243.6 min of CPU, over both the 45 minutes and the 4 hours.
-
-The benches have changed since, and no whole sign-off run of the new ones has been made. Every simulation now uses KLU. A frequency run ends 4.2 us after por falls (5.4 us below code 16 and in the supply bench) instead of at a fixed 11 or 12 us, and periods are read on the ring's differential output. The trim sweep is four runs of 16 codes side by side, and the trim search starts from code 32 alone. The largest step stays at 2 ns, because a 5 ns step stopped three of the six supply runs at tt (doc/failures.rst). Analysis time of each changed bench at one corner, from `signoff sim signoff/bunsen_clock.toml BENCH --corner CORNER --samples 0` runs in build/speed/, not from a sign-off run:
-
-| Bench | Corner | Runs | Analysis time (s) |
-|---|---|---|---|
-| trim | tt | 13 in 3 sessions | 498 |
-| trim | fast | 17 in 5 sessions | 557 |
-| trimsweep | tt | 4, two at a time | 1158 (267 to 307 each) |
-| trimsweep | slow | 4, one at a time | 981 (215 to 278 each) |
-| trimsweep | fast | 4, one at a time | 1136 (240 to 316 each) |
-| clock | tt, slow, fast | 1 each | 38, 41, 30 |
-| supply | tt, slow, fast | 6 each | 220, 222, 251 |
-| startup | tt, slow, fast | 1 each | 99, 121, 135 |
-| reg_loop, tpc_loop, replica_loop | tt | 3 each | 13.5 (1.7, 5.6, 6.2) |
-
-These runs shared the machine with other simulations (load average 6 to 11 on 8 cores), which slows every run, and the four sweep runs took about 300 s each when three of them ran side by side. The old clock deck and the new one, run side by side, took 56.4 s and 38.4 s, so the new clock run needs 32 % less analysis (the old deck alone, with little other load, took 46.7 s). No sweep run is longer than 6 minutes, against 27 to 33 minutes for the single transient. Scaled from the sign-off run of eca8f9a by the measured shares, the full-circuit benches would still need about 125 minutes of CPU over all corners and samples, against the 50 minutes aimed for, so the overrun stays an open item (runtime in signoff/pending).
+Every trim sweep run took 934 s to 1167 s of analysis, over the 10 minutes allowed for one ngspice run, while no other run passed 140 s. The sweep's 4.5 us slots, needed because the extracted core rings for about 2 us after a code change, and reltol=5e-4, needed to keep the extracted core's slow runs from stopping, cost back part of what KLU and the shorter runs saved (doc/failures.rst).
 
 ## Use
 
