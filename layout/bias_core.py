@@ -129,7 +129,8 @@ class Row:
     def bbox(self):
         box = self.cell.dbbox()
         for pin in self.pins:
-            box += pya.DPoint(pin["x"], pin["y"])
+            if not pin.get("outside"):
+                box += pya.DPoint(pin["x"], pin["y"])
         return box
 
 
@@ -226,7 +227,10 @@ plan("quad_high", "xtpc.xmin1", "xtpc.xmin2", "xreplica.xm5", "xreplica.xm6")
 plan("quad_low", "xtpc.xmin1", "xtpc.xmin2", "xreplica.xm5", "xreplica.xm6")
 plan("nmos", *[f"xtpc.xmload{i}" for i in range(1, 9)], *[f"xtpc.xmsink{i}" for i in range(1, 6)],
      "xreplica.xm7", "xreplica.xm8", "xreplica.xm1", "xreplica.xm2")
+CORNER_CAP = "xreplica.xc3"
 for path, (model, _, _) in devices.items():
+    if path == CORNER_CAP:
+        continue
     if model in ("rhigh", "rsil", "cap_cmim"):
         plan("array", path)
     elif path.startswith("xtpc.xstring.xs1_"):
@@ -358,16 +362,22 @@ def capacitors(row, x, height):
     # cmim top plates on topmetal1, brought out at the top edge; bottom plates joined on metal5
     halves = ["xtpc.xccomp1", "xtpc.xccomp2"]
     small = "xreplica.xc1"
-    sizes = {path: um(devices[path][2]["w"]) for path in halves + [small]}
-    size = sizes[halves[0]]
+    second = "xreplica.xc2"
+    sizes = {path: (um(devices[path][2]["w"]), um(devices[path][2]["l"])) for path in halves + [small, second]}
+    size = sizes[halves[0]][0]
+    wide, tall = sizes[small]
     ybig = height - size - 0.6
-    ysmall = ybig - 2.4 - sizes[small]
+    ysmall = ybig - 2.4 - tall
     columns = [x + 0.6, x + 0.6 + size + 2.4]
-    for path, (px, py) in zip(halves + [small], [(columns[0], ybig), (columns[1], ybig), (columns[0], ysmall)]):
+    spots = [(columns[0], ybig), (columns[1], ybig), (columns[0], ysmall), (columns[1], ysmall)]
+    for path, (px, py) in zip(halves + [small, second], spots):
         drawn.add(path)
-        side = f"{sizes[path]:g}u"
-        place(row.cell, pcell("cmim", w=side, l=side), px, py)
+        w, l = sizes[path]
+        place(row.cell, pcell("cmim", w=f"{w:g}u", l=f"{l:g}u"), px, py)
     rect(row.cell, "m5", columns[0] + size, ybig - 0.6, columns[1], ybig + size + 0.6)
+
+    # the second vcs part sits under the strap of the first, bottom plates joined
+    rect(row.cell, "m5", columns[0] + wide, ysmall - 0.6, columns[1], ysmall + tall + 0.6)
 
     # bottom plates and their pin
     rect(row.cell, "m5", x, ysmall, x + 1.0, height + 1.0)
@@ -383,8 +393,8 @@ def capacitors(row, x, height):
 
     # top plate of the small one, out to the right and up past the halves
     right = columns[1] + size + 0.6 + 2.0
-    ymid = ysmall + sizes[small] / 2
-    rect(row.cell, "tm1", columns[0] + sizes[small] - 1.0, ymid - 0.82, right + 1.64, ymid + 0.82)
+    ymid = ysmall + tall / 2
+    rect(row.cell, "tm1", columns[0] + wide - 1.0, ymid - 0.82, right + 1.64, ymid + 0.82)
     rect(row.cell, "tm1", right, ymid - 0.82, right + 1.64, height + 3.0)
     top_pin(row, devices[small][1][0], right + 0.82, height + 2.2)
 
@@ -429,6 +439,21 @@ for path in sorted(rest, key=depth):
     targets[path] = sum(lane[child]) / len(lane[child])
     lane.setdefault(devices[path][1][2], []).append(targets[path])
 rows["tree_b"] = tree_row("tree_b", rest, targets)
+
+
+# third vcs part in the free corner right of the tap tree, pins up into the tree_a channel
+# it goes into the top cell after stacking, so the rows keep their heights and the taps their stubs
+def corner_pins(row):
+    model, (plate, bottom), params = devices[CORNER_CAP]
+    drawn.add(CORNER_CAP)
+    x0 = snap(max(rows[name].bbox().right for name in ("tree_a", "tree_b")) + 8.0)
+    pins = {"plate": (plate, x0 - 2.2), "bottom": (bottom, x0 + 3.0)}
+    for net, x in pins.values():
+        row.pins.append({"net": net, "x": snap(x), "y": 1.0, "layer": 4, "side": "up", "outside": True})
+    return x0, um(params["w"]), um(params["l"]), pins
+
+
+corner = corner_pins(rows["tree_a"])
 
 missing = sorted(set(devices) - drawn)
 if missing:
@@ -546,6 +571,33 @@ for net, x in spine.items():
 missing = sorted(set(ports) - labelled)
 if missing:
     raise RuntimeError("ports without a label: " + " ".join(missing))
+
+
+def draw_corner(row, x0, w, l, pins):
+    ytop = row.y - 1.2
+    ybottom = ytop - l
+    if ybottom - 0.6 < stack_order[0].y + stack_order[0].bbox().bottom:
+        raise RuntimeError("no room for the corner capacitor below the tree_a channel")
+    place(top, pcell("cmim", w=f"{w:g}u", l=f"{l:g}u"), x0, ybottom)
+    pin_y = row.y + 1.0
+
+    # top plate out to the left past the bottom plate, then down to metal4
+    _, xplate = pins["plate"]
+    ymid = ybottom + l / 2
+    rect(top, "tm1", xplate - 0.82, ymid - 0.82, x0 + 1.0, ymid + 0.82)
+    rect(top, "topvia1", xplate - 0.21, ymid - 0.21, xplate + 0.21, ymid + 0.21)
+    rect(top, "m5", xplate - 0.5, ymid - 0.5, xplate + 0.5, ymid + 0.5)
+    via(top, 4, xplate, ymid)
+    rect(top, "m4", xplate - STUB / 2, ymid - 0.3, xplate + STUB / 2, pin_y)
+
+    # bottom plate up to its pin on a metal5 tab
+    _, xbottom = pins["bottom"]
+    rect(top, "m5", xbottom - 0.5, ytop, xbottom + 0.5, pin_y + 0.5)
+    via(top, 4, xbottom, pin_y)
+    rect(top, "m4", xbottom - PAD / 2, pin_y - PAD_LONG / 2, xbottom + PAD / 2, pin_y + PAD_LONG / 2)
+
+
+draw_corner(rows["tree_a"], *corner)
 
 
 # wells, thick oxide and the substrate ring

@@ -14,6 +14,10 @@ xm6 vcs vcomp i_ota i_ota sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=2
 xm7 mirror mirror vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm8 vcs mirror vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* dominant pole on vcs, 3.75 pF keeps 60 degrees at vcomp 1.6 V and -40 C
-xc1 vcs vss cap_cmim w=50u l=50u
+* dominant pole on vcs, 13.5 pF in three parts against the 3.75 pF that stability needs
+* a fast supply step kicks vcs, because vcomp lags vreg behind the string's wiring while vctrl
+* follows it, and the larger capacitor moves the ring about a third as far
+xc1 vcs vss cap_cmim w=71u l=50u
+xc2 vcs vss cap_cmim w=71u l=50u
+xc3 vcs vss cap_cmim w=125u l=15u
 .ends replica_bias
