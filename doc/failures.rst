@@ -128,3 +128,27 @@ Time step too small on the extracted core at slow
 
 Line steps on the extracted core
    The line bench meets its rows on the schematic (2.73 % longest and 2.87 % shortest period against the settled one at slow) but not on the extracted core (11.57 % and 9.54 % at slow, 7.5 % and 9.1 % at tt). The rising edges of clk stay within 2 % of the settled period, and the falling edges move at the 100 ns steps. Moving the extracted couplings of vcs and vctrl to vss left the figures unchanged, so the path is elsewhere in the drawn core. The rows stand in signoff/pending.
+
+Path of the line step through the extracted core
+   The line bench at tt was repeated on the extracted core and on the schematic with more nodes saved, in copies of the deck under build/line. In both runs the converter follows the ring with a fixed delay (7.4 ns to a rising and 8.5 ns to a falling clk edge), and vreg dips alike on the 100 ns fall, from 2.40 V to 2.15 V. What differs is the ring's half period, 281 ns against 256 ns on the first one after the fall, and it follows vcs. On the extracted core vcs falls from 0.905 V to 0.852 V and then rises to 0.948 V, against 0.904 V, 0.889 V and 0.931 V on the schematic. The replica OTA moves vcs because vcomp lags vreg while vctrl follows it within about 10 mV. vctrl minus vcomp reaches -80 mV on the fall and +133 mV on the recovery, against -30 mV and +71 mV on the schematic. Which clk edge moves depends on the ring's phase at the step. In this run the rising edges moved at the fall and the falling edges at the rise.
+
+   The lag comes from the capacitance that hangs on the TPC chain below r_fix. The string taps carry 265 fF to vss and their mid nodes 64 fF, the inner nodes of the tap tree 185 fF to vss and 298 fF to the code lines, vcomp 43 fF and the chain bottom 53 fF. The sink fixes the chain current, so the charge of all of it must pass r_top and r_fix during the step. Copies of the extracted netlist gave these figures (line bench, tt, scratch runs):
+
+   ====================================================  ========  ========
+   Change to the extracted netlist                       Longest   Shortest
+   ====================================================  ========  ========
+   none                                                  7.52 %    9.08 %
+   tree nodes and vcomp without their capacitors         4.85 %    6.70 %
+   chain nodes' capacitors to vss moved to vreg          3.17 %    4.09 %
+   the same at slow (11.57 % and 9.54 % as extracted)    6.05 %    4.77 %
+   tree switches 2 um wide instead of 0.5 um             7.89 %    8.84 %
+   tree switches 4 um wide                               8.63 %    8.83 %
+   ====================================================  ========  ========
+
+   The tree's resistance is therefore not the carrier, while its capacitance and that of the taps is. Even a perfect shield to vreg would leave the slow corner over 5 %, because vcomp there still lags vreg by up to 71 mV through the chain's own resistor and device capacitance, which the schematic has as well.
+
+A capacitor from vcomp to vreg
+   A capacitor from vcomp to vreg holds vcomp to the rail through the step, and the tree brings it back to the tap afterwards. With 1 pF the line bench gave 3.43 % and 5.12 % at tt, and with 3.75 pF more on vcs 2.98 % and 3.97 % at tt and 2.24 % and 2.00 % at fast. The tree's nmos switches pass about 1.2 V with their gates at vreg, so they charge vcomp upward only weakly. At slow the same pair left vreg minus vcomp 39 mV above its final value 0.56 us after the release, and the settled window read 1.7365 MHz against 1.6944 MHz, which gave 18.97 % for the shortest period. 3 pF with 3.75 pF more on vcs left the settled window 4.8 % low even at tt (1.9549 MHz), and 2 um switches with 2 pF did not help (2.0391 MHz at tt, 20.08 % at slow). 0.5 pF with 11.25 pF more on vcs gave 2.79 % and 3.86 % at tt and 4.62 % and 5.06 % at slow, with the settled frequency about 0.2 % off at both. No size was found that settles after the release and still holds vcomp through the step, so the capacitor is not drawn.
+
+More capacitance on vcs
+   The kick that the vcomp lag gives vcs shrinks as the capacitance on vcs grows. In copies of the extracted netlist 3.75 pF more gave 7.18 % and 5.20 % at tt, and 11.25 pF more gave 5.08 % and 3.71 % at tt, 6.43 % and 5.76 % at slow and 3.21 % and 3.02 % at fast, with the settled frequency unchanged. The drawn core now carries 13.5 pF on vcs: xc1 and xc2 at 71 um by 50 um side by side under the vcs strap, and xc3 at 125 um by 15 um in the free corner right of the tap tree, so no row grows and no tap stub gets longer. signoff run signoff/bias_core.toml passed (DRC, LVS, tpc_pm at least 56.9 deg on Magic's netlist). On the lumped netlist the replica loop has 84.0 deg at 0.49 MHz to 0.62 MHz (tt), and the TPC loop 55.1 deg (tt) and 53.2 deg (slow). The line bench gave 5.55 % and 4.05 % at tt, 6.69 % and 6.00 % at slow and 3.86 % and 3.51 % at fast (build/line/fix1_line), so line_period still fails at tt and slow and line_shortfall at slow.
