@@ -220,7 +220,7 @@ def transistor_row(name, groups, kind, well=None):
 rows = {}
 
 # placement plan
-plan("vdd", "xmdummy1", "xmtpc1", "xmrep1", "xmref1", "xmtpc2", "xmrep2", "xmrep3", "xmtpc3", "xmref2", "xmrep4",
+plan("vdd", "xmdummy1", "xmtpc1", "xmrep1", "xmref1", "xmtpc2", "xmdummy3", "xmdummy4", "xmtpc3", "xmref2", "xmrep2",
      "xmtpc4", "xmdummy2")
 plan("vreg", "xtpc.xm228a", "xtpc.xm228b", "xtpc.xmsense", "xtpc.xm228c", "xtpc.xm228d", "xreplica.xm3", "xreplica.xm4")
 plan("quad_high", "xtpc.xmin1", "xtpc.xmin2", "xreplica.xm5", "xreplica.xm6")
@@ -238,8 +238,8 @@ for path, (model, _, _) in devices.items():
     elif path.startswith("xtpc.xstring.xs"):
         plan("tree_b", path)
 
-rows["vdd"] = transistor_row("vdd", [[(path,) for path in ["xmdummy1", "xmtpc1", "xmrep1", "xmref1", "xmtpc2", "xmrep2", "xmrep3", "xmtpc3",
-                                                        "xmref2", "xmrep4", "xmtpc4", "xmdummy2"]]], "pmos", ["vdd"])
+rows["vdd"] = transistor_row("vdd", [[(path,) for path in ["xmdummy1", "xmtpc1", "xmrep1", "xmref1", "xmtpc2", "xmdummy3", "xmdummy4",
+                                                        "xmtpc3", "xmref2", "xmrep2", "xmtpc4", "xmdummy2"]]], "pmos", ["vdd"])
 rows["vreg"] = transistor_row("vreg", [[("xtpc.xm228a",), ("xtpc.xm228b",), ("xtpc.xmsense",), ("xtpc.xm228c",), ("xtpc.xm228d",),
                                         ("xreplica.xm3",), ("xreplica.xm4",)]], "pmos", ["vreg"])
 # input pairs split in halves and cross-coupled over two rows

@@ -16,7 +16,7 @@ xm8 vcs mirror vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 
 * dominant pole on vcs, 13.5 pF in three parts against the 3.75 pF that stability needs
 * a fast supply step kicks vcs, because vcomp lags vreg behind the string's wiring while vctrl
-* follows it, and the larger capacitor moves the ring about a third as far
+* follows it, and the larger capacitor with the ota at half current moves the ring far less
 xc1 vcs vss cap_cmim w=71u l=50u
 xc2 vcs vss cap_cmim w=71u l=50u
 xc3 vcs vss cap_cmim w=125u l=15u
