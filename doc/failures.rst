@@ -152,3 +152,18 @@ A capacitor from vcomp to vreg
 
 More capacitance on vcs
    The kick that the vcomp lag gives vcs shrinks as the capacitance on vcs grows. In copies of the extracted netlist 3.75 pF more gave 7.18 % and 5.20 % at tt, and 11.25 pF more gave 5.08 % and 3.71 % at tt, 6.43 % and 5.76 % at slow and 3.21 % and 3.02 % at fast, with the settled frequency unchanged. The drawn core now carries 13.5 pF on vcs: xc1 and xc2 at 71 um by 50 um side by side under the vcs strap, and xc3 at 125 um by 15 um in the free corner right of the tap tree, so no row grows and no tap stub gets longer. signoff run signoff/bias_core.toml passed (DRC, LVS, tpc_pm at least 56.9 deg on Magic's netlist). On the lumped netlist the replica loop has 84.0 deg at 0.49 MHz to 0.62 MHz (tt), and the TPC loop 55.1 deg (tt) and 53.2 deg (slow). The line bench gave 5.55 % and 4.05 % at tt, 6.69 % and 6.00 % at slow and 3.86 % and 3.51 % at fast (build/line/fix1_line), so line_period still fails at tt and slow and line_shortfall at slow.
+
+Half the replica OTA current
+   With 13.5 pF on vcs the replica OTA now runs on two of its four tail units (4 uA), which halves its gm, and the other two units stay in the middle of the mirror row as dummies on the mirror gate. With their gates on vdd instead, the line bench at slow stopped with a time step too small at 9.51 us, before the first step (build/line/fix2_line). The line bench on the extracted core gave (build/line/fix3_line):
+
+   ======  =======  ========  =========  ========  ===========
+   Corner  Longest  Shortest  High time  Low time  por asserts
+   ======  =======  ========  =========  ========  ===========
+   tt      3.41 %   2.63 %    48.71 %    48.19 %   0
+   slow    3.93 %   4.77 %    47.14 %    46.83 %   0
+   fast    2.74 %   2.72 %    49.02 %    47.91 %   0
+   ======  =======  ========  =========  ========  ===========
+
+   signoff run signoff/bias_core.toml passed, with tpc_pm at least 56.9 deg on Magic's netlist. On the lumped netlist the replica loop has 86.2 deg at 0.32 MHz to 0.42 MHz (tt) and 86.6 deg (slow), with vctrl within 0.14 mV of vcomp and at least 0.95 V of headroom, and the TPC loop keeps 55.1 deg (tt) and 53.2 deg (slow). The clock bench at tt gave 2.0497 MHz, 49.93 % duty, 123.7 uA and 56.3 mV of ripple, the start-up bench at slow a valid clock after 5.35 us with no runt, and the supply bench at tt a change of 0.083 %.
+
+   The cost is a slower start of vcs, because the OTA now slews 13.5 pF with 4 uA. At slow vcs is still 0.12 V low when por releases the ring, and the first periods are long (885 ns, 634 ns and 602 ns against 591 ns). Periods 3 to 5 after the release, which the clock, trim and supply benches read, come out longer than the later ones by 0.25 % at tt, 0.73 % at slow and 0.08 % at fast, against at most 0.15 % either way with the full current. The trim bench reads the same window, so a code trimmed at tt runs about 0.25 % faster once settled. The trim and trimsweep benches were not rerun.
