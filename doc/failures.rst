@@ -167,3 +167,6 @@ Half the replica OTA current
    signoff run signoff/bias_core.toml passed, with tpc_pm at least 56.9 deg on Magic's netlist. On the lumped netlist the replica loop has 86.2 deg at 0.32 MHz to 0.42 MHz (tt) and 86.6 deg (slow), with vctrl within 0.14 mV of vcomp and at least 0.95 V of headroom, and the TPC loop keeps 55.1 deg (tt) and 53.2 deg (slow). The clock bench at tt gave 2.0497 MHz, 49.93 % duty, 123.7 uA and 56.3 mV of ripple, the start-up bench at slow a valid clock after 5.35 us with no runt, and the supply bench at tt a change of 0.083 %.
 
    The cost is a slower start of vcs, because the OTA now slews 13.5 pF with 4 uA. At slow vcs is still 0.12 V low when por releases the ring, and the first periods are long (885 ns, 634 ns and 602 ns against 591 ns). Periods 3 to 5 after the release, which the clock, trim and supply benches read, come out longer than the later ones by 0.25 % at tt, 0.73 % at slow and 0.08 % at fast, against at most 0.15 % either way with the full current. The trim bench reads the same window, so a code trimmed at tt runs about 0.25 % faster once settled. The trim and trimsweep benches were not rerun.
+
+Trim and supply with the half-current replica OTA
+   After the entry above, the trim bench was run at tt on the extracted core (build/line/fix3_trim_tt). It picked code 29 at 2.00027 MHz with a temperature error of 0.61 %, and the five mismatch samples gave 1.9919 MHz to 2.0055 MHz and at most 1.11 %. The supply bench gave a change of 0.083 % at tt and 0.215 % at slow. The trimsweep bench and the trim bench at slow and fast were not rerun.
