@@ -20,7 +20,18 @@ xload clk 0 cap_cmim w=11.5u l=11.5u
 
 .control
 save clk vdd xdut.por xdut.vreg
+
+* the run ends 6 us after por falls, which holds ten ring periods at the slowest corner
+stop when v(xdut.por) > 1.5
 tran 2n 30u
+delete all
+stop when v(xdut.por) < 1.2
+resume
+delete all
+let run_end = time[length(time)-1] + 6u
+stop when time > $&run_end
+resume
+
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(clk) v(vdd) v(xdut.por) v(xdut.vreg)

@@ -26,20 +26,23 @@ set wr_singlescale
 set wr_vecnames
 let core_level = @vcore[dc]
 foreach code 0 63
+  * code 0 runs down to 1.2 MHz at slow, code 63 stays above 2.5 MHz
+  set span = 5.4u
   if $code = 63
     alterparam code_level = $&core_level
+    set span = 4.2u
   end
   foreach level 3.0 3.3 3.6
     alterparam supply_level = $level
     reset
-    * each run ends 5.4 us after por falls, six ring periods down to 1.2 MHz
+    * each run ends six ring periods after por falls
     stop when v(xdut.por) > 1.5
     tran 2n 12u
     delete all
     stop when v(xdut.por) < 1.2
     resume
     delete all
-    let run_end = time[length(time)-1] + 5.4u
+    let run_end = time[length(time)-1] + $span
     stop when time > $&run_end
     resume
     delete all

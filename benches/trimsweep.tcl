@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# trim sweep of all 64 codes in four runs of 16, each from its own power-up, run side by side
+# trim sweep of all 64 codes in four runs of 16, each from its own power-up, two at a time
 source [file join [file dirname [info script]] clocklib.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -14,8 +14,9 @@ set settle 2.7e-6
 set edge 20e-9
 set parts 4
 set codes_per_part 16
-# runs at once, all of them unless SWEEP_JOBS asks for fewer
-set jobs [expr {[info exists env(SWEEP_JOBS)] ? $env(SWEEP_JOBS) : $parts}]
+# two runs at once, because signoff runs the three corners beside the other benches and a
+# machine with more runs than cores spends about a fifth more cpu on each
+set jobs [expr {[info exists env(SWEEP_JOBS)] ? $env(SWEEP_JOBS) : 2}]
 
 # bit held at the first code through power-up, then one code a slot
 proc bit_wave {bit first count level} {
@@ -59,7 +60,7 @@ proc write_deck {part first count} {
     return $end
 }
 
-# side by side, at most jobs at once
+# at most jobs at once
 proc run_parts {names jobs} {
     global folder running failures
     set running 0

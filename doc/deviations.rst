@@ -22,7 +22,7 @@ Trim sweep slot of 3.3 us
    The plan steps the code every 2 us. The replica loop was still moving about 2 us after a tap change at the slow corner, so each slot waits 1.5 us, and the count window of 1.8 us must hold two rising edges at the slow corner's lowest codes (1.3 MHz), so each slot is 3.3 us.
 
 Trim sweep in four runs
-   One transient of all 64 codes took 1639 s to 1966 s at slow, over the 10 minutes allowed for one run. The sweep is a command bench that runs codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63 as four transients side by side, each with its own power-up and its first code held through it. The ring's frequency still moves by about 0.02 % in the first slot after the release at fast, which showed as steps 0.02 % too large into codes 16, 32 and 48 and too small out of them. Every run but the first therefore starts one code early and drops that slot, so that each code from 16 on is counted after a code change, as in the single transient. The power-ups and the repeated codes add 14 % to the simulated time.
+   One transient of all 64 codes took 1639 s to 1966 s at slow, over the 10 minutes allowed for one run. The sweep is a command bench that runs codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63 as four transients, two at a time, each with its own power-up and its first code held through it. The ring's frequency still moves by about 0.02 % in the first slot after the release at fast, which showed as steps 0.02 % too large into codes 16, 32 and 48 and too small out of them. Every run but the first therefore starts one code early and drops that slot, so that each code from 16 on is counted after a code change, as in the single transient. The power-ups and the repeated codes add 14 % to the simulated time.
 
 Trim search from code 32
    The trim bench used to run codes 0, 32 and 63 and interpolate. It now runs code 32 alone and takes the first code from the string's proxy steps (0.844 % below code 32 and 0.736 % above), and the search through the neighbours then finds the code as before.

@@ -128,3 +128,15 @@ Time step too small on the extracted core at slow
 
 Line steps on the extracted core
    The line bench meets its rows on the schematic (2.73 % longest and 2.87 % shortest period against the settled one at slow) but not on the extracted core (11.57 % and 9.54 % at slow, 7.5 % and 9.1 % at tt). The rising edges of clk stay within 2 % of the settled period, and the falling edges move at the 100 ns steps. Moving the extracted couplings of vcs and vctrl to vss left the figures unchanged, so the path is elsewhere in the drawn core. The rows stand in signoff/pending.
+
+A 5 ns step with a tighter tolerance
+   With reltol=5e-4 and a 5 ns largest step the runs at slow stopped with a time step too small as por fell (line at 4.43 us, supply at 4.51 us), and in the trim sweep one of the four parts stopped the same way at tt and at fast, while the clock, supply, trim and start-up runs at tt ran through. With reltol=2.5e-4 the starts of six sweep parts at tt, fast and slow ran through at 3, 4 and 5 ns, and so did the supply, line and start-up benches at slow. The tighter tolerance takes back the gain of the longer step, because more Newton iterations are needed at every point: a 25 us part of the sweep took 131 s of analysis at slow and 138 s at tt, against 138 s and 144 s with 2 ns and reltol=5e-4, and the clock frequency at tt moved by 0.13 %. Every bench keeps 2 ns and reltol=5e-4.
+
+Where the stopped runs stop
+   A run of the clock deck at tt with a 20 ns largest step and trtol=1 stops at 4.08 us, as por begins to fall, after warnings of a singular matrix at the internal source node of a load transistor of the ring's buffer (xb11). The same run goes through with impact ionization switched off in any quarter of the converter's transistors, with a pivot threshold of 1e-2 or with a 1 gohm shunt at every node, and it stops at the same time point with impact ionization switched off in the ring or in the regulator. Any small change of the trajectory near the release therefore avoids the failure, which does not belong to one device. Neither the pivot threshold nor a 1 tohm shunt kept the supply runs at slow from stopping at 5 ns.
+
+Trim sweep settling after a code change
+   At slow the frequency swings by 4 % to 7 % in the first period after a code change and rings with a period of about 0.65 us, so it takes 2.7 us to come within 0.01 % of its final value. A change of bit 0 switches every first-level transistor of the tap tree, whose gates and the code lines coupled to vcomp (11 fF each from code0 and code1 on the extracted core) kick the replica loop's input. Moving every extracted coupling of vcomp to vss changed the shape of the swing but not its decay, so the decay belongs to the loops and the slot stays at 4.5 us.
+
+Sign-off runs slowed by an overloaded machine
+   The trim sweep ran its four parts at once at every corner, so the sign-off run had up to 17 ngspice runs on 8 cores. Sixteen copies of the clock deck at once took 50 s to 52 s of cpu each, against 42 s to 44 s for two copies, so the sweep now runs two parts at a time. The start-up bench now ends 6 us after por falls instead of at 30 us, and the supply runs at code 63 end 4.2 us after por falls instead of 5.4 us, with the same figures (start-up at tt, slow and fast, 3.451, 4.484 and 2.483 us against 3.45, 4.48 and 2.48 us).

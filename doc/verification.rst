@@ -23,13 +23,13 @@ Benches
      - Tcl command bench. Code 32 at 3.3 V and 27 C and the string's steps give a first code, and neighbours are run until the code is the last one at or below 2.008 MHz. Then the trimmed code and code 32 run at -40, -7, 27, 60, 93 and 125 C at the corner's supply, all in one ngspice session, each run ending 4.2 us after its release (5.4 us below code 16). A run that stops with a time step too small is repeated once with reltol=2.5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
      - freq_mhz, code, temp_error_pct, untrimmed_error_pct
    * - trimsweep
-     - Tcl command bench. Four transients side by side, of codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63, each from its own power-up, 4.5 us a code, counted from 2.7 us after each code change. Every run after the first starts one code early and drops that slot. Every window must hold two or more rising and two or more falling edges.
+     - Tcl command bench. Four transients, two at a time, of codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63, each from its own power-up, 4.5 us a code, counted from 2.7 us after each code change. Every run after the first starts one code early and drops that slot. Every window must hold two or more rising and two or more falling edges.
      - down_pct, up_pct, step_min_pct, step_max_pct
    * - supply
-     - Full circuit at codes 0 and 63, vdd at 3.0, 3.3 and 3.6 V, six runs in one session.
+     - Full circuit at codes 0 and 63, vdd at 3.0, 3.3 and 3.6 V, six runs in one session, each ending 5.4 us after por falls at code 0 and 4.2 us at code 63.
      - change_pct (worst of the two codes)
    * - startup
-     - Full circuit, vdd from 0 V to the corner's supply in 10 us.
+     - Full circuit, vdd from 0 V to the corner's supply in 10 us. The run ends 6 us after por falls, ten periods at the slow corner.
      - valid_us, from vdd reaching 3.0 V to the first of four periods within 4 % of the settled period; clk_runts, the clk pulses under 40 % of the settled period before that; clk_high_in_reset_ns, the time clk is above half of vdd_core while por is above half of vreg, once vreg is within 10 % of its final level
    * - line
      - Full circuit at code 32, vdd up to 3.6 V, then steps to 3.0 V and back with 1 us edges, then with 100 ns edges, 24 us in all, through 1 ohm.
