@@ -5,14 +5,14 @@ bunsen-clock frequency, duty and supply current at code 32
 .control
 save clk xdut.por i(vsupply) xdut.outp xdut.outn xdut.vreg xdut.xregulator.ref_top xdut.xregulator.fb_good
 
-* the run ends 4.2 us after por falls, which holds six ring periods down to 1.55 MHz
+* the run ends 5.4 us after por falls, which holds eight ring periods down to 1.55 MHz
 stop when v(xdut.por) > 1.5
 tran 2n 12u
 delete all
 stop when v(xdut.por) < 1.2
 resume
 delete all
-let run_end = time[length(time)-1] + 4.2u
+let run_end = time[length(time)-1] + 5.4u
 stop when time > $&run_end
 resume
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# post script of the clock benches: periods 3 to 5 after the ring's release, and any later window given
+# post script of the clock benches: periods 5 to 7 after the ring's release, and any later window given
 source [file join [file dirname [info script]] clocklib.tcl]
 
 set table [clock::read_table [file join $env(SIGNOFF_DIR) clock.txt]]
@@ -11,19 +11,20 @@ if {$release eq ""} {
     error "por never fell, so the ring was never released"
 }
 
-# periods from the ring's own smooth edges, duty from clk
+# periods from the ring's own smooth edges, duty from clk; vcs is still slewing through the
+# first periods, which run up to 0.7 % long at slow, while periods 5 to 7 are within 0.02 %
 set ring [clock::difference [dict get $table v_xdut.outp] [dict get $table v_xdut.outn]]
 set ring_rises [clock::crossings $times $ring 0.0 rise]
 set ring_falls [clock::crossings $times $ring 0.0 fall]
-set frequency [lindex [clock::frequency_duty $ring_rises $ring_falls $release 3 5] 0]
+set frequency [lindex [clock::frequency_duty $ring_rises $ring_falls $release 5 7] 0]
 set rises [clock::crossings $times [dict get $table v_clk] $core_half rise]
 set falls [clock::crossings $times [dict get $table v_clk] $core_half fall]
-set duty [lindex [clock::frequency_duty $rises $falls $release 3 5] 1]
+set duty [lindex [clock::frequency_duty $rises $falls $release 5 7] 1]
 
 # current and rail over the same periods
 set window [clock::after $ring_rises $release]
-set from [lindex $window 2]
-set to [lindex $window 5]
+set from [lindex $window 4]
+set to [lindex $window 7]
 set current [clock::average $times [dict get $table i_vsupply] $from $to]
 set vreg [dict get $table v_xdut.vreg]
 set ripple [clock::peak_to_peak $times $vreg $from $to]

@@ -1,4 +1,4 @@
-bunsen-clock periods 3 to 5 against periods 15 to 17 at code 32
+bunsen-clock periods 5 to 7 against periods 15 to 17 at code 32
 .include ../spice/bunsen_clock.spice
 .include clock_fixture.inc
 

@@ -26,16 +26,16 @@ set wr_singlescale
 set wr_vecnames
 let core_level = @vcore[dc]
 foreach code 0 63
-  * code 0 runs down to 1.2 MHz at slow, code 63 stays above 2.5 MHz
-  set span = 5.4u
+  * code 0 runs down to 1.2 MHz at slow, code 63 stays above 2.1 MHz
+  set span = 7.0u
   if $code = 63
     alterparam code_level = $&core_level
-    set span = 4.2u
+    set span = 5.4u
   end
   foreach level 3.0 3.3 3.6
     alterparam supply_level = $level
     reset
-    * each run ends six ring periods after por falls
+    * each run ends eight ring periods after por falls
     stop when v(xdut.por) > 1.5
     tran 2n 12u
     delete all

@@ -15,7 +15,7 @@ foreach code {0 63} {
         set ring [clock::difference [dict get $table v_xdut.outp] [dict get $table v_xdut.outn]]
         set rises [clock::crossings $times $ring 0.0 rise]
         set falls [clock::crossings $times $ring 0.0 fall]
-        set frequency [lindex [clock::frequency_duty $rises $falls $release 3 5] 0]
+        set frequency [lindex [clock::frequency_duty $rises $falls $release 5 7] 0]
         dict set frequencies $level $frequency
         puts [format "freq_code%d_%sv_mhz = %.5f" $code [string map {. p} $level] $frequency]
     }

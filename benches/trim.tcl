@@ -34,7 +34,7 @@ xload clk 0 cap_cmim w=11.5u l=11.5u
 }
 }
 
-# a run that ends a span after por falls; the span holds six ring periods
+# a run that ends a span after por falls; the span holds eight ring periods
 proc stopped_run {span} {
     return [list "stop when v(xdut.por) > 1.5" "tran 2n 14u" "delete all" \
         "stop when v(xdut.por) < 1.2" "resume" "delete all" \
@@ -43,7 +43,7 @@ proc stopped_run {span} {
 
 # codes below 16 run down to 1.2 MHz at slow, the others stay above 1.55 MHz
 proc span {code} {
-    expr {$code < 16 ? 5.4e-6 : 4.2e-6}
+    expr {$code < 16 ? 7.0e-6 : 5.4e-6}
 }
 
 # one ngspice session; each run is {name supply temperature code}
@@ -119,7 +119,7 @@ proc simulate {session runs} {
         set ring [clock::difference [dict get $table v_xdut.outp] [dict get $table v_xdut.outn]]
         set rises [clock::crossings $times $ring 0.0 rise]
         set falls [clock::crossings $times $ring 0.0 fall]
-        dict set found $name [lindex [clock::frequency_duty $rises $falls $release 3 5] 0]
+        dict set found $name [lindex [clock::frequency_duty $rises $falls $release 5 7] 0]
     }
     return $found
 }

@@ -10,7 +10,7 @@ Proxy steps differ below and above code 32
    The plan grades the string for near-geometric steps of 0.80 %. The string is graded for 0.844 % steps below code 32 and 0.736 % above, because the ring's own steps at the fast corner are smaller below code 32 and the fast range below code 32 came out at 19.6 % with one step for all codes (doc/failures.rst).
 
 Frequency runs start from power-up
-   The architecture starts a frequency run from the operating point with the ring in reset. ngspice found no operating point of the whole circuit at 60 C, so every frequency run starts with vdd rising from 0 V in 1 us, and por holds the ring in its reset until the regulator and the two bias loops have settled (doc/verification.rst). The release comes at up to 7.1 us (slow process at 125 C). A run ends a fixed span after por falls, which ngspice's stop conditions find during the transient: 4.2 us (six ring periods down to 1.55 MHz) at code 16 and above, and 5.4 us (down to 1.2 MHz) below code 16 and in the supply bench. A run whose span holds too few periods fails.
+   The architecture starts a frequency run from the operating point with the ring in reset. ngspice found no operating point of the whole circuit at 60 C, so every frequency run starts with vdd rising from 0 V in 1 us, and por holds the ring in its reset until the regulator and the two bias loops have settled (doc/verification.rst). The release comes at up to 7.1 us (slow process at 125 C). A run ends a fixed span after por falls, which ngspice's stop conditions find during the transient: 5.4 us (eight ring periods down to 1.55 MHz) at code 16 and above, and 7.0 us (down to 1.2 MHz) below code 16, and the frequency is read on periods 5 to 7. A run whose span holds too few periods fails.
 
 Periods from the ring's differential output
    The frequency is read on v(xdut.outp) - v(xdut.outn), the buffer output of the ring, whose zero crossings are slow and smooth, and the duty cycle on clk at half of vdd_core. With the 2 ns largest step, single periods of clk scatter by 0.045 % (standard deviation) at code 0 and tt against 0.018 % on the ring output, and by 0.0035 % for both at code 32. The supply change at tt fell from 0.016 % to 0.0032 % with this reading, from the same runs, because the clk reading's own scatter was larger than the change.

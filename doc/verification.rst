@@ -14,19 +14,19 @@ Benches
      - Stimulus and load
      - Figures
    * - clock
-     - Full circuit at code 32, vdd rising from 0 V in 1 us through 1 ohm, trim inputs through 1 kohm, clk into a 200 fF cap_cmim. The run ends 4.2 us after por falls. Periods 3 to 5 after the release.
+     - Full circuit at code 32, vdd rising from 0 V in 1 us through 1 ohm, trim inputs through 1 kohm, clk into a 200 fF cap_cmim. The run ends 5.4 us after por falls. Periods 5 to 7 after the release.
      - freq_mhz, duty_pct, idd_ua (average supply current over the same periods), vreg_ripple_mv, vreg_ripple_share
    * - clock_long
-     - As clock, run to 17 us. No row; it prints periods 15 to 17 beside periods 3 to 5.
+     - As clock, run 12 us past the release. No row; it prints periods 15 to 17 beside periods 5 to 7.
      - freq_15_17_mhz, drift_15_17_pct
    * - trim
-     - Tcl command bench. Code 32 at 3.3 V and 27 C and the string's steps give a first code, and neighbours are run until the code is the last one at or below 2.008 MHz. Then the trimmed code and code 32 run at -40, -7, 27, 60, 93 and 125 C at the corner's supply, all in one ngspice session, each run ending 4.2 us after its release (5.4 us below code 16). A run that stops with a time step too small is repeated once with reltol=2.5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
+     - Tcl command bench. Code 32 at 3.3 V and 27 C and the string's steps give a first code, and neighbours are run until the code is the last one at or below 2.008 MHz. Then the trimmed code and code 32 run at -40, -7, 27, 60, 93 and 125 C at the corner's supply, all in one ngspice session, each run ending 5.4 us after its release (7.0 us below code 16), periods 5 to 7. A run that stops with a time step too small is repeated once with reltol=2.5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
      - freq_mhz, code, temp_error_pct, untrimmed_error_pct
    * - trimsweep
      - Tcl command bench. Four transients, two at a time, of codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63, each from its own power-up, 4.5 us a code, counted from 2.7 us after each code change. Every run after the first starts one code early and drops that slot. Every window must hold two or more rising and two or more falling edges.
      - down_pct, up_pct, step_min_pct, step_max_pct
    * - supply
-     - Full circuit at codes 0 and 63, vdd at 3.0, 3.3 and 3.6 V, six runs in one session, each ending 5.4 us after por falls at code 0 and 4.2 us at code 63.
+     - Full circuit at codes 0 and 63, vdd at 3.0, 3.3 and 3.6 V, six runs in one session, each ending 7.0 us after por falls at code 0 and 5.4 us at code 63, periods 5 to 7.
      - change_pct (worst of the two codes)
    * - startup
      - Full circuit, vdd from 0 V to the corner's supply in 10 us. The run ends 6 us after por falls, ten periods at the slow corner.
@@ -49,9 +49,49 @@ Periods are read on the ring's differential output (outp minus outn), whose edge
 Start of the frequency runs
 ---------------------------
 
-The frequency benches start with vdd rising from 0 V in 1 us, and the ring is held by por until the regulator, the TPC loop and the replica loop are settled. They do not start from a DC operating point, because ngspice finds no operating point of the whole circuit at 60 C with code 32, and with por held by .ic it converged at 27 C only with vreg held too (doc/failures.rst). Each run stops 4.2 us after por falls (``stop when`` and ``resume``), which holds six ring periods down to 1.55 MHz. Every run uses KLU, gear integration, a 2 ns largest step and reltol=5e-4. A run whose release or periods fall outside the transient fails with a message, and gives no figure.
+The frequency benches start with vdd rising from 0 V in 1 us, and the ring is held by por until the regulator, the TPC loop and the replica loop are settled. They do not start from a DC operating point, because ngspice finds no operating point of the whole circuit at 60 C with code 32, and with por held by .ic it converged at 27 C only with vreg held too (doc/failures.rst). Each run stops 5.4 us after por falls (``stop when`` and ``resume``), which holds eight ring periods down to 1.55 MHz, and the frequency is read on periods 5 to 7. The replica amplifier slews the 13.5 pF on vcs with 4 uA, so vcs is still about 0.12 V low when por releases the ring at slow, and the first periods run long. Every run uses KLU, gear integration, a 2 ns largest step and reltol=5e-4. A run whose release or periods fall outside the transient fails with a message, and gives no figure.
 
-Periods 3 to 5 against periods 15 to 17 (clock_long, schematic, ``signoff sim signoff/bunsen_clock.toml clock_long --corner CORNER --samples 0`` on commit dee4159):
+Each period after the release against the last period of a 12 us run, in % (clock_long at code 32, extracted core with 13.5 pF on vcs, ``signoff sim signoff/bunsen_clock.toml clock_long --corner tt,slow,fast --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Period
+     - tt
+     - slow
+     - fast
+   * - 1
+     - +1.891
+     - +10.605
+     - +0.219
+   * - 2
+     - +0.593
+     - +2.558
+     - +0.091
+   * - 3
+     - +0.163
+     - +0.673
+     - +0.034
+   * - 4
+     - +0.046
+     - +0.181
+     - +0.009
+   * - 5
+     - +0.012
+     - +0.046
+     - +0.003
+   * - 6
+     - 0.000
+     - +0.012
+     - -0.001
+   * - 7
+     - -0.001
+     - -0.003
+     - +0.001
+
+Periods 5 to 7 together are within 0.02 % of the settled period at every corner. A second, smaller dip of up to 0.03 % (tt), 0.02 % (slow) and 0.04 % (fast) follows about 4.5 us to 5 us after the release and is gone 2 us later.
+
+Before vcs carried 13.5 pF, periods 3 to 5 were read, against periods 15 to 17 (clock_long, schematic, ``signoff sim signoff/bunsen_clock.toml clock_long --corner CORNER --samples 0`` on commit dee4159):
 
 .. list-table::
    :header-rows: 1
