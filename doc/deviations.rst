@@ -10,7 +10,7 @@ Proxy steps differ below and above code 32
    The plan grades the string for near-geometric steps of 0.80 %. The string is graded for 0.844 % steps below code 32 and 0.736 % above, because the ring's own steps at the fast corner are smaller below code 32 and the fast range below code 32 came out at 19.6 % with one step for all codes (doc/failures.rst).
 
 Frequency runs start from power-up
-   The architecture starts a frequency run from the operating point with the ring in reset. ngspice found no operating point of the whole circuit at 60 C, so every frequency run starts with vdd rising from 0 V in 1 us, and por holds the ring in its reset until the regulator and the two bias loops have settled (doc/verification.rst). The release comes at up to 7.1 us (slow process at 125 C). A run ends a fixed span after por falls, which ngspice's stop conditions find during the transient: 4.2 us (six ring periods down to 1.55 MHz) at code 16 and above, and 5.4 us (down to 1.2 MHz) below code 16 and in the supply bench. A run whose span holds too few periods fails.
+   The architecture starts a frequency run from the operating point with the ring in reset. ngspice found no operating point of the whole circuit at 60 C, so every frequency run starts with vdd rising from 0 V in 1 us, and por holds the ring in its reset until the regulator and the two bias loops have settled (doc/verification.rst). The release comes at up to 7.1 us (slow process at 125 C). A run ends a fixed span after por falls, which ngspice's stop conditions find during the transient: 5.4 us (eight ring periods down to 1.55 MHz) at code 16 and above, and 7.0 us (down to 1.2 MHz) below code 16, and the frequency is read on periods 5 to 7. A run whose span holds too few periods fails.
 
 Periods from the ring's differential output
    The frequency is read on v(xdut.outp) - v(xdut.outn), the buffer output of the ring, whose zero crossings are slow and smooth, and the duty cycle on clk at half of vdd_core. With the 2 ns largest step, single periods of clk scatter by 0.045 % (standard deviation) at code 0 and tt against 0.018 % on the ring output, and by 0.0035 % for both at code 32. The supply change at tt fell from 0.016 % to 0.0032 % with this reading, from the same runs, because the clk reading's own scatter was larger than the change.
@@ -22,7 +22,7 @@ Trim sweep slot of 3.3 us
    The plan steps the code every 2 us. The replica loop was still moving about 2 us after a tap change at the slow corner, so each slot waits 1.5 us, and the count window of 1.8 us must hold two rising edges at the slow corner's lowest codes (1.3 MHz), so each slot is 3.3 us.
 
 Trim sweep in four runs
-   One transient of all 64 codes took 1639 s to 1966 s at slow, over the 10 minutes allowed for one run. The sweep is a command bench that runs codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63 as four transients side by side, each with its own power-up and its first code held through it. The ring's frequency still moves by about 0.02 % in the first slot after the release at fast, which showed as steps 0.02 % too large into codes 16, 32 and 48 and too small out of them. Every run but the first therefore starts one code early and drops that slot, so that each code from 16 on is counted after a code change, as in the single transient. The power-ups and the repeated codes add 14 % to the simulated time.
+   One transient of all 64 codes took 1639 s to 1966 s at slow, over the 10 minutes allowed for one run. The sweep is a command bench that runs codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63 as four transients, two at a time, each with its own power-up and its first code held through it. The ring's frequency still moves by about 0.02 % in the first slot after the release at fast, which showed as steps 0.02 % too large into codes 16, 32 and 48 and too small out of them. Every run but the first therefore starts one code early and drops that slot, so that each code from 16 on is counted after a code change, as in the single transient. The power-ups and the repeated codes add 14 % to the simulated time.
 
 Trim search from code 32
    The trim bench used to run codes 0, 32 and 63 and interpolate. It now runs code 32 alone and takes the first code from the string's proxy steps (0.844 % below code 32 and 0.736 % above), and the search through the neighbours then finds the code as before.
