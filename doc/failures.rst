@@ -127,15 +127,14 @@ Time step too small on the extracted core at slow
    With the extracted core and the default relative tolerance the start-up bench stopped at 12.7 us at slow and two of the four slow sweep runs stopped near 31 us and 37 us, each with a time step too small at vdd. With reltol=5e-4 for every run both ran through (start-up 4.48 us at slow), so the [spice] options carry it and the trim bench's repeat of a stopped run now uses reltol=2.5e-4.
 
 Line steps on the extracted core
-   The line bench meets its rows on the schematic (2.73 % longest and 2.87 % shortest period against the settled one at slow) but not on the extracted core (11.57 % and 9.54 % at slow, 7.5 % and 9.1 % at tt). The rising edges of clk stay within 2 % of the settled period, and the falling edges move at the 100 ns steps. Moving the extracted couplings of vcs and vctrl to vss left the figures unchanged, so the path is elsewhere in the drawn core. The rows stand in signoff/pending.
+   The line bench meets its rows on the schematic (2.73 % longest and 2.87 % shortest period against the settled one at slow) but not on the extracted core (11.57 % and 9.54 % at slow, 7.5 % and 9.1 % at tt). At slow the rising edges of clk stayed within 2 % of the settled period and the falling edges moved at the 100 ns steps, and at tt the rising edges moved at the fall step and the falling edges at the rise step, so which edge moves depends on the ring's phase at the step. Moving the extracted couplings of vcs and vctrl to vss left the figures unchanged, so the path is elsewhere in the drawn core. The rows stand in signoff/pending.
 
 Path of the line step through the extracted core
    The line bench at tt was repeated on the extracted core and on the schematic with more nodes saved, in copies of the deck under build/line. In both runs the converter follows the ring with a fixed delay (7.4 ns to a rising and 8.5 ns to a falling clk edge), and vreg dips alike on the 100 ns fall, from 2.40 V to 2.15 V. What differs is the ring's half period, 281 ns against 256 ns on the first one after the fall, and it follows vcs. On the extracted core vcs falls from 0.905 V to 0.852 V and then rises to 0.948 V, against 0.904 V, 0.889 V and 0.931 V on the schematic. The replica OTA moves vcs because vcomp lags vreg while vctrl follows it within about 10 mV. vctrl minus vcomp reaches -80 mV on the fall and +133 mV on the recovery, against -30 mV and +71 mV on the schematic. Which clk edge moves depends on the ring's phase at the step. In this run the rising edges moved at the fall and the falling edges at the rise.
 
    The lag comes from the capacitance that hangs on the TPC chain below r_fix. The string taps carry 265 fF to vss and their mid nodes 64 fF, the inner nodes of the tap tree 185 fF to vss and 298 fF to the code lines, vcomp 43 fF and the chain bottom 53 fF. The sink fixes the chain current, so the charge of all of it must pass r_top and r_fix during the step. Copies of the extracted netlist gave these figures (line bench, tt, scratch runs):
 
-   ====================================================  ========  =
-
+   ====================================================  ========  ========
    Change to the extracted netlist                       Longest   Shortest
    ====================================================  ========  ========
    none                                                  7.52 %    9.08 %
@@ -171,7 +170,7 @@ Half the replica OTA current
 
 Trim and supply with the half-current replica OTA
    After the entry above, the trim bench was run at tt on the extracted core (build/line/fix3_trim_tt). It picked code 29 at 2.00027 MHz with a temperature error of 0.61 %, and the five mismatch samples gave 1.9919 MHz to 2.0055 MHz and at most 1.11 %. The supply bench gave a change of 0.083 % at tt and 0.215 % at slow. The trimsweep bench and the trim bench at slow and fast were not rerun.
-=======
+
 A 5 ns step with a tighter tolerance
    With reltol=5e-4 and a 5 ns largest step the runs at slow stopped with a time step too small as por fell (line at 4.43 us, supply at 4.51 us), and in the trim sweep one of the four parts stopped the same way at tt and at fast, while the clock, supply, trim and start-up runs at tt ran through. With reltol=2.5e-4 the starts of six sweep parts at tt, fast and slow ran through at 3, 4 and 5 ns, and so did the supply, line and start-up benches at slow. The tighter tolerance takes back the gain of the longer step, because more Newton iterations are needed at every point: a 25 us part of the sweep took 131 s of analysis at slow and 138 s at tt, against 138 s and 144 s with 2 ns and reltol=5e-4, and the clock frequency at tt moved by 0.13 %. Every bench keeps 2 ns and reltol=5e-4.
 
@@ -183,3 +182,6 @@ Trim sweep settling after a code change
 
 Sign-off runs slowed by an overloaded machine
    The trim sweep ran its four parts at once at every corner, so the sign-off run had up to 17 ngspice runs on 8 cores. Sixteen copies of the clock deck at once took 50 s to 52 s of cpu each, against 42 s to 44 s for two copies, so the sweep now runs two parts at a time. The start-up bench now ends 6 us after por falls instead of at 30 us, and the supply runs at code 63 end 4.2 us after por falls instead of 5.4 us, with the same figures (start-up at tt, slow and fast, 3.451, 4.484 and 2.483 us against 3.45, 4.48 and 2.48 us).
+
+Frequencies read while vcs still slews
+   With the half-current replica amplifier, periods 3 to 5 after the release ran 0.07 %, 0.30 % and 0.02 % long together at tt, slow and fast against the settled period, and period 3 alone 0.16 %, 0.67 % and 0.03 % (clock_long table of doc/verification.rst), so the clock, trim and supply benches read a frequency that the part does not keep. They now read periods 5 to 7, within 0.02 % at every corner, and every run ends two periods later (5.4 us after the release, 7.0 us below code 16 and at code 0). On the drawn core with this change the clock bench at tt gave 2.0512 MHz and 49.88 % duty, the trim bench at tt code 29 at 2.0016 MHz with a temperature error of 0.55 %, and the supply bench at slow a change of 0.030 %, against 0.215 % from periods 3 to 5.
