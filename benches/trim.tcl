@@ -66,7 +66,7 @@ proc simulate {session runs} {
         # a run that stops with a time step too small is repeated once with half the
         # relative tolerance; reset restores the deck's options and sources, so the
         # temperature and the code are set again
-        lappend lines "let run_end = time\[length(time)-1\]" "if run_end lt run_target" \
+        lappend lines "let run_end = time\[length(time)-1\]" "if run_end lt run_target - 1e-9" \
             "echo \"retry $name: stopped at \$&run_end s, repeated with reltol=2.5e-4\"" \
             "destroy" "reset" "option temp=$temperature reltol=2.5e-4" {*}$alters {*}[stopped_run [span $code]] "end"
         lappend lines "wrdata $name.txt v(xdut.por) v(xdut.outp) v(xdut.outn)" "rusage time" "destroy"
@@ -164,6 +164,8 @@ set trimmed [dict get $curve $code]
 # over temperature at the corner's supply; where that is 3.3 V, the search's own runs at
 # 27 C stand for the trimmed and untrimmed runs at 27 C, which would repeat them exactly
 set same_supply [expr {abs($env(SIGNOFF_VDD) - 3.3) < 1e-6}]
+# a mismatch sample judges the trimmed error alone, so code 32 is not run over temperature there
+set sampled [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
 set runs {}
 foreach temperature $temperatures {
     if {$same_supply && $temperature == 27} {
@@ -171,7 +173,9 @@ foreach temperature $temperatures {
     }
     set label [string map {- m} $temperature]
     lappend runs [list trimmed_$label $env(SIGNOFF_VDD) $temperature $code]
-    lappend runs [list untrimmed_$label $env(SIGNOFF_VDD) $temperature 32]
+    if {!$sampled} {
+        lappend runs [list untrimmed_$label $env(SIGNOFF_VDD) $temperature 32]
+    }
 }
 set result [simulate temperature $runs]
 if {$same_supply} {
@@ -184,11 +188,15 @@ set untrimmed_over_temperature {}
 foreach temperature $temperatures {
     set label [string map {- m} $temperature]
     lappend trimmed_over_temperature [dict get $result trimmed_$label]
-    lappend untrimmed_over_temperature [dict get $result untrimmed_$label]
+    if {!$sampled} {
+        lappend untrimmed_over_temperature [dict get $result untrimmed_$label]
+    }
     puts [format "freq_%sc_mhz = %.5f" $label [dict get $result trimmed_$label]]
 }
 
 puts [format "freq_mhz = %.5f" $trimmed]
 puts "code = $code"
 puts [format "temp_error_pct = %.4f" [clock::worst_error_pct $trimmed_over_temperature $target]]
-puts [format "untrimmed_error_pct = %.4f" [clock::worst_error_pct $untrimmed_over_temperature [dict get $result untrimmed_27]]]
+if {!$sampled} {
+    puts [format "untrimmed_error_pct = %.4f" [clock::worst_error_pct $untrimmed_over_temperature [dict get $result untrimmed_27]]]
+}

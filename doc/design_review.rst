@@ -90,7 +90,7 @@ The whole circuit on the schematic was reviewed by reading every netlist and the
    * - L-1
      - A step of vdd from 3.6 V to 3.0 V in 1 us dipped vreg by 7.7 %, por re-asserted and clk stopped for 3.95 us at tt.
      - blocks the main function
-     - The regulator's loop crosses at 2.3 MHz to 4.0 MHz, and por asserts only below 0.901 of the regulated rail, releases above 0.951 and needs the rail bad for 1 us to 2.5 us (review of the changed plan below). On the schematic no por assertion and at most 2.7 % of period error remain. On the extracted core por stays released, but the falling edges of clk move by up to 11.6 % of the period at the 100 ns steps, so line_period and line_shortfall are open.
+     - The regulator's loop crosses at 2.3 MHz to 4.0 MHz, and por asserts only below 0.901 of the regulated rail, releases above 0.951 and needs the rail bad for 1 us to 2.5 us (review of the changed plan below). On the schematic no por assertion and at most 2.7 % of period error remain. On the first extracted core the clk edges moved by up to 11.6 % of the period at the 100 ns steps, because the chain's capacitance below r_fix made vcomp lag vreg and the replica amplifier passed the lag to vcs. vcs now carries 13.5 pF and the replica amplifier runs at 4 uA, which keeps every period within 5 % on the extracted core.
      - line at tt, slow and fast (rows line_period, line_shortfall, line_high, line_low, line_por)
    * - L-2
      - At ff with wcs passives vreg settled 9 % low and reg_start read the rail as never up; at ss with bcs passives it was 9 % high.
@@ -110,7 +110,7 @@ The whole circuit on the schematic was reviewed by reading every netlist and the
    * - L-5
      - CI took 47 minutes and 212 minutes of CPU on 8 cores, with the slow trim sweep a single run of 32 minutes.
      - blocks CI on 2 cores
-     - KLU, runs that end six periods after the release, periods on the ring's output and a trim sweep of four runs. A 5 ns step stops runs (cold_stop), so the overrun stays open.
+     - KLU, runs that end a fixed span after the release, periods on the ring's output and a trim sweep of four runs, two at a time. A 5 ns step stops runs at por's release unless the tolerance is tightened, which costs the gain back (cold_stop), so the overrun stays open.
      - the CPU table in the README, from the clean-clone CI run
 
 Review of the changed plan

@@ -185,3 +185,6 @@ Sign-off runs slowed by an overloaded machine
 
 Frequencies read while vcs still slews
    With the half-current replica amplifier, periods 3 to 5 after the release ran 0.07 %, 0.30 % and 0.02 % long together at tt, slow and fast against the settled period, and period 3 alone 0.16 %, 0.67 % and 0.03 % (clock_long table of doc/verification.rst), so the clock, trim and supply benches read a frequency that the part does not keep. They now read periods 5 to 7, within 0.02 % at every corner, and every run ends two periods later (5.4 us after the release, 7.0 us below code 16 and at code 0). On the drawn core with this change the clock bench at tt gave 2.0512 MHz and 49.88 % duty, the trim bench at tt code 29 at 2.0016 MHz with a temperature error of 0.55 %, and the supply bench at slow a change of 0.030 %, against 0.215 % from periods 3 to 5.
+
+A repeated run that had not stopped
+   In the sign-off run of commit 051f4f6 the trim bench failed at tt, mismatch sample 2, with one repeated run and no stopped one. The run at -7 C had ended exactly at its target time, 9.20122 us, and the check compared that end with the target as shorter by rounding, so the run was repeated although it was complete. The check now allows 1 ns. The same run also showed that every mismatch sample ran code 32 over temperature, which no row reads there, so a sample now runs the trimmed code alone.
