@@ -45,7 +45,7 @@ signoff/bias_core.toml judges the drawn core as a configuration of kind analog. 
 
 ## Results
 
-Every figure below comes from the whole sign-off run of commit 64674d4: `.ci/run` (`make check`) on a clean clone with an empty HOME, 2026-12-24. signoff/bias_core.toml gave SIGNOFF PASS and signoff/bunsen_clock.toml SIGNOFF OPEN. The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
+Every figure below comes from the whole sign-off run of commit 74ff015: `.ci/run` (`make check`) on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, 2026-12-25. signoff/bias_core.toml gave SIGNOFF PASS and signoff/bunsen_clock.toml SIGNOFF OPEN. The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
 
 | Check or row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Every figure below comes from the whole sign-off run of commit 64674d4: `.ci/run
 | untrimmed_spread: sigma/mean, 20 samples (reported) | none | 2.01 % | | |
 | freq_trimmed: trimmed frequency at 3.3 V, 27 C (MHz) | 1.99 to 2.01 | 2.0016 | | |
 | temp_error: error after trim, -40 to 125 C (%) | at most 4 (stretch 2) | 0.55 | 0.41 | 1.67 |
-| temp_error_mismatch: worst of 5 samples (%) | at most 4 | MISMATCH_TE | | |
+| temp_error_mismatch: worst of 5 samples (%) | at most 4 | 1.12 (samples from 0.49) | | |
 | temp_error_untrimmed: code 32 from its 27 C value (%, reported) | none | 0.46 | 0.60 | 0.44 |
 | trim_down: range below code 32 (%) | at least 20 | 22.70 | 23.88 | 20.54 |
 | trim_up: range above code 32 (%) | at least 20 | 25.12 | 26.68 | 22.27 |
@@ -87,21 +87,21 @@ The line rows are met on the extracted core since vcs carries 13.5 pF and the re
 
 ### CPU
 
-The same run took 32 min 53 s on 8 cores and 246.7 min of CPU (user time of signoff run's children, from the shell's `times`), against the 20 minutes and 80 minutes that it may take, so the overrun stands in signoff/pending (runtime). The trim sweep starts four ngspice runs a corner inside one signoff job, so the machine ran up to 17 processes on 8 cores, and every analysis time below is inflated by that sharing. ngspice's analysis time of each bench, summed over its corners and samples (`make runtime`):
+The same run took 107 min 15 s on two cores and 210.2 min of CPU (user time of signoff run's children, from the shell's `times`). That is inside the 120 minutes that CI may take on a machine with two cores, but over the 20 minutes and 80 minutes of CPU that the run may take on 8 cores, so the overrun stands in signoff/pending (runtime). signoff ran two jobs at a time and the trim sweep two ngspice runs inside its job, so up to four runs shared the two cores. ngspice's analysis time is counted on the wall clock, so the times below include that sharing. Analysis time of each bench, summed over its corners and samples (`make runtime`):
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| trimsweep | 3 corners, 4 runs each | 12911 (934 to 1167 a run) |
-| trim | 3 corners and 5 samples, 24 runs in 8 sessions | 5157 |
-| supply | 3 corners, 6 runs each | 2203 |
-| clock | 3 corners and 20 samples | 1000 (34 to 55 each) |
-| startup | 3 corners | 1054 |
-| line | 3 corners | 503 |
-| reg_start | 9, two ramps each | 315 |
-| reg_loop, tpc_loop, replica_loop | 9 each | 70 (19, 21, 30) |
-| clock_long | not run by `make check`, since no row uses it | none |
+| trimsweep | 3 corners, 4 runs each | 9769 (2914 to 3483 a corner) |
+| trim | 3 corners and 5 samples, in 3 to 5 sessions each | 4177 |
+| supply | 3 corners, 6 runs each | 1116 |
+| clock | 3 corners and 20 samples | 860 (31 to 49 each) |
+| line | 3 corners | 304 |
+| startup | 3 corners | 145 |
+| reg_start | 9, two ramps each | 126 |
+| reg_loop, tpc_loop, replica_loop | 9 each | 28 |
+| all | | 16525 |
 
-Every trim sweep run took 934 s to 1167 s of analysis, over the 10 minutes allowed for one ngspice run, while no other run passed 140 s. The sweep's 4.5 us slots, needed because the extracted core rings for about 2 us after a code change, and reltol=5e-4, needed to keep the extracted core's slow runs from stopping, cost back part of what KLU and the shorter runs saved (doc/failures.rst).
+A part of the trim sweep runs 6.5 us of power-up and 17 slots of 4.5 us, and while the ring runs the whole circuit costs about 7 s of analysis a simulated microsecond with a largest step of 2 ns. A 5 ns step saves a fifth to a quarter of that but stops some runs as por falls (doc/failures.rst), so every bench keeps 2 ns.
 
 ## Use
 
