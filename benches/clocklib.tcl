@@ -22,7 +22,7 @@ proc clock::read_table {path} {
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
     set names [string map {( _ ) {}} [string tolower [lindex $lines 0]]]
-    if {[llength $names] < 2 || [lindex $names 0] ni {time frequency}} {
+    if {[llength $names] < 2 || [lindex $names 0] ni {time frequency temp-sweep v-sweep}} {
         error "$path has no header line of vector names"
     }
     set columns [dict create]
@@ -435,4 +435,127 @@ proc clock::time_high_while {times a level b c from} {
         }
     }
     return $total
+}
+
+proc clock::full_body {} {
+    # vdd rises from zero in 1 us in every run, so each starts from the reset that por holds
+    return {
+.param supply_level=3.3
+vsupply supply 0 pwl(0 0 1u {supply_level})
+rsupply supply vdd 1
+vcore core 0 {vdd_core}
+rcore core vdd_core 1
+vbit5 bit5 0 0
+vbit4 bit4 0 0
+vbit3 bit3 0 0
+vbit2 bit2 0 0
+vbit1 bit1 0 0
+vbit0 bit0 0 0
+rtrim5 bit5 trim5 1k
+rtrim4 bit4 trim4 1k
+rtrim3 bit3 trim3 1k
+rtrim2 bit2 trim2 1k
+rtrim1 bit1 trim1 1k
+rtrim0 bit0 trim0 1k
+xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock
+xload clk 0 cap_cmim w=11.5u l=11.5u
+}
+}
+
+# a run that ends a span after por falls; the span holds eight ring periods
+proc clock::stopped_run {span} {
+    return [list "stop when v(xdut.por) > 1.5" "tran 2n 14u" "delete all" \
+        "stop when v(xdut.por) < 1.2" "resume" "delete all" \
+        "let run_target = time\[length(time)-1\] + $span" "stop when time > \$&run_target" "resume" "delete all"]
+}
+
+# codes below 16 run down to 1.2 MHz at slow, the others stay above 1.55 MHz
+proc clock::run_span {code} {
+    expr {$code < 16 ? 7.0e-6 : 5.4e-6}
+}
+
+# deck NAME.sp and its log NAME.log in the folder, which must be the working folder since
+# the decks write their tables there; returns the log
+proc clock::run_deck {folder name lines} {
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    set log [file join $folder $name.log]
+    if {[catch {exec -ignorestderr ngspice -b [file join $folder $name.sp] > $log 2>@1} message]
+            && [lindex $::errorCode 0] ne "NONE"} {
+        error "ngspice failed in $name: $message; see $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# one ngspice session of the whole circuit, from power-up with por, frequency on periods 5 to 7
+# after the release; each run is {name supply temperature code}
+proc clock::full_session {root folder session runs} {
+    global env
+    set lines [list "* whole circuit, session $session" \
+        ".include \"$env(SIGNOFF_HEADER)\"" \
+        ".include \"$env(SIGNOFF_NETLIST)\"" \
+        [clock::top_level $root] [clock::full_body] \
+        ".control" "save xdut.por xdut.outp xdut.outn" "set wr_singlescale" "set wr_vecnames" \
+        "let core_level = @vcore\[dc\]"]
+    foreach run $runs {
+        lassign $run name supply temperature code
+        lappend lines "alterparam supply_level=$supply" "reset" "option temp=$temperature"
+        set alters {}
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend alters [expr {($code >> $bit) & 1 ? "alter vbit$bit dc=\$&core_level" : "alter vbit$bit dc=0"}]
+        }
+        lappend lines {*}$alters {*}[clock::stopped_run [clock::run_span $code]]
+        # a run that stops with a time step too small is repeated once with half the
+        # relative tolerance; reset restores the deck's options and sources, so the
+        # temperature and the code are set again
+        lappend lines "let run_end = time\[length(time)-1\]" "if run_end lt run_target - 1e-9" \
+            "echo \"retry $name: stopped at \$&run_end s, repeated with reltol=2.5e-4\"" \
+            "destroy" "reset" "option temp=$temperature reltol=2.5e-4" {*}$alters {*}[clock::stopped_run [clock::run_span $code]] "end"
+        lappend lines "wrdata $name.txt v(xdut.por) v(xdut.outp) v(xdut.outn)" "rusage time" "destroy"
+    }
+    lappend lines ".endc" ".end"
+    set text [clock::run_deck $folder $session $lines]
+    set log [file join $folder $session.log]
+    # each stopped run must be followed by its one retry; a retry that stops too fails
+    set stops 0
+    set retries 0
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*(error\M|fatal)} $line]} {
+            error "ngspice in $session: [string trim $line]"
+        }
+        # counted, not echoed: signoff voids a run whose output holds ngspice's message
+        if {[regexp -nocase {timestep too small} $line]} {
+            incr stops
+        }
+        if {[regexp {^retry } $line]} {
+            incr retries
+            puts "note: [string trim $line]"
+        }
+    }
+    if {$stops != $retries} {
+        error "ngspice in $session: $stops runs stopped with a time step too small, $retries were repeated; see $log"
+    }
+
+    set found {}
+    foreach run $runs {
+        set name [lindex $run 0]
+        set table [clock::read_table [file join $folder $name.txt]]
+        set times [dict get $table time]
+        set release [lindex [clock::crossings $times [dict get $table v_xdut.por] 1.2 fall] 0]
+        if {$release eq ""} {
+            error "$name: the ring was never released"
+        }
+        if {[lindex $times end] < $release + 0.999 * [clock::run_span [lindex $run 3]]} {
+            error "$name: the run stopped at [lindex $times end] s; see $log"
+        }
+        set ring [clock::difference [dict get $table v_xdut.outp] [dict get $table v_xdut.outn]]
+        set rises [clock::crossings $times $ring 0.0 rise]
+        set falls [clock::crossings $times $ring 0.0 fall]
+        dict set found $name [lindex [clock::frequency_duty $rises $falls $release 5 7] 0]
+    }
+    return $found
 }

@@ -29,9 +29,11 @@ module bunsen_clock_model (
     real vdiff_tc1 = 0.0;
     real vdiff_tc2 = 0.0;
 
-    // chain at the reference temperature, the string as its rhigh and rsil parts above each tap
+    // chain at the reference temperature, r_fix and the string as their rsil and rhigh parts,
+    // the string's above each tap
     real r_top = 44.0e3;
     real r_fix = 10.6e3;
+    real r_fix_high = 0.0;
     real string_high [0:63];
     real string_sil [0:63];
     real rhigh_tc1 = -2.3e-3;
@@ -79,7 +81,8 @@ module bunsen_clock_model (
         begin
             high = relative(1.0, rhigh_tc1, rhigh_tc2);
             sil = relative(1.0, rsil_tc1, rsil_tc2);
-            chain_ratio = ((r_fix + string_sil[code]) * sil + string_high[code] * high) / (r_top * high);
+            chain_ratio = ((r_fix + string_sil[code]) * sil + (r_fix_high + string_high[code]) * high)
+                / (r_top * high);
         end
     endfunction
 
@@ -196,6 +199,7 @@ module bunsen_clock_model (
             "vdiff_tc2": vdiff_tc2 = value;
             "r_top": r_top = value;
             "r_fix": r_fix = value;
+            "r_fix_high": r_fix_high = value;
             "rhigh_tc1": rhigh_tc1 = value;
             "rhigh_tc2": rhigh_tc2 = value;
             "rsil_tc1": rsil_tc1 = value;

@@ -9,6 +9,7 @@ echo 'package require tcltest' | tclsh >/dev/null 2>&1 || need+=(tcl)
 command -v ngspice >/dev/null || need+=(ngspice)
 command -v git >/dev/null || need+=(git)
 command -v klayout >/dev/null || need+=(klayout)
+command -v iverilog >/dev/null || need+=(iverilog)
 if [ ${#need[@]} -gt 0 ]; then
     sudo=""
     [ "$(id -u)" -eq 0 ] || sudo=sudo
