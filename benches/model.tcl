@@ -53,6 +53,21 @@ proc header {title} {
     list "* $title" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""
 }
 
+# temperature sweeps start at 26 C, where ngspice finds the operating point at every corner,
+# and run out to each end in 11 K steps, each point from the one before
+proc temperature_sweeps {name vectors} {
+    list "dc temp 26 125 11" "wrdata ${name}_up.txt $vectors" "destroy" \
+        "dc temp 26 -40 -11" "wrdata ${name}_down.txt $vectors" "destroy"
+}
+
+proc read_temperature_sweeps {name} {
+    global folder temperatures
+    set up [lmap temperature $temperatures {expr {$temperature >= 26 ? $temperature : [continue]}}]
+    set down [lmap temperature $temperatures {expr {$temperature < 26 ? $temperature : [continue]}}]
+    dict merge [model::sweep_rows [file join $folder ${name}_up.txt] $up] \
+        [model::sweep_rows [file join $folder ${name}_down.txt] $down]
+}
+
 proc code_alters {code} {
     set alters {}
     for {set bit 0} {$bit < 6} {incr bit} {
@@ -129,10 +144,10 @@ lappend lines "vsupply supply 0 $supply" "rsupply supply vdd 1" \
     "xlcmp i_cmp i_cmp 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u" \
     "rload vreg 0 20k" ".nodeset v(vreg)=2.4 v(i_cp)=1.32" \
     ".control" "set wr_singlescale" "set wr_vecnames" \
-    "dc temp -40 125 33" "wrdata regulator.txt v(vreg) i(vmeter)" "destroy" \
+    {*}[temperature_sweeps regulator "v(vreg) i(vmeter) v(sensor)"] \
     "option temp=$reference" "dc vsupply 3.0 3.6 0.3" "wrdata line.txt v(vreg) i(vmeter)" ".endc" ".end"
 run_ngspice regulator $lines
-set regulator [model::sweep_rows [file join $folder regulator.txt] $temperatures]
+set regulator [read_temperature_sweeps regulator]
 foreach temperature $temperatures {
     set values [dict get $regulator $temperature]
     set icp($temperature) [dict get $values i_vmeter]
@@ -162,17 +177,27 @@ lappend lines "vsupply supply 0 $supply" "rsupply supply vdd 1" \
     "rreset vreg rst 100k" \
     "xring vreg 0 vctrl vcs rst outp outn ring" \
     "xlcmp i_cmp i_cmp 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u"
-set sets {v(por)=0 v(vreg)=2.4 v(i_cp)=1.32 v(vctrl)=1.2 v(vcs)=0.9 v(sink)=0.9 v(i_bias)=2.4}
+# node sets at the regulator's own rail and sensor level at 26 C, the rest from tt
+set rail [dict get $regulator 26 v_vreg]
+set sets [list v(por)=0 v(vreg)=$rail v(i_cp)=[dict get $regulator 26 v_sensor] \
+    v(vctrl)=[expr {$rail - 1.2}] v(vcs)=0.9 v(sink)=0.9 v(i_bias)=[expr {$supply - 0.9}]]
 for {set bit 0} {$bit < 6} {incr bit} {
     set high [expr {$bit == 5}]
     lappend lines "vbit$bit bit$bit 0 [expr {$high ? $core_level : 0}]" "rtrim$bit bit$bit trim$bit 1k" \
         "xshift$bit vreg vdd_core 0 trim$bit code$bit code_b$bit level_up"
-    lappend sets "v(code$bit)=[expr {$high ? 2.4 : 0}]" "v(code_b$bit)=[expr {$high ? 0 : 2.4}]"
+    lappend sets "v(code$bit)=[expr {$high ? $rail : 0}]" "v(code_b$bit)=[expr {$high ? 0 : $rail}]"
 }
-lappend lines ".nodeset [join $sets]" ".control" "set wr_singlescale" "set wr_vecnames" "dc temp -40 125 33" \
-    "wrdata core.txt v(vreg) v(i_cp) v(vctrl) v(vcs) v(${inner}sense) v(${inner}top)" ".endc" ".end"
-run_ngspice core $lines
-set core [model::sweep_rows [file join $folder core.txt] $temperatures]
+lappend lines ".nodeset [join $sets]" ".control" "set wr_singlescale" "set wr_vecnames" \
+    {*}[temperature_sweeps core "v(vreg) v(i_cp) v(vctrl) v(vcs) v(${inner}sense) v(${inner}top)"] ".endc" ".end"
+# whether ngspice finds this point from the node sets depends on the solver: at tt klu finds
+# it and sparse does not, and with r_fix in rhigh the other way round, so sparse is tried
+# when klu fails; the note leaves out ngspice's own message, which would void the run
+if {[catch {run_ngspice core $lines}]} {
+    puts "note: no operating point of the core with klu, repeated with the sparse solver"
+    file delete [file join $folder core_up.txt] [file join $folder core_down.txt]
+    run_ngspice core_sparse [linsert $lines [lsearch -exact $lines .control] ".option sparse"]
+}
+set core [read_temperature_sweeps core]
 dict for {temperature values} $core {
     set rail [dict get $values v_vreg]
     set swing [expr {$rail - [dict get $values v_vctrl]}]
@@ -333,7 +358,7 @@ foreach material {high sil} {
         dict set parameters string_${material}_$code $sum
     }
 }
-if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+if {[catch {exec git -C $root describe --always --dirty} commit]} {
     set commit "an unversioned tree"
 }
 model::write_parameters [file join $folder model_parameters.txt] \

@@ -83,7 +83,7 @@ Every figure below comes from the whole sign-off run of commit 64674d4: `.ci/run
 | rail_ripple: vreg ripple over the distance to the threshold | at most 0.5 | 0.236 | 0.263 | 0.202 |
 | startup_runts, startup_reset_low | 0 | 0, 0 | 0, 0 | 0, 0 |
 
-The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The shortest period at slow, 4.77 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The rows of the model, the trim logic, its flow and the cosimulation have no bench yet and stand in signoff/pending, with every part not yet built.
+The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The shortest period at slow, 4.77 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The model bench was built after that run, so its rows are not in the table, and doc/verification.rst gives its figures from its own runs. The rows of the trim logic, its flow and the cosimulation have no bench yet and stand in signoff/pending, with every part not yet built.
 
 ### CPU
 
@@ -105,14 +105,14 @@ Every trim sweep run took 934 s to 1167 s of analysis, over the 10 minutes allow
 
 ## Use
 
-Two commands do the whole set-up on a fresh machine with the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk). Each installs make's missing tools (Tcl, ngspice, git) from Debian's packages first.
+Two commands do the whole set-up on a fresh machine with the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk). Each installs make's missing tools (Tcl, ngspice, git, KLayout, Icarus Verilog) from Debian's packages first.
 
     make sim      # the clock bench at tt: frequency, duty and supply current at code 32
     make check    # tests, then the whole sign-off run and the open items; .ci/run calls this
 
-`make BENCH CORNER=slow` runs one bench at one corner, for example `make trim CORNER=fast`. The benches are clock, clock_long, trim, trimsweep, supply, startup, line, reg_start, reg_loop, tpc_loop and replica_loop. `make layout` draws and extracts bias_core (part of `make build`). `make crossings` runs the blocks' shortest benches at the crossings of process against passives, and `make rating` the device rating check at 3.6 V; neither is part of `make check`.
+`make BENCH CORNER=slow` runs one bench at one corner, for example `make trim CORNER=fast`. The benches are clock, clock_long, trim, trimsweep, supply, startup, line, reg_start, reg_loop, tpc_loop, replica_loop, model and model_fit. `make layout` draws and extracts bias_core (part of `make build`). `make crossings` runs the blocks' shortest benches at the crossings of process against passives, and `make rating` the device rating check at 3.6 V; neither is part of `make check`.
 
-The project needs `signoff`, the sign-off tool, on PATH. `make check` runs `signoff run` on each configuration in signoff/ (bias_core.toml for the drawn core, bunsen_clock.toml for the whole circuit), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make check` prints. Until the model and the logic exist, the verdict can be no better than SIGNOFF OPEN.
+The project needs `signoff`, the sign-off tool, on PATH. `make check` runs `signoff run` on each configuration in signoff/ (bias_core.toml for the drawn core, bunsen_clock.toml for the whole circuit), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make check` prints. Until the logic exists, the verdict can be no better than SIGNOFF OPEN.
 
 ## Documents
 
