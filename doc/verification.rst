@@ -43,6 +43,12 @@ Benches
    * - layout_rules
      - tools/layout_rules.py on build/layout/bias_core.gds (signoff/bias_core.toml, no corners).
      - lu_b_violations and the wide-metal spacing counts
+   * - model
+     - Tcl command bench. The block sweeps below, the fit, the model in Icarus, then the whole circuit at -40, 27 and 125 C and codes 2, 32 and 61 at the corner's supply, one ngspice session a temperature, as in the trim bench (periods 5 to 7 after the release, one repeat of a stopped run).
+     - error_pct, slope_code2_ppm_per_k, slope_code32_ppm_per_k, slope_code61_ppm_per_k, each frequency of both, and the records of model_fit
+   * - model_fit
+     - The model bench without the whole circuit.
+     - model_temp_error_codes_pct, model_temp_error_offsets_max_pct and their companions, the block figures
 
 Periods are read on the ring's differential output (outp minus outn), whose edges are smooth, and duty on clk at the midpoint of vdd_core, so the converter is inside the duty figure.
 
@@ -151,15 +157,66 @@ Each string unit is rhigh with a series rsil part that carries 0.32 of its resis
 
 The error grows as the trimmed code falls, from 0.28 % at code 54 to 1.76 % at code 2, so the correction is still strongest at low codes. All three meet the 4 % row and the 2 % stretch on the schematic.
 
-Planted fault
--------------
+Real-number model
+-----------------
+
+model/bunsen_clock.sv models the clock for Icarus (``iverilog -g2012``) with the equations of the architecture. Every temperature term is a quadratic about 27 C.
+
+.. code-block:: text
+
+   V_sw  = V_sg,s + (V_sg,s - V_sg,228) (R_fix + R_string(code)) / R_top
+           + offset_tpc (1 + (R_fix + R_string(code)) / R_top) + offset_replica
+   1 + c = (V_sw - V_t) / (V_sg,s - V_t)
+   f     = G I_cp (1 + c)^2 / V_sw
+
+R_top is rhigh, R_fix rsil, and the string's part above each tap is split into its rhigh and rsil pieces, each with its material's coefficients. clk starts low and toggles every 1/(2f), computed at each edge, so a code change acts from the next edge. A bench sets temperature, supply, offset_tpc and offset_replica by hierarchical reference and loads a parameter file with ``load_parameters``. An unknown name, a name without a value or a missing file stops the simulation.
+
+The model bench takes every parameter from block sweeps at the corner's process and supply, all through signoff's netlist, so bias_core is its extracted layout:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameters
+     - Block sweep
+   * - R_top, R_fix, the string, the coefficients of rhigh and rsil
+     - Every resistor of the chain alone at 1 V, read from spice/tpc_bias.spice and spice/tpc_string.spice, -40 C to 125 C. Each material's coefficients come from the sum of its pieces.
+   * - I_cp and its supply coefficient
+     - The regulator with a sensor-sized PMOS diode on i_cp and its other outputs loaded, over temperature at the corner's supply, and from 3.0 V to 3.6 V at 27 C.
+   * - V_sg,s and V_sg,s - V_sg,228
+     - The regulator, bias_core and the level shifters at code 32 with the ring held in reset, over temperature. V_sg,s - V_sg,228 is read across R_top, and V_sg,s is the swing at code 32 less the chain term, so that both amplifiers' own offsets are inside it.
+   * - V_t and G
+     - The ring alone at codes 0, 32 and 63 and at -40, 26 and 125 C. vctrl comes from the chain, and vcs is the level at which a half cell of the ring pulls its low side down to vctrl, as the replica does. Periods 2 to 4 after the release, since the ring starts at its settled bias. sqrt(f V_sw) is fitted as a line in V_sw, whose zero is V_t.
+
+The temperature sweeps start at 26 C and run out to -40 C and 125 C in 11 K steps, each point from the one before. ngspice finds no DC point of the regulator with the core at every code, so the core is solved at code 32 alone, and the other codes follow from the chain's resistors, since the tap tree carries no DC current. Whether ngspice finds even that point from the bench's node sets depends on the solver (KLU finds it at tt and not with R_fix in rhigh, Sparse the other way round), so the bench repeats the sweep with the Sparse solver when KLU fails, and says so. The bench writes model_parameters.txt in its run folder with a first line that names the commit, the folder and the corner. tests/cases/model_tt.txt, model_slow.txt and model_fast.txt are those files from the runs below.
+
+The bench then runs the model in Icarus over every code from -40 C to 125 C in 5 K steps at the corner's supply, and at 3.3 V and 27 C for the trim. It prints two records that no transistor bench can afford:
+
+- model_temp_error_codes_pct, the largest drift from 27 C over -40 C to 125 C with each of the 64 codes taken as the trimmed one.
+- model_temp_error_offsets_max_pct, the largest error after trim over temperature, against 2.00 MHz, among 100 fixed-seed pairs of amplifier offsets (seeds 11 and 12). The code is chosen by the trim rule of the trim bench. The offset sigma of each amplifier is its input pair's alone, 4.5 mV um (sg13g2_hv_pmos_delvto_mm in the kit's ngspice mismatch library) times sqrt(2 / (W L)), so 1.59 mV for the TPC amplifier (8 um by 2 um) and 1.42 mV for the replica amplifier (10 um by 2 um). The NMOS mirror loads are not counted.
+
+Both rows (model_codes_drift and model_offsets_error) are held to the error after trim that the specification allows, 4 %, and sit on model_fit, the same bench without the whole circuit. The agreement row, model_agreement, reads error_pct of the model bench, the worst difference of the nine pairs.
+
+Model against the transistors
+-----------------------------
+
+Runs: ``signoff sim signoff/bunsen_clock.toml model --corner CORNER --out /tmp/model/CORNER``, one corner a run, on the extracted core. Frequencies in MHz, the model first and the transistors second.
+
+MODEL_TABLE
+
+The slope over temperature is read on the transistor runs as (f(125 C) - f(-40 C)) / f(27 C) / 165 K. It still grows toward low codes, from about -85 to -123 ppm/K at code 61 to about 194 to 205 ppm/K at code 2, which is where the largest drift of every code lies.
+
+Planted faults
+--------------
 
 tests/faults/startup_kick_wrong_gate.patch connects the regulator's start-up kick to the NMOS mirror gate instead of the PMOS one, a slip in one node name. The regulator then starts late, and reg_startup fails (24 us at tt and slow, against 10 us). signoff applies the patch to a copy and runs that row alone.
+
+tests/faults/rfix_wrong_material.patch draws R_fix in rhigh at its nominal 10.6 kohm instead of rsil, a slip in the material of one resistor group. R_fix then no longer carries the rsil coefficient against R_top, and the model's drift over the 64 codes rises from about 2 % to 7.7 % (tt), 7.4 % (slow) and 7.9 % (fast), so model_codes_drift fails against its 4 %. Its build draws and extracts the core again from the patched schematic (``make layout``), and signoff runs model_fit alone at the three corners. In ``signoff run signoff/bunsen_clock.toml --only faults -j 1`` both faults were caught: startup_kick_wrong_gate in 144 s and rfix_wrong_material in 222 s after its 7 s build. The run then began to run the rows on a clean copy, one at a time, and was stopped there, so that step was not timed.
 
 Measurement code
 ----------------
 
-benches/clocklib.tcl holds every measurement: the table reader, crossings, frequency and duty, averages, the valid-clock time, the sweep figures, the trim rule and estimate, the worst error, settling, the phase margin and the analysis time. tests/clocklib.test checks each on a signal with a known answer, in both orders wherever a worst is picked, and with a missing or garbled input, which must fail. ``make test`` runs them.
+benches/clocklib.tcl holds every measurement: the table reader, crossings, frequency and duty, averages, the valid-clock time, the sweep figures, the trim rule and estimate, the worst error, settling, the phase margin and the analysis time. benches/modellib.tcl holds the model bench's own: the chain's pieces, the polynomial and ring fits, the worst difference, the slope, the drift over codes, the offset samples and the sweep reader. tests/clocklib.test and tests/model.test check each on a signal with a known answer, in both orders wherever a worst is picked, and with a missing or garbled input, which must fail. tests/model.test also runs the model in Icarus on hand-made parameters with a known frequency, its clk period, and an unknown name, a missing value and a missing file, each of which must stop it. ``make test`` runs them.
 
 Crossings
 ---------
