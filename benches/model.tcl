@@ -189,9 +189,9 @@ for {set bit 0} {$bit < 6} {incr bit} {
 }
 lappend lines ".nodeset [join $sets]" ".control" "set wr_singlescale" "set wr_vecnames" \
     {*}[temperature_sweeps core "v(vreg) v(i_cp) v(vctrl) v(vcs) v(${inner}sense) v(${inner}top)"] ".endc" ".end"
-# whether ngspice finds this point from the node sets depends on the solver: at tt klu finds
-# it and sparse does not, and with r_fix in rhigh the other way round, so sparse is tried
-# when klu fails; the note leaves out ngspice's own message, which would void the run
+# whether ngspice finds this point from the node sets depends on the solver and the corner,
+# and neither finds it everywhere, so sparse is tried when klu fails; the note leaves out
+# ngspice's own message, which would void the run
 if {[catch {run_ngspice core $lines}]} {
     puts "note: no operating point of the core with klu, repeated with the sparse solver"
     file delete [file join $folder core_up.txt] [file join $folder core_down.txt]

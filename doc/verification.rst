@@ -188,7 +188,7 @@ The model bench takes every parameter from block sweeps at the corner's process 
    * - V_t and G
      - The ring alone at codes 0, 32 and 63 and at -40, 26 and 125 C. vctrl comes from the chain, and vcs is the level at which a half cell of the ring pulls its low side down to vctrl, as the replica does. Periods 2 to 4 after the release, since the ring starts at its settled bias. sqrt(f V_sw) is fitted as a line in V_sw, whose zero is V_t.
 
-The temperature sweeps start at 26 C and run out to -40 C and 125 C in 11 K steps, each point from the one before. ngspice finds no DC point of the regulator with the core at every code, so the core is solved at code 32 alone, and the other codes follow from the chain's resistors, since the tap tree carries no DC current. Whether ngspice finds even that point from the bench's node sets depends on the solver (KLU finds it at tt and not with R_fix in rhigh, Sparse the other way round), so the bench repeats the sweep with the Sparse solver when KLU fails, and says so. The bench writes model_parameters.txt in its run folder with a first line that names the commit, the folder and the corner. tests/cases/model_tt.txt, model_slow.txt and model_fast.txt are those files from the runs below.
+The temperature sweeps start at 26 C and run out to -40 C and 125 C in 11 K steps, each point from the one before. ngspice finds no DC point of the regulator with the core at every code, so the core is solved at code 32 alone, and the other codes follow from the chain's resistors, since the tap tree carries no DC current. Whether ngspice finds even that point from the bench's node sets depends on the solver and the corner (in the runs below KLU found it at slow and Sparse at tt and fast), so the bench repeats the sweep with the Sparse solver when KLU fails, and says so in a note. The bench writes model_parameters.txt in its run folder with a first line that names the commit, the folder and the corner. tests/cases/model_tt.txt, model_slow.txt and model_fast.txt are those files from the runs below.
 
 The bench then runs the model in Icarus over every code from -40 C to 125 C in 5 K steps at the corner's supply, and at 3.3 V and 27 C for the trim. It prints two records that no transistor bench can afford:
 
@@ -200,18 +200,92 @@ Both rows (model_codes_drift and model_offsets_error) are held to the error afte
 Model against the transistors
 -----------------------------
 
-Runs: ``signoff sim signoff/bunsen_clock.toml model --corner CORNER --out /tmp/model/CORNER``, one corner a run, on the extracted core. Frequencies in MHz, the model first and the transistors second.
+Runs: ``signoff sim signoff/bunsen_clock.toml model --corner CORNER --out /tmp/model/CORNER2``, one corner a run, on the extracted core, at commits 10727dd (tt, fast) and 2d09eb5 (slow). Each tree held uncommitted changes to documents and to the model's default values, which every parameter file overrides. Frequencies are in MHz, the model first and the transistors second. The CPU is the user time of the signoff call, with other jobs on the machine. Each whole-circuit run took 38 s to 57 s of analysis. The block sweeps with the model take what model_fit takes alone, 46 s of user time at slow and 69 s at tt, where the failed KLU attempt comes first (/tmp/model/fit_slow and /tmp/model/fit_final).
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
 
-The slope over temperature is read on the transistor runs as (f(125 C) - f(-40 C)) / f(27 C) / 165 K. It still grows toward low codes, from about -85 to -123 ppm/K at code 61 to about 194 to 205 ppm/K at code 2, which is where the largest drift of every code lies.
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - -40 C, code 2 (MHz)
+     - 1.5867, 1.5890 (-0.14 %)
+     - 1.3084, 1.3102 (-0.14 %)
+     - 1.9635, 1.9666 (-0.16 %)
+   * - -40 C, code 32 (MHz)
+     - 2.0445, 2.0418 (+0.14 %)
+     - 1.6949, 1.6921 (+0.16 %)
+     - 2.5145, 2.5120 (+0.10 %)
+   * - -40 C, code 61 (MHz)
+     - 2.5349, 2.5349 (+0.00 %)
+     - 2.1106, 2.1093 (+0.06 %)
+     - 3.1018, 3.1033 (-0.05 %)
+   * - 27 C, code 2 (MHz)
+     - 1.6078, 1.6108 (-0.19 %)
+     - 1.3256, 1.3280 (-0.18 %)
+     - 1.9904, 1.9945 (-0.21 %)
+   * - 27 C, code 32 (MHz)
+     - 2.0532, 2.0512 (+0.10 %)
+     - 1.7030, 1.7009 (+0.13 %)
+     - 2.5243, 2.5231 (+0.05 %)
+   * - 27 C, code 61 (MHz)
+     - 2.5259, 2.5287 (-0.11 %)
+     - 2.1054, 2.1065 (-0.05 %)
+     - 3.0880, 3.0928 (-0.16 %)
+   * - 125 C, code 2 (MHz)
+     - 1.6402, 1.6435 (-0.20 %)
+     - 1.3547, 1.3573 (-0.19 %)
+     - 2.0260, 2.0304 (-0.22 %)
+   * - 125 C, code 32 (MHz)
+     - 2.0587, 2.0568 (+0.09 %)
+     - 1.7131, 1.7110 (+0.12 %)
+     - 2.5207, 2.5196 (+0.05 %)
+   * - 125 C, code 61 (MHz)
+     - 2.4964, 2.4995 (-0.12 %)
+     - 2.0896, 2.0917 (-0.10 %)
+     - 3.0355, 3.0405 (-0.16 %)
+   * - error_pct, worst of the nine (%)
+     - 0.203
+     - 0.195
+     - 0.218
+   * - slope_code2_ppm_per_k, transistors
+     - 205.2
+     - 215.2
+     - 193.8
+   * - slope_code32_ppm_per_k, transistors
+     - 44.3
+     - 67.2
+     - 18.1
+   * - slope_code61_ppm_per_k, transistors
+     - -84.7
+     - -50.7
+     - -123.2
+   * - model_temp_error_codes_pct, model (%)
+     - 2.14
+     - 2.30
+     - 1.92
+   * - model_trim_code and model_temp_error_pct, model (%)
+     - 29, 0.70
+     - 54, 0.42
+     - 3, 2.04
+   * - model_temp_error_offsets mean, sigma and max, model (%)
+     - 0.71, 0.12, 0.97
+     - 0.48, 0.13, 0.76
+     - 1.78, 0.15, 2.14
+   * - CPU of the bench, user time (s)
+     - 493
+     - 458
+     - 543
+
+The slope over temperature is read on the transistor runs as (f(125 C) - f(-40 C)) / f(27 C) / 165 K. It still grows toward low codes, from -51 to -123 ppm/K at code 61 to 194 to 215 ppm/K at code 2 over the three corners.
 
 Planted faults
 --------------
 
 tests/faults/startup_kick_wrong_gate.patch connects the regulator's start-up kick to the NMOS mirror gate instead of the PMOS one, a slip in one node name. The regulator then starts late, and reg_startup fails (24 us at tt and slow, against 10 us). signoff applies the patch to a copy and runs that row alone.
 
-tests/faults/rfix_wrong_material.patch draws R_fix in rhigh at its nominal 10.6 kohm instead of rsil, a slip in the material of one resistor group. R_fix then no longer carries the rsil coefficient against R_top, and the model's drift over the 64 codes rises from about 2 % to 7.7 % (tt), 7.4 % (slow) and 7.9 % (fast), so model_codes_drift fails against its 4 %. Its build draws and extracts the core again from the patched schematic (``make layout``), and signoff runs model_fit alone at the three corners. In ``signoff run signoff/bunsen_clock.toml --only faults -j 1`` both faults were caught: startup_kick_wrong_gate in 144 s and rfix_wrong_material in 222 s after its 7 s build. The run then began to run the rows on a clean copy, one at a time, and was stopped there, so that step was not timed.
+tests/faults/rfix_wrong_material.patch draws R_fix in rhigh at its nominal 10.6 kohm instead of rsil, a slip in the material of one resistor group. R_fix then no longer carries the rsil coefficient against R_top, and the model's drift over the 64 codes rises from about 2 % to 7.7 % (tt), 7.4 % (slow) and 7.9 % (fast), so model_codes_drift fails against its 4 % (the core's point needed the Sparse repeat at slow and fast). Its build draws and extracts the core again from the patched schematic (``make layout``), and signoff runs model_fit alone at the three corners. In ``signoff run signoff/bunsen_clock.toml --only faults -j 1`` both faults were caught: startup_kick_wrong_gate in 144 s and rfix_wrong_material in 222 s after its 7 s build. The run then began to run the rows on a clean copy, one at a time, and was stopped there, so that step was not timed.
 
 Measurement code
 ----------------

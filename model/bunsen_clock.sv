@@ -11,23 +11,24 @@ module bunsen_clock_model (
     real offset_tpc = 0.0;
     real offset_replica = 0.0;
 
-    // temperatures in C, supply in V, currents in A, resistances in ohm, times in s
+    // temperatures in C, supply in V, currents in A, resistances in ohm, times in s; the
+    // defaults are the tt fit rounded, and a parameter file that leaves a name out keeps its default
     real temperature_ref = 27.0;
     real supply_ref = 3.3;
 
     // i_cp, a pmos v_sg over rppd, relative coefficients per K, K^2 and V
-    real icp = 5.0e-6;
-    real icp_tc1 = 0.0;
-    real icp_tc2 = 0.0;
+    real icp = 4.93e-6;
+    real icp_tc1 = -1.08e-3;
+    real icp_tc2 = -2.4e-6;
     real icp_line = 0.0;
 
     // sensor v_sg and its difference to m228, which sets i_fb across r_top
-    real vsg = 1.078;
-    real vsg_tc1 = -1.5e-3;
-    real vsg_tc2 = 0.0;
-    real vdiff = 0.229;
-    real vdiff_tc1 = 0.0;
-    real vdiff_tc2 = 0.0;
+    real vsg = 1.063;
+    real vsg_tc1 = -5.8e-4;
+    real vsg_tc2 = -2.3e-6;
+    real vdiff = 0.219;
+    real vdiff_tc1 = -2.5e-5;
+    real vdiff_tc2 = -1.0e-6;
 
     // chain at the reference temperature, r_fix and the string as their rsil and rhigh parts,
     // the string's above each tap
@@ -37,17 +38,17 @@ module bunsen_clock_model (
     real string_high [0:63];
     real string_sil [0:63];
     real rhigh_tc1 = -2.3e-3;
-    real rhigh_tc2 = 0.0;
+    real rhigh_tc2 = 2.1e-6;
     real rsil_tc1 = 3.1e-3;
-    real rsil_tc2 = 0.0;
+    real rsil_tc2 = 3.0e-7;
 
     // ring: the loads' threshold as the ring sees it, and the constant (W/L ratio over 2 N C0)
-    real ring_vt = 0.686;
-    real ring_vt_tc1 = -1.5e-3;
-    real ring_vt_tc2 = 0.0;
-    real ring_gain = 2.58e11;
-    real ring_gain_tc1 = -2.56e-3;
-    real ring_gain_tc2 = 6.2e-7;
+    real ring_vt = 0.673;
+    real ring_vt_tc1 = -1.06e-3;
+    real ring_vt_tc2 = -1.7e-6;
+    real ring_gain = 2.63e11;
+    real ring_gain_tc1 = 1.2e-4;
+    real ring_gain_tc2 = 1.3e-6;
 
     // first-order lag of the bias loops after a code change, none when zero
     real settle_tau = 0.0;
@@ -125,7 +126,7 @@ module bunsen_clock_model (
         integer code, step;
         begin
             for (code = 0; code < 64; code = code + 1) begin
-                target = proxy(1.235) * (code < 32 ? 1.00844 : 1.00736) ** (code - 32);
+                target = proxy(1.213) * (code < 32 ? 1.00844 : 1.00736) ** (code - 32);
                 low = ring_vt + 1.0e-3;
                 high = 3.0;
                 for (step = 0; step < 50; step = step + 1) begin
