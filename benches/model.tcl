@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# block benches, the model's fit, the model in icarus and, unless "blocks" is given, the
-# whole circuit on transistors against the model
+# the model fitted to block sweeps, and unless "blocks" is given the whole circuit against it
 source [file join [file dirname [info script]] clocklib.tcl]
 source [file join [file dirname [info script]] modellib.tcl]
 
@@ -12,7 +11,7 @@ set core_level $env(SIGNOFF_VDD_CORE)
 set transistors [expr {[lindex $argv 0] ne "blocks"}]
 
 set reference 27
-# block sweeps run from -40 C to 125 C in steps of 33 K
+# points read from the block sweeps
 set temperatures {-40 -7 26 59 92 125}
 set ring_codes {0 32 63}
 set ring_temperatures {-40 26 125}
@@ -53,8 +52,8 @@ proc header {title} {
     list "* $title" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""
 }
 
-# temperature sweeps start at 26 C, where ngspice finds the operating point at every corner,
-# and run out to each end in 11 K steps, each point from the one before
+# temperature sweeps start at 26 C, near where the node sets are drawn, and run out to each
+# end in 11 K steps, each point from the one before
 proc temperature_sweeps {name vectors} {
     list "dc temp 26 125 11" "wrdata ${name}_up.txt $vectors" "destroy" \
         "dc temp 26 -40 -11" "wrdata ${name}_down.txt $vectors" "destroy"
@@ -66,14 +65,6 @@ proc read_temperature_sweeps {name} {
     set down [lmap temperature $temperatures {expr {$temperature < 26 ? $temperature : [continue]}}]
     dict merge [model::sweep_rows [file join $folder ${name}_up.txt] $up] \
         [model::sweep_rows [file join $folder ${name}_down.txt] $down]
-}
-
-proc code_alters {code} {
-    set alters {}
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend alters [expr {($code >> $bit) & 1 ? "alter vbit$bit dc=\$&core_level" : "alter vbit$bit dc=0"}]
-    }
-    return $alters
 }
 
 # chain resistors
@@ -123,6 +114,8 @@ foreach temperature $temperatures {
         }
     }
 }
+
+# (r_fix + r_string) / r_top at a sweep point
 proc chain_ratio {code temperature} {
     upvar #0 ohms ohms
     set sum [expr {$ohms(fix,rhigh,$temperature) + $ohms(fix,rsil,$temperature)}]
@@ -162,8 +155,7 @@ set low [dict get $line 3.0 i_vmeter]
 set high [dict get $line 3.6 i_vmeter]
 set icp_line [expr {($high - $low) / 0.6 / [dict get $line $supply i_vmeter]}]
 
-# bias core operating point at code 32 over temperature, the ring held in reset as its load;
-# ngspice finds the point from these node sets, which it does not at every other code
+# bias core operating point at code 32 over temperature, the ring held in reset as its load
 set read [open $env(SIGNOFF_NETLIST)]
 set netlist [read $read]
 close $read
