@@ -290,7 +290,7 @@ tests/faults/rfix_wrong_material.patch draws R_fix in rhigh at its nominal 10.6 
 Measurement code
 ----------------
 
-benches/clocklib.tcl holds every measurement: the table reader, crossings, frequency and duty, averages, the valid-clock time, the sweep figures, the trim rule and estimate, the worst error, settling, the phase margin and the analysis time. benches/modellib.tcl holds the model bench's own: the chain's pieces, the polynomial and ring fits, the worst difference, the slope, the drift over codes, the offset samples and the sweep reader. tests/clocklib.test and tests/model.test check each on a signal with a known answer, in both orders wherever a worst is picked, and with a missing or garbled input, which must fail. tests/model.test also runs the model in Icarus on hand-made parameters with a known frequency, its clk period, and an unknown name, a missing value and a missing file, each of which must stop it. ``make test`` runs them.
+benches/clocklib.tcl holds every measurement: the table reader, crossings, frequency and duty, averages, the valid-clock time, the sweep figures, the trim rule and estimate, the worst error, settling, the phase margin and the analysis time. benches/modellib.tcl holds the model bench's own: the chain's pieces, the polynomial and ring fits, the worst difference, the slope, the drift over codes, the offset samples and the sweep reader. tests/clocklib.test and tests/model.test check each on a signal with a known answer, in both orders wherever a worst is picked, and with a missing or garbled input, which must fail. tests/model.test also runs the model in Icarus on hand-made parameters with a known frequency, its clk period, and an unknown name, a missing value and a missing file, each of which must stop it. ``make test`` runs them. The whole-circuit session of the trim bench, with its one repeat of a stopped run, is in benches/clocklib.tcl and is shared by the trim and model benches. After the move the trim bench at tt gave the same figures as before (2.0016 MHz at code 29, 0.55 % after trim, 0.46 % untrimmed, ``signoff sim signoff/bunsen_clock.toml trim --corner tt --samples 0``, 566 s of CPU).
 
 Crossings
 ---------
