@@ -9,6 +9,7 @@ echo 'package require tcltest' | tclsh >/dev/null 2>&1 || need+=(tcl)
 command -v ngspice >/dev/null || need+=(ngspice)
 command -v git >/dev/null || need+=(git)
 command -v klayout >/dev/null || need+=(klayout)
+command -v iverilog >/dev/null || need+=(iverilog)
 if [ ${#need[@]} -gt 0 ]; then
     sudo=""
     [ "$(id -u)" -eq 0 ] || sudo=sudo
@@ -18,3 +19,5 @@ fi
 
 command -v signoff >/dev/null || { echo "signoff is not installed; the project cannot be signed off without it"; exit 1; }
 test -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "the IHP SG13G2 PDK is not under PDK_ROOT=${PDK_ROOT:-/opt/pdk}"; exit 1; }
+command -v openroad >/dev/null && command -v yosys >/dev/null || { echo "openroad and yosys are not on PATH; the flow bench cannot run"; exit 1; }
+test -f "${FLOW_HOME:-}/Makefile" || { echo "FLOW_HOME does not hold OpenROAD-flow-scripts; the flow bench cannot run"; exit 1; }
