@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - A plain successive approximation keeps a bit while the clock is not above 2.00 MHz, so it can land a full step low (0.8 %), while the trim bench picked the better neighbour.
      - blocks freq_trimmed for a part trimmed by the logic
      - The search compares with 2.00 MHz plus half a step (0.4 %), and the trim bench picks its code by the same rule (the last code at or below 2.008 MHz). The logic's window must be at least 4096 periods.
-     - tests/clocklib.test (search-rule-half-step), trim; the logic bench is not built yet
+     - tests/clocklib.test (search-rule-half-step), trim, logic (trim_logic with the 4096-period window)
 
 Review of the first circuit
 ---------------------------

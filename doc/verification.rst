@@ -43,6 +43,15 @@ Benches
    * - layout_rules
      - tools/layout_rules.py on build/layout/bias_core.gds (signoff/bias_core.toml, no corners).
      - lu_b_violations and the wide-metal spacing counts
+   * - logic
+     - Tcl command bench, no corners. trim_search in Icarus around the real-number model, with the model's tt, slow and fast parameter files at -40, 27 and 125 C, windows of 4096 and 64 reference periods, and amplifier offsets of 2 mV either way at tt (doc/trim_search.rst).
+     - failures, code_error_steps (4096 periods), code_error_steps_short (64 periods)
+   * - reset
+     - Tcl command bench, no corners. trim_search in Icarus from unknown inputs, reset at power-up, during a search and with clk stopped.
+     - unknown_outputs
+   * - flow
+     - Tcl command bench, no corners. trim_search through the stock OpenROAD flow for ihp-sg13g2, then timed at the slow and fast Liberty corners with a 5 % derate.
+     - setup_slack_ns, hold_slack_ns (and each corner's), route_violations, flow_wall_s, flow_cpu_s
 
 Periods are read on the ring's differential output (outp minus outn), whose edges are smooth, and duty on clk at the midpoint of vdd_core, so the converter is inside the duty figure.
 
@@ -151,15 +160,17 @@ Each string unit is rhigh with a series rsil part that carries 0.32 of its resis
 
 The error grows as the trimmed code falls, from 0.28 % at code 54 to 1.76 % at code 2, so the correction is still strongest at low codes. All three meet the 4 % row and the 2 % stretch on the schematic.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 tests/faults/startup_kick_wrong_gate.patch connects the regulator's start-up kick to the NMOS mirror gate instead of the PMOS one, a slip in one node name. The regulator then starts late, and reg_startup fails (24 us at tt and slow, against 10 us). signoff applies the patch to a copy and runs that row alone.
+
+tests/faults/logic_keep_above.patch turns over the compare of trim_search, so that a trial bit is kept while the count is above the threshold. logic_bench then fails (doc/trim_search.rst).
 
 Measurement code
 ----------------
 
-benches/clocklib.tcl holds every measurement: the table reader, crossings, frequency and duty, averages, the valid-clock time, the sweep figures, the trim rule and estimate, the worst error, settling, the phase margin and the analysis time. tests/clocklib.test checks each on a signal with a known answer, in both orders wherever a worst is picked, and with a missing or garbled input, which must fail. ``make test`` runs them.
+benches/clocklib.tcl holds every measurement: the table reader, crossings, frequency and duty, averages, the valid-clock time, the sweep figures, the trim rule and estimate, the worst error, settling, the phase margin and the analysis time. tests/clocklib.test checks each on a signal with a known answer, in both orders wherever a worst is picked, and with a missing or garbled input, which must fail. ``make test`` runs them. benches/logiclib.tcl and the testbenches of the trim logic have their own tests in tests/logic.test (doc/trim_search.rst).
 
 Crossings
 ---------
