@@ -51,7 +51,7 @@ module trim_search_tb;
 
     // one search, followed from its trials
     task automatic search(output integer result);
-        integer bit_index, expected, rule;
+        integer bit_index, rule;
         reg [5:0] trial, kept;
         realtime last_change;
         begin

@@ -22,9 +22,8 @@ module trim_search_reset_tb;
     integer unknown = 0;
     integer index;
 
-    task automatic sample(input integer periods);
-        repeat (periods) begin
-            @(negedge ref_clk);
+    task automatic check;
+        begin
             samples = samples + 1;
             for (index = 0; index < 7; index = index + 1)
                 if (outputs[index] === 1'bx || outputs[index] === 1'bz) begin
@@ -34,10 +33,17 @@ module trim_search_reset_tb;
         end
     endtask
 
+    task automatic sample(input integer periods);
+        repeat (periods) begin
+            @(negedge ref_clk);
+            check;
+        end
+    endtask
+
     initial begin
         // power-up with every input unknown, then reset while start is still unknown
         #100 rst_n = 1'b0;
-        #1 sample(1);
+        #1 check;
         sample(4);
         start = 1'b0;
         sample(2);
@@ -50,14 +56,16 @@ module trim_search_reset_tb;
         start = 1'b0;
         sample(100);
         rst_n = 1'b0;
-        #1 sample(4);
+        #1 check;
+        sample(4);
         rst_n = 1'b1;
         sample(10);
 
         // reset and release with clk stopped, then a search to the end
         clk_running = 1'b0;
         rst_n = 1'b0;
-        #1 sample(4);
+        #1 check;
+        sample(4);
         rst_n = 1'b1;
         sample(10);
         clk_running = 1'b1;
