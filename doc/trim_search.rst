@@ -91,7 +91,7 @@ A clk that has stopped never raises the acknowledge, and its trial counts as zer
 Verification
 ------------
 
-The logic bench (benches/logic.tcl, command bench logic) runs the search in Icarus around the real-number model model/bunsen_clock.sv, with the model's parameter files of the tt, slow and fast corners (tests/cases/model_tt.txt, model_slow.txt, model_fast.txt) at -40, 27 and 125 C and the corner's supply (3.3 V, 3.0 V, 3.6 V). Every case runs once with the 4096-period window and twice with the 64-period window, and the tt parameters also run at 27 C with an offset of +2 mV and -2 mV on each of the two amplifiers. The testbench (benches/logic_tb.sv) takes the best code from the model's own frequency_hz at all 64 codes, by the search's rule, and follows every trial. It counts as a failure a trial that is shorter than the wait and the window, a bit kept where the settled frequency is above the limit by a whole count or dropped where it is below by one, a next trial that is not the kept bits and the next bit, a wrong final code or done, a result that moves after done, an unknown output, a model frequency that does not rise with the code, and a search that does not finish. A decision within one count of the threshold may go either way.
+The logic bench (benches/logic.tcl, command bench logic) runs the search in Icarus around the real-number model model/bunsen_clock.sv, with the model's parameter files of the tt, slow and fast corners (tests/cases/model_tt.txt, model_slow.txt, model_fast.txt) at -40, 27 and 125 C and the corner's supply (3.3 V, 3.0 V, 3.6 V). Every case runs once with the 4096-period window and twice with the 64-period window, and the tt parameters also run at 27 C with an offset of +2 mV and -2 mV on each of the two amplifiers. The testbench (benches/logic_tb.sv) takes the best code from the model's own frequency_hz at all 64 codes, by the search's rule, and follows every trial. It counts as a failure a trial that is shorter than the wait and the window, a bit kept where the model's settled frequency gives a whole count more than the threshold or more, a bit dropped where it gives no more than the threshold, a next trial that is not the kept bits and the next bit, a wrong final code or done, a result that moves after done, an unknown output, a model frequency that does not rise with the code, and a search that does not finish. A trial whose frequency gives between the threshold and one count more may go either way, and allowances of 0.01 % either side cover the model's lag after a code change.
 
 .. list-table::
    :header-rows: 1

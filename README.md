@@ -95,14 +95,16 @@ Each figure below comes from `signoff sim signoff/bunsen_clock.toml BENCH --corn
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
-LOGIC_ROWS
+| trim_logic | logic.code_error_steps, 4096-period window | at most 1 step | 1 (tt, 27 C, -2 mV on the replica amplifier: code 30 at 2.0081 MHz, within one count of the limit, against code 29) |
+| logic_bench | logic.failures | 0 | 0 |
+| none | logic.code_error_steps_short, 64-period window | none | 1 |
 | logic_reset | reset.unknown_outputs | 0 | 0 |
 | flow_setup | flow.setup_slack_ns, worst of slow and fast | at least 0 | 347.62 (slow), 349.00 (fast) |
 | flow_hold | flow.hold_slack_ns, worst of slow and fast | at least 0 | 0.456 (slow), 0.185 (fast) |
 | flow_route | flow.route_violations | 0 | 0 |
-| fault logic_keep_above | logic_bench | caught | CAUGHT |
+| fault logic_keep_above | logic_bench | caught | caught: 186 failures (and code_error_steps 63) in the patched copy |
 
-The logic bench took LOGIC_CPU s of CPU, the reset test 1 s, and the flow 138 s of wall time and 144 s of CPU (its own figures flow_wall_s and flow_cpu_s, from the shell's `times` around the flow's make), which together add about LOGIC_ADDED minutes to the CPU of the whole run.
+The logic bench took 18 s of CPU, the reset test 1 s, and the flow 138 s of wall time and 144 s of CPU (its own figures flow_wall_s and flow_cpu_s, from the shell's `times` around the flow's make), which together add about 3 minutes to the CPU of the whole run.
 
 ### CPU
 
