@@ -91,7 +91,7 @@ The line rows are met on the extracted core since vcs carries 13.5 pF and the re
 
 ### Trim logic
 
-Each figure below comes from `signoff sim signoff/bunsen_clock.toml BENCH --corner tt` of commit LOGIC_COMMIT, one bench at a time. The logic bench runs trim_search in Icarus around the real-number model with the model's parameter files of tt, slow and fast, so its figures come from the model. The flow's figures come from the routed block, timed with OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with its extracted wiring and a 5 % derate.
+Each figure below comes from `signoff sim signoff/bunsen_clock.toml BENCH --corner tt` of commit 7ffc8b0, one bench at a time. The logic bench runs trim_search in Icarus around the real-number model with the model's parameter files of tt, slow and fast, so its figures come from the model. The flow's figures come from the routed block, timed with OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with its extracted wiring and a 5 % derate.
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
@@ -102,9 +102,11 @@ Each figure below comes from `signoff sim signoff/bunsen_clock.toml BENCH --corn
 | flow_setup | flow.setup_slack_ns, worst of slow and fast | at least 0 | 347.62 (slow), 349.00 (fast) |
 | flow_hold | flow.hold_slack_ns, worst of slow and fast | at least 0 | 0.456 (slow), 0.185 (fast) |
 | flow_route | flow.route_violations | 0 | 0 |
-| fault logic_keep_above | logic_bench | caught | caught: 186 failures (and code_error_steps 63) in the patched copy |
+| fault logic_keep_above | logic_bench | caught | caught, 186 failures |
 
-The logic bench took 18 s of CPU, the reset test 1 s, and the flow 138 s of wall time and 144 s of CPU (its own figures flow_wall_s and flow_cpu_s, from the shell's `times` around the flow's make), which together add about 3 minutes to the CPU of the whole run.
+signoff's fault run planted tests/faults/logic_keep_above.patch in a copy and ran logic_bench alone, which read 186 failures. The same patch on a copy under `signoff sim` gave 186 failures and code_error_steps = 63. The whole faults check, whose clean pass runs every row first, was not run to its end here.
+
+The logic bench took 24 s of CPU, its planted fault 26 s (on a copy of commit 578a28e, whose RTL is the same), the reset test 1 s, and the flow 135 s of wall time and 140 s of CPU (its own figures flow_wall_s and flow_cpu_s, from the shell's `times` around the flow's make), which together add about 3.2 minutes to the CPU of the whole run.
 
 ### CPU
 
