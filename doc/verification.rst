@@ -49,6 +49,15 @@ Benches
    * - model_fit
      - The model bench without the whole circuit.
      - model_temp_error_codes_pct, model_temp_error_offsets_max_pct and their companions, the block figures
+   * - logic
+     - Tcl command bench, no corners. trim_search in Icarus around the real-number model, with the model's tt, slow and fast parameter files at -40, 27 and 125 C, windows of 4096 and 64 reference periods, and amplifier offsets of 2 mV either way at tt (doc/trim_search.rst).
+     - failures, code_error_steps (4096 periods), code_error_steps_short (64 periods)
+   * - reset
+     - Tcl command bench, no corners. trim_search in Icarus from unknown inputs, reset at power-up, during a search and with clk stopped.
+     - unknown_outputs
+   * - flow
+     - Tcl command bench, no corners. trim_search through the stock OpenROAD flow for ihp-sg13g2, then timed at the slow and fast Liberty corners with a 5 % derate.
+     - setup_slack_ns, hold_slack_ns (and each corner's), route_violations, flow_wall_s, flow_cpu_s
 
 Periods are read on the ring's differential output (outp minus outn), whose edges are smooth, and duty on clk at the midpoint of vdd_core, so the converter is inside the duty figure.
 
@@ -287,10 +296,12 @@ tests/faults/startup_kick_wrong_gate.patch connects the regulator's start-up kic
 
 tests/faults/rfix_wrong_material.patch draws R_fix in rhigh at its nominal 10.6 kohm instead of rsil, a slip in the material of one resistor group. R_fix then no longer carries the rsil coefficient against R_top, and the model's drift over the 64 codes rises from about 2 % to 7.7 % (tt), 7.4 % (slow) and 7.9 % (fast), so model_codes_drift fails against its 4 % (the core's point needed the Sparse repeat at slow and fast). Its build draws and extracts the core again from the patched schematic (``make layout``), and signoff runs model_fit alone at the three corners. In ``signoff run signoff/bunsen_clock.toml --only faults -j 1`` both faults were caught: startup_kick_wrong_gate in 144 s and rfix_wrong_material in 222 s after its 7 s build. The run then began to run the rows on a clean copy, one at a time, and was stopped there, so that step was not timed.
 
+tests/faults/logic_keep_above.patch turns over the compare of trim_search, so that a trial bit is kept while the count is above the threshold. logic_bench then fails (doc/trim_search.rst).
+
 Measurement code
 ----------------
 
-benches/clocklib.tcl holds every measurement: the table reader, crossings, frequency and duty, averages, the valid-clock time, the sweep figures, the trim rule and estimate, the worst error, settling, the phase margin and the analysis time. benches/modellib.tcl holds the model bench's own: the chain's pieces, the polynomial and ring fits, the worst difference, the slope, the drift over codes, the offset samples and the sweep reader. tests/clocklib.test and tests/model.test check each on a signal with a known answer, in both orders wherever a worst is picked, and with a missing or garbled input, which must fail. tests/model.test also runs the model in Icarus on hand-made parameters with a known frequency, its clk period, and an unknown name, a missing value and a missing file, each of which must stop it. ``make test`` runs them. The whole-circuit session of the trim bench, with its one repeat of a stopped run, is in benches/clocklib.tcl and is shared by the trim and model benches. After the move the trim bench at tt gave the same figures as before (2.0016 MHz at code 29, 0.55 % after trim, 0.46 % untrimmed, ``signoff sim signoff/bunsen_clock.toml trim --corner tt --samples 0``, 566 s of CPU).
+benches/clocklib.tcl holds every measurement: the table reader, crossings, frequency and duty, averages, the valid-clock time, the sweep figures, the trim rule and estimate, the worst error, settling, the phase margin and the analysis time. benches/modellib.tcl holds the model bench's own: the chain's pieces, the polynomial and ring fits, the worst difference, the slope, the drift over codes, the offset samples and the sweep reader. tests/clocklib.test and tests/model.test check each on a signal with a known answer, in both orders wherever a worst is picked, and with a missing or garbled input, which must fail. tests/model.test also runs the model in Icarus on hand-made parameters with a known frequency, its clk period, and an unknown name, a missing value and a missing file, each of which must stop it. ``make test`` runs them. The whole-circuit session of the trim bench, with its one repeat of a stopped run, is in benches/clocklib.tcl and is shared by the trim and model benches. After the move the trim bench at tt gave the same figures as before (2.0016 MHz at code 29, 0.55 % after trim, 0.46 % untrimmed, ``signoff sim signoff/bunsen_clock.toml trim --corner tt --samples 0``, 566 s of CPU). benches/logiclib.tcl and the testbenches of the trim logic have their own tests in tests/logic.test (doc/trim_search.rst).
 
 Crossings
 ---------
