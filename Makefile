@@ -31,6 +31,7 @@ sim: build
 
 test: setup
 	tclsh tests/run.tcl
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 # what CI runs: every configuration in signoff/, then the times line (the CPU of the sign-off runs),
 # the analysis time of each bench and the open items, before the status of the runs is returned

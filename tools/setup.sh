@@ -8,6 +8,7 @@ command -v tclsh >/dev/null || need+=(tcl)
 echo 'package require tcltest' | tclsh >/dev/null 2>&1 || need+=(tcl)
 command -v ngspice >/dev/null || need+=(ngspice)
 command -v git >/dev/null || need+=(git)
+command -v python3 >/dev/null || need+=(python3)
 command -v klayout >/dev/null || need+=(klayout)
 if [ ${#need[@]} -gt 0 ]; then
     sudo=""

@@ -105,7 +105,7 @@ Every trim sweep run took 934 s to 1167 s of analysis, over the 10 minutes allow
 
 ## Use
 
-Two commands do the whole set-up on a fresh machine with the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk). Each installs make's missing tools (Tcl, ngspice, git) from Debian's packages first.
+Two commands do the whole set-up on a fresh machine with the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk). Each installs make's missing tools (Tcl, ngspice, git, Python 3) from Debian's packages first.
 
     make sim      # the clock bench at tt: frequency, duty and supply current at code 32
     make check    # tests, then the whole sign-off run and the open items; .ci/run calls this
@@ -113,6 +113,28 @@ Two commands do the whole set-up on a fresh machine with the IHP SG13G2 PDK unde
 `make BENCH CORNER=slow` runs one bench at one corner, for example `make trim CORNER=fast`. The benches are clock, clock_long, trim, trimsweep, supply, startup, line, reg_start, reg_loop, tpc_loop and replica_loop. `make layout` draws and extracts bias_core (part of `make build`). `make crossings` runs the blocks' shortest benches at the crossings of process against passives, and `make rating` the device rating check at 3.6 V; neither is part of `make check`.
 
 The project needs `signoff`, the sign-off tool, on PATH. `make check` runs `signoff run` on each configuration in signoff/ (bias_core.toml for the drawn core, bunsen_clock.toml for the whole circuit), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make check` prints. Until the model and the logic exist, the verdict can be no better than SIGNOFF OPEN.
+
+## Tester logs
+
+tools/trim_log.py reduces a tester's count log to the frequency of each part at each code and to the code that the trim rule picks. It needs Python 3 and its standard library only.
+
+    python3 tools/trim_log.py counts.csv > trims.csv
+
+The log is CSV with a header line that names the five fields below, in any order. Each row is one count of clk edges at one code.
+
+| Field | Contents |
+|---|---|
+| part | part identifier |
+| code | trim code, 0 to 63 |
+| window | window length in reference periods, a positive integer |
+| f_ref_hz | reference frequency in Hz |
+| count | clk rising edges counted in the window |
+
+The frequency is count times f_ref_hz over window. The trim code is found by successive approximation from bit 5 to bit 0, which keeps a bit while the frequency at the trial code is at or below 2.008 MHz (2.00 MHz plus half a step), the rule of the trim bench and the trim logic. Code 63 gives the highest frequency. A log needs the codes that the search visits for each part, and may hold others.
+
+The output is two CSV tables separated by a blank line. The first lists part, code and frequency_mhz for every code in the log, and the second part, trim_code and frequency_mhz for each part. The frequency at the trim code is left empty when the log has no count at that code, which happens only for code 0.
+
+A part whose rows are incomplete or inconsistent is left out of the output and named in a message on standard error, and the exit status is 1. This covers a code that the search needs but the log lacks, a repeated code with a different count, mixed windows or reference frequencies, a field that is not a number, a code outside 0 to 63, and a count of zero. A log that cannot be read as a whole (no file, no header line, a row with the wrong number of fields, a last line without a line end) gives status 2 and no output. `make test` runs the tool's tests in tests/test_trim_log.py on the logs in tests/cases/.
 
 ## Documents
 
