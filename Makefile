@@ -1,6 +1,6 @@
 CONFIG := signoff/bunsen_clock.toml
 CORNER ?= tt
-BENCHES := clock clock_long trim trimsweep supply startup line reg_start reg_loop tpc_loop replica_loop
+BENCHES := clock clock_long trim trimsweep cosim supply startup line reg_start reg_loop tpc_loop replica_loop
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all setup build layout sim test check pending runtime crossings rating $(BENCHES)

@@ -13,6 +13,20 @@ proc clock::top_level {root} {
     return [join $kept "\n"]
 }
 
+# deck head for a command bench: signoff's models and cells, the top level, and the supplies
+# through their source impedance with vdd rising from zero in 1 us
+proc clock::deck_head {root title} {
+    global env
+    list "* $title" \
+        ".include \"$env(SIGNOFF_HEADER)\"" \
+        ".include \"$env(SIGNOFF_NETLIST)\"" \
+        [clock::top_level $root] \
+        "vsupply supply 0 pwl(0 0 1u $env(SIGNOFF_VDD))" \
+        "rsupply supply vdd 1" \
+        "vcore core 0 $env(SIGNOFF_VDD_CORE)" \
+        "rcore core vdd_core 1"
+}
+
 # table written by ngspice's wrdata with wr_singlescale and wr_vecnames, scale first
 proc clock::read_table {path} {
     if {![file readable $path]} {
@@ -208,6 +222,115 @@ proc clock::search_rule {curve threshold} {
         }
     }
     return $code
+}
+
+# trial codes that a successive approximation from bit 5 visits on its way to a code
+proc clock::search_path {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "code '$code' is not one of 0 to 63"
+    }
+    set path {}
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set above [expr {$code >> ($bit + 1) << ($bit + 1)}]
+        lappend path [expr {$above | (1 << $bit)}]
+    }
+    return $path
+}
+
+# last code at or below the threshold, from frequencies at some codes, with equal steps taken
+# between the two codes that bracket the threshold; returns the code and that step (%)
+proc clock::best_code {curve threshold} {
+    if {!([string is double -strict $threshold] && $threshold > 0)} {
+        error "threshold '$threshold' is not a positive number"
+    }
+    set codes [lsort -integer [dict keys $curve]]
+    if {[llength $codes] < 2} {
+        error "the curve has [llength $codes] codes, two or more are needed"
+    }
+    foreach code $codes {
+        set value [dict get $curve $code]
+        if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+            error "code '$code' is not one of 0 to 63"
+        }
+        if {!([string is double -strict $value] && $value > 0 && $value < Inf)} {
+            error "frequency '$value' at code $code is not a positive number"
+        }
+    }
+    foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
+        if {[dict get $curve $high] <= [dict get $curve $low]} {
+            error "the frequency does not rise from code $low to code $high"
+        }
+    }
+
+    set below {}
+    set above {}
+    foreach code $codes {
+        if {[dict get $curve $code] <= $threshold} {
+            lappend below $code
+        } else {
+            lappend above $code
+        }
+    }
+    if {![llength $below]} {
+        lassign [lrange $codes 0 1] low high
+    } elseif {![llength $above]} {
+        lassign [lrange $codes end-1 end] low high
+    } else {
+        set low [lindex $below end]
+        set high [lindex $above 0]
+    }
+    set ratio [expr {[dict get $curve $high] / [dict get $curve $low]}]
+    set reach [expr {($high - $low) * log($threshold / [dict get $curve $low]) / log($ratio)}]
+    set code [expr {$low + int(floor($reach))}]
+    if {[llength $below] && [llength $above]} {
+        set code [expr {min($code, $high - 1)}]
+    }
+    set step [expr {100.0 * (pow($ratio, 1.0 / ($high - $low)) - 1)}]
+    return [list [expr {max(0, min(63, $code))}] $step]
+}
+
+# code on six pins (bit 0 first) at a time, each pin near one of its levels
+proc clock::code_at {times bits level time} {
+    if {[llength $bits] != 6} {
+        error "[llength $bits] trim pins, not 6"
+    }
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index < 0} {
+        error "no sample at or before [format %.4g $time] s"
+    }
+    set code 0
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set value [lindex $bits $bit $index]
+        if {$value > 0.9 * $level} {
+            set code [expr {$code | (1 << $bit)}]
+        } elseif {$value > 0.1 * $level} {
+            error "trim$bit is at $value V at [format %.4g $time] s, between its levels"
+        }
+    }
+    return $code
+}
+
+# codes held on the pins between two times, each as {code begin end}; bits that move within
+# 100 ns of each other make one change
+proc clock::trim_dwells {times bits level from until} {
+    set changes {}
+    foreach values $bits {
+        foreach edge {rise fall} {
+            lappend changes {*}[clock::crossings $times $values [expr {$level / 2.0}] $edge]
+        }
+    }
+    set bounds [list $from]
+    foreach time [lsort -real $changes] {
+        if {$time > $from && $time < $until - 100e-9 && $time - [lindex $bounds end] > 100e-9} {
+            lappend bounds $time
+        }
+    }
+    lappend bounds $until
+    set dwells {}
+    foreach begin [lrange $bounds 0 end-1] end [lrange $bounds 1 end] {
+        lappend dwells [list [clock::code_at $times $bits $level [expr {($begin + $end) / 2}]] $begin $end]
+    }
+    return $dwells
 }
 
 # geometric guess from code 32 and the string's proxy steps (%) below and above it

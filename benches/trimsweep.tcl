@@ -37,14 +37,7 @@ proc bit_wave {bit first count level} {
 proc write_deck {part first count} {
     global env root folder start slot
     set level $env(SIGNOFF_VDD_CORE)
-    set lines [list "* trim sweep part $part" \
-        ".include \"$env(SIGNOFF_HEADER)\"" \
-        ".include \"$env(SIGNOFF_NETLIST)\"" \
-        [clock::top_level $root] \
-        "vsupply supply 0 pwl(0 0 1u $env(SIGNOFF_VDD))" \
-        "rsupply supply vdd 1" \
-        "vcore core 0 $level" \
-        "rcore core vdd_core 1"]
+    set lines [clock::deck_head $root "trim sweep part $part"]
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend lines "vbit$bit bit$bit 0 [bit_wave $bit $first $count $level]" "rtrim$bit bit$bit trim$bit 1k"
     }

@@ -25,6 +25,9 @@ Benches
    * - trimsweep
      - Tcl command bench. Four transients, two at a time, of codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63, each from its own power-up, 4.5 us a code, counted from 2.7 us after each code change. Every run after the first starts one code early and drops that slot. Every window must hold two or more rising and two or more falling edges.
      - down_pct, up_pct, step_min_pct, step_max_pct
+   * - cosim
+     - Tcl command bench, slow corner only. rtl/trim_search.sv, compiled by Icarus with a 64-period window, runs in d_cosim beside the whole circuit in one 245 us transient. The tester's 2 MHz reference, reset and start come through 1 kohm with 5 ns edges, clk reaches the logic through an adc_bridge at half of vdd_core, and the trim outputs drive the pins through dac_bridges with 5 ns edges and 1 kohm.
+     - code_error_steps, landed_code, best_code, step_pct, freq_codeN_mhz at each code visited, search_us
    * - supply
      - Full circuit at codes 0 and 63, vdd at 3.0, 3.3 and 3.6 V, six runs in one session, each ending 7.0 us after por falls at code 0 and 5.4 us at code 63, periods 5 to 7.
      - change_pct (worst of the two codes)
@@ -120,6 +123,15 @@ Trim rule
 
 The trim bench picks the last code whose frequency is at or below 2.00 MHz plus half a step (2.008 MHz), the rule that the trim logic will use with a count window of at least 4096 periods. tests/clocklib.test holds the case of a code at 1.984 MHz and the next at 2.001 MHz, where the rule must take the upper code.
 
+Trim search in the whole circuit
+--------------------------------
+
+The cosim bench runs the trim search as the tester would use it. vdd rises in 1 us, reset is released at 6.5 us and start is raised at 7.0 us, once the ring runs at every corner. The search starts from code 32, waits its eight reference periods after every code change, counts clk edges over 64 reference periods (32 us) and keeps a bit while the count is at or below 64, the count of 2.008 MHz rounded down. With 64 periods one count is 1.56 % of the frequency, about two trim steps, which is why the row allows four steps where the logic bench on the model allows one.
+
+The landed code is read on the trim pins after done. The codes that the search tried are read on the pins between its changes, and the bench fails unless they are exactly the path of a successive approximation to the landed code. The frequency at each of those codes is measured on the ring's differential output from 3 us after the change (after start for code 32) to the next change, which spans the count window. The best code by the trim rule is the last code at or below 2.008 MHz. It is found from the two tried codes that bracket 2.008 MHz, with the steps between them taken as equal, so both the frequencies and the step come from the same run. code_error_steps is the distance from the landed code to that code.
+
+d_cosim cannot take the logic back in time when ngspice rejects a time point, and the Icarus shim then reports a time reversal. The bench notes each one up to 5 ns, a hundredth of a reference period, and fails on a larger one. The run has a fixed end, 245 us, about 8 us after done.
+
 Temperature slope against the code
 ----------------------------------
 
@@ -159,7 +171,7 @@ tests/faults/startup_kick_wrong_gate.patch connects the regulator's start-up kic
 Measurement code
 ----------------
 
-benches/clocklib.tcl holds every measurement: the table reader, crossings, frequency and duty, averages, the valid-clock time, the sweep figures, the trim rule and estimate, the worst error, settling, the phase margin and the analysis time. tests/clocklib.test checks each on a signal with a known answer, in both orders wherever a worst is picked, and with a missing or garbled input, which must fail. ``make test`` runs them.
+benches/clocklib.tcl holds every measurement: the table reader, crossings, frequency and duty, averages, the valid-clock time, the sweep figures, the trim rule and estimate, the search path, the codes held on the trim pins, the best code from the tried codes, the worst error, settling, the phase margin and the analysis time. tests/clocklib.test checks each on a signal with a known answer, in both orders wherever a worst is picked, and with a missing or garbled input, which must fail. ``make test`` runs them.
 
 Crossings
 ---------

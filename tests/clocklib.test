@@ -140,6 +140,108 @@ test search-rule-missing {a curve without the codes that the search visits must 
     clock::search_rule {0 1.5 1 1.6} 2.0
 } -returnCodes error -match glob -result {*no frequency at code 32}
 
+test search-path-known {the trial codes on the way to a code} -body {
+    list [clock::search_path 58] [clock::search_path 0] [clock::search_path 63] [clock::search_path 32]
+} -result {{32 48 56 60 58 59} {32 16 8 4 2 1} {32 48 56 60 62 63} {32 48 40 36 34 33}}
+
+test search-path-rule {the rule visits exactly the path to the code it lands on} -body {
+    set missed {}
+    for {set landed 0} {$landed < 64} {incr landed} {
+        set curve [dict create]
+        foreach code [clock::search_path $landed] {
+            dict set curve $code [expr {$code <= $landed ? 1.9 : 2.1}]
+        }
+        if {[clock::search_rule $curve 2.008] != $landed} {
+            lappend missed $landed
+        }
+    }
+    set missed
+} -result {}
+
+test search-path-bad {a code outside 0 to 63 or no integer must fail} -body {
+    list [catch {clock::search_path 64} first] $first [catch {clock::search_path 3.5} second] $second
+} -result {1 {code '64' is not one of 0 to 63} 1 {code '3.5' is not one of 0 to 63}}
+
+# frequencies of a 0.8 % geometric trim at the codes that a search to a code visits
+proc visited {landed} {
+    set curve [dict create]
+    foreach code [clock::search_path $landed] {
+        dict set curve $code [expr {2.0 * pow(1.008, $code - 40)}]
+    }
+    return $curve
+}
+
+test best-code-known {the best code and the step, from the codes that a right and a wrong search visit} -body {
+    lassign [clock::best_code [visited 40] 2.008] right right_step
+    lassign [clock::best_code [visited 36] 2.008] wrong wrong_step
+    lassign [clock::best_code [visited 47] 2.008] high high_step
+    list $right [near $right_step 0.8 1e-9] $wrong [near $wrong_step 0.8 1e-9] $high [near $high_step 0.8 1e-9]
+} -result {40 1 40 1 40 1}
+
+test best-code-order {the bracketing codes are found whatever order the curve is in} -body {
+    set forward [dict create 30 1.95 38 2.0 39 2.01 50 2.2]
+    set backward [dict create 50 2.2 39 2.01 38 2.0 30 1.95]
+    list [lindex [clock::best_code $forward 2.008] 0] [lindex [clock::best_code $backward 2.008] 0]
+} -result {38 38}
+
+test best-code-outside {beyond the codes run the step of the two nearest is used, up to code 0 or 63} -body {
+    list [lindex [clock::best_code {40 2.1 41 2.2} 2.008] 0] [lindex [clock::best_code {41 2.2 40 2.1} 2.008] 0] \
+         [lindex [clock::best_code {60 1.9 61 1.91} 2.008] 0] [lindex [clock::best_code {2 2.3 1 2.25} 2.008] 0]
+} -result {39 39 63 0}
+
+test best-code-bad {a curve that falls, has one code or holds no number must fail} -body {
+    list [catch {clock::best_code {30 2.0 31 1.99} 2.008} falls] $falls \
+         [catch {clock::best_code {30 2.0} 2.008} single] $single \
+         [catch {clock::best_code {30 2.0 31 2,01} 2.008} garbled] $garbled
+} -result {1 {the frequency does not rise from code 30 to code 31} 1 {the curve has 1 codes, two or more are needed} 1 {frequency '2,01' at code 31 is not a positive number}}
+
+# six trim pins holding codes from given times, with 5 ns edges, sampled every 10 ns
+proc pins {steps end level} {
+    set times {}
+    set bits [lrepeat 6 {}]
+    for {set index 0} {$index <= int($end / 10e-9)} {incr index} {
+        set time [expr {$index * 10e-9}]
+        lappend times $time
+        set code 0
+        set previous 0
+        set share 1.0
+        foreach {start value} $steps {
+            if {$time >= $start} {
+                set previous $code
+                set code $value
+                set share [expr {min(1.0, ($time - $start) / 5e-9)}]
+            }
+        }
+        for {set bit 0} {$bit < 6} {incr bit} {
+            set old [expr {($previous >> $bit) & 1}]
+            set new [expr {($code >> $bit) & 1}]
+            lset bits $bit end+1 [expr {$level * ($old + ($new - $old) * $share)}]
+        }
+    }
+    return [list $times $bits]
+}
+
+test trim-dwells-known {the codes held between the changes, with bits that move together merged} -body {
+    lassign [pins {0 32 2e-6 48 4e-6 40 6e-6 44 8e-6 42 10e-6 43 12e-6 42} 13e-6 1.08] times bits
+    set found {}
+    foreach dwell [clock::trim_dwells $times $bits 1.08 1e-6 12e-6] {
+        lassign $dwell code begin end
+        lappend found $code [expr {round($begin * 1e7)}] [expr {round($end * 1e7)}]
+    }
+    list $found [clock::code_at $times $bits 1.08 13e-6]
+} -result {{32 10 20 48 20 40 40 40 60 44 60 80 42 80 100 43 100 120} 42}
+
+test trim-dwells-between {a pin between its levels must fail} -body {
+    lassign [pins {0 32} 2e-6 1.08] times bits
+    lset bits 3 100 0.5
+    clock::code_at $times $bits 1.08 1e-6
+} -returnCodes error -match glob -result {trim3 is at 0.5 V at*between its levels}
+
+test trim-dwells-pins {five pins must fail} -body {
+    lassign [pins {0 32} 2e-6 1.08] times bits
+    clock::trim_dwells $times [lrange $bits 0 4] 1.08 0 2e-6
+} -returnCodes error -result {5 trim pins, not 6}
+
 test estimate-code-geometric {the estimate lands within one code of the rule on either side of code 32} -body {
     set found {}
     foreach base {1.5 1.7 1.9} {

@@ -9,6 +9,7 @@ echo 'package require tcltest' | tclsh >/dev/null 2>&1 || need+=(tcl)
 command -v ngspice >/dev/null || need+=(ngspice)
 command -v git >/dev/null || need+=(git)
 command -v python3 >/dev/null || need+=(python3)
+command -v iverilog >/dev/null || need+=(iverilog)
 command -v klayout >/dev/null || need+=(klayout)
 if [ ${#need[@]} -gt 0 ]; then
     sudo=""
