@@ -10,13 +10,13 @@ set window_log2 6
 set reference_period 0.5e-6
 set edge 5e-9
 # reset is released and the search started once the ring runs at every corner (6.5 us, as in
-# the trim sweep); the wait before each window is the logic's own eight reference periods
+# the trim sweep); the wait before each window is the logic's own, 16 reference periods
 set release 6.5e-6
 set start 7.0e-6
 set settle 3.0e-6
 set tail 0.3e-6
-# the search takes six windows with their waits and handshakes, about 38 us each
-set run_end 245e-6
+# the search takes six windows with their waits and handshakes, about 42.5 us each
+set run_end 270e-6
 
 cd $folder
 

@@ -26,7 +26,7 @@ Benches
      - Tcl command bench. Four transients, two at a time, of codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63, each from its own power-up, 4.5 us a code, counted from 2.7 us after each code change. Every run after the first starts one code early and drops that slot. Every window must hold two or more rising and two or more falling edges.
      - down_pct, up_pct, step_min_pct, step_max_pct
    * - cosim
-     - Tcl command bench, slow corner only. rtl/trim_search.sv, compiled by Icarus with a 64-period window, runs in d_cosim beside the whole circuit in one 245 us transient. The tester's 2 MHz reference, reset and start come through 1 kohm with 5 ns edges, clk reaches the logic through an adc_bridge at half of vdd_core, and the trim outputs drive the pins through dac_bridges with 5 ns edges and 1 kohm.
+     - Tcl command bench, slow corner only. rtl/trim_search.sv, compiled by Icarus with a 64-period window, runs in d_cosim beside the whole circuit in one 270 us transient. The tester's 2 MHz reference, reset and start come through 1 kohm with 5 ns edges, clk reaches the logic through an adc_bridge at half of vdd_core, and the trim outputs drive the pins through dac_bridges with 5 ns edges and 1 kohm.
      - code_error_steps, landed_code, best_code, step_pct, freq_codeN_mhz at each code visited, search_us
    * - supply
      - Full circuit at codes 0 and 63, vdd at 3.0, 3.3 and 3.6 V, six runs in one session, each ending 7.0 us after por falls at code 0 and 5.4 us at code 63, periods 5 to 7.
@@ -126,11 +126,42 @@ The trim bench picks the last code whose frequency is at or below 2.00 MHz plus 
 Trim search in the whole circuit
 --------------------------------
 
-The cosim bench runs the trim search as the tester would use it. vdd rises in 1 us, reset is released at 6.5 us and start is raised at 7.0 us, once the ring runs at every corner. The search starts from code 32, waits its eight reference periods after every code change, counts clk edges over 64 reference periods (32 us) and keeps a bit while the count is at or below 64, the count of 2.008 MHz rounded down. With 64 periods one count is 1.56 % of the frequency, about two trim steps, which is why the row allows four steps where the logic bench on the model allows one.
+The cosim bench runs the trim search as the tester would use it. vdd rises in 1 us, reset is released at 6.5 us and start is raised at 7.0 us, once the ring runs at every corner. The search starts from code 32, waits its 16 reference periods (8 us) after every code change, counts clk edges over 64 reference periods (32 us) and keeps a bit while the count is at or below 64, the count of 2.008 MHz rounded down. With 64 periods one count is 1.56 % of the frequency, about two trim steps, so the count alone can put the landed code two steps from the best one.
 
 The landed code is read on the trim pins after done. The codes that the search tried are read on the pins between its changes, and the bench fails unless they are exactly the path of a successive approximation to the landed code. The frequency at each of those codes is measured on the ring's differential output from 3 us after the change (after start for code 32) to the next change, which spans the count window. The best code by the trim rule is the last code at or below 2.008 MHz. It is found from the two tried codes that bracket 2.008 MHz, with the steps between them taken as equal, so both the frequencies and the step come from the same run. code_error_steps is the distance from the landed code to that code.
 
-d_cosim cannot take the logic back in time when ngspice rejects a time point, and the Icarus shim then reports a time reversal. The bench notes each one up to 5 ns, a hundredth of a reference period, and fails on a larger one. The run has a fixed end, 245 us, about 8 us after done.
+d_cosim cannot take the logic back in time when ngspice rejects a time point, and the Icarus shim then reports a time reversal. The bench notes each one up to 5 ns, a hundredth of a reference period, and fails on a larger one. The run has a fixed end, 270 us, about 9 us after done.
+
+The bench has been run at slow alone, with ``signoff sim signoff/bunsen_clock.toml cosim --corner slow``, on the extracted bias_core with the other blocks as schematics. The second run below is that of the present RTL, and the first that of an earlier version which waited 8 reference periods after each code change, run to 245 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wait (reference periods)
+     - Codes tried, with their frequency (MHz)
+     - Landed code
+     - Best code
+     - code_error_steps
+     - step_pct
+     - Analysis time (s)
+   * - 8
+     - 32 (1.69284), 48 (1.91150), 56 (2.03236), 52 (1.97090), 54 (2.00149), 55 (2.01688)
+     - 54
+     - 54
+     - 0
+     - 0.7686
+     - 2040
+   * - 16
+     - 32 (1.69284), 48 (1.91150), 56 (2.03235), 52 (1.97091), 54 (2.00135), 55 (2.01688)
+     - 55
+     - 54
+     - 1
+     - 0.7759
+     - 2085
+
+At code 55 the ring gives 64.5 edges in a window, so the count is 64 or 65 by the phase of the ring against the reference. The search dropped bit 0 on a count of 65 in the first run and kept it on 64 in the second. Both runs are within the four steps of the row. The shim reported one time reversal of 0.07 ns in the first run and three of at most 0.9 ns in the second, each at the moment the logic changed the code (122.6 us and 134.6 us).
+
+Each run is one ngspice process of about 35 minutes of CPU (2085 s of analysis for 270 us, 7.7 s a simulated microsecond), more than three times the 10 minutes allowed for one ngspice run. The 192 us of count windows alone need about 25 minutes at that rate, so a search with 64-period windows cannot fit in that time with a 2 ns largest step.
 
 Temperature slope against the code
 ----------------------------------

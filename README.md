@@ -83,7 +83,9 @@ Every figure below comes from the whole sign-off run of commit 64674d4: `.ci/run
 | rail_ripple: vreg ripple over the distance to the threshold | at most 0.5 | 0.236 | 0.263 | 0.202 |
 | startup_runts, startup_reset_low | 0 | 0, 0 | 0, 0 | 0, 0 |
 
-The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The shortest period at slow, 4.77 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The rows of the model, the trim logic, its flow and the cosimulation have no bench yet and stand in signoff/pending, with every part not yet built.
+The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The shortest period at slow, 4.77 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The rows of the model, the trim logic and its flow have no bench yet and stand in signoff/pending, with every part not yet built.
+
+The trim search has been run once in d_cosim against the whole circuit at slow, outside the whole run (`signoff sim signoff/bunsen_clock.toml cosim --corner slow`, extracted bias_core, the RTL of rtl/trim_search.sv with a 64-period window). It landed on code 55 where the best code by the trim rule, from the frequencies that the same run measured at the codes tried, is 54, so trim_cosim is 1 step against at most 4 (doc/verification.rst).
 
 ### CPU
 
@@ -100,17 +102,18 @@ The same run took 32 min 53 s on 8 cores and 246.7 min of CPU (user time of sign
 | reg_start | 9, two ramps each | 315 |
 | reg_loop, tpc_loop, replica_loop | 9 each | 70 (19, 21, 30) |
 | clock_long | not run by `make check`, since no row uses it | none |
+| cosim | not in that run; 1 run at slow since | 2085 (270 us simulated) |
 
-Every trim sweep run took 934 s to 1167 s of analysis, over the 10 minutes allowed for one ngspice run, while no other run passed 140 s. The sweep's 4.5 us slots, needed because the extracted core rings for about 2 us after a code change, and reltol=5e-4, needed to keep the extracted core's slow runs from stopping, cost back part of what KLU and the shorter runs saved (doc/failures.rst).
+Every trim sweep run took 934 s to 1167 s of analysis, over the 10 minutes allowed for one ngspice run, while no other run passed 140 s. The cosim run, added since, took 2085 s of analysis and 34 min 44 s of CPU on its own, more than three times the 10 minutes allowed for one ngspice run, because its six 32 us count windows alone are 192 us of the whole circuit. The sweep's 4.5 us slots, needed because the extracted core rings for about 2 us after a code change, and reltol=5e-4, needed to keep the extracted core's slow runs from stopping, cost back part of what KLU and the shorter runs saved (doc/failures.rst).
 
 ## Use
 
-Two commands do the whole set-up on a fresh machine with the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk). Each installs make's missing tools (Tcl, ngspice, git, Python 3) from Debian's packages first.
+Two commands do the whole set-up on a fresh machine with the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk). Each installs make's missing tools (Tcl, ngspice, git, Python 3, Icarus Verilog) from Debian's packages first.
 
     make sim      # the clock bench at tt: frequency, duty and supply current at code 32
     make check    # tests, then the whole sign-off run and the open items; .ci/run calls this
 
-`make BENCH CORNER=slow` runs one bench at one corner, for example `make trim CORNER=fast`. The benches are clock, clock_long, trim, trimsweep, supply, startup, line, reg_start, reg_loop, tpc_loop and replica_loop. `make layout` draws and extracts bias_core (part of `make build`). `make crossings` runs the blocks' shortest benches at the crossings of process against passives, and `make rating` the device rating check at 3.6 V; neither is part of `make check`.
+`make BENCH CORNER=slow` runs one bench at one corner, for example `make trim CORNER=fast`. The benches are clock, clock_long, trim, trimsweep, cosim, supply, startup, line, reg_start, reg_loop, tpc_loop and replica_loop. cosim needs rtl/trim_search.sv, Icarus Verilog and an ngspice built with d_cosim and its Icarus shim (ivlng). `make layout` draws and extracts bias_core (part of `make build`). `make crossings` runs the blocks' shortest benches at the crossings of process against passives, and `make rating` the device rating check at 3.6 V; neither is part of `make check`.
 
 The project needs `signoff`, the sign-off tool, on PATH. `make check` runs `signoff run` on each configuration in signoff/ (bias_core.toml for the drawn core, bunsen_clock.toml for the whole circuit), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make check` prints. Until the model and the logic exist, the verdict can be no better than SIGNOFF OPEN.
 
