@@ -1,6 +1,6 @@
 CONFIG := signoff/bunsen_clock.toml
 CORNER ?= tt
-BENCHES := clock clock_long trim trimsweep supply startup line reg_start reg_loop tpc_loop replica_loop model model_fit logic reset flow
+BENCHES := clock clock_long trim trimsweep cosim supply startup line reg_start reg_loop tpc_loop replica_loop model model_fit logic reset flow
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all setup build layout sim test check pending runtime crossings rating $(BENCHES)
@@ -31,6 +31,7 @@ sim: build
 
 test: setup
 	tclsh tests/run.tcl
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 # what CI runs: every configuration in signoff/, then the times line (the CPU of the sign-off runs),
 # the analysis time of each bench and the open items, before the status of the runs is returned

@@ -108,6 +108,8 @@ signoff's fault run planted tests/faults/logic_keep_above.patch in a copy and ra
 
 The logic bench took 24 s of CPU, its planted fault 26 s (on a copy of commit 578a28e, whose RTL is the same), the reset test 1 s, and the flow 135 s of wall time and 140 s of CPU (its own figures flow_wall_s and flow_cpu_s, from the shell's `times` around the flow's make), which together add about 3.2 minutes to the CPU of the whole run.
 
+The trim search has been run once in d_cosim against the whole circuit at slow, outside the whole run (`signoff sim signoff/bunsen_clock.toml cosim --corner slow`, extracted bias_core, the RTL of rtl/trim_search.sv with a 64-period window). It landed on code 55 where the best code by the trim rule, from the frequencies that the same run measured at the codes tried, is 54, so trim_cosim is 1 step against at most 4 (doc/verification.rst).
+
 ### CPU
 
 The same run took 107 min 15 s on two cores and 210.2 min of CPU (user time of signoff run's children, from the shell's `times`). That is inside the 120 minutes that CI may take on a machine with two cores, but over the 20 minutes and 80 minutes of CPU that the run may take on 8 cores, so the overrun stands in signoff/pending (runtime). signoff ran two jobs at a time and the trim sweep two ngspice runs inside its job, so up to four runs shared the two cores. ngspice's analysis time is counted on the wall clock, so the times below include that sharing. Analysis time of each bench, summed over its corners and samples (`make runtime`):
@@ -128,14 +130,36 @@ A part of the trim sweep runs 6.5 us of power-up and 17 slots of 4.5 us, and whi
 
 ## Use
 
-Two commands do the whole set-up on a fresh machine with the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk). Each installs make's missing tools (Tcl, ngspice, git, KLayout, Icarus Verilog) from Debian's packages first.
+Two commands do the whole set-up on a fresh machine with the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk). Each installs make's missing tools (Tcl, ngspice, git, KLayout, Python 3, Icarus Verilog) from Debian's packages first.
 
     make sim      # the clock bench at tt: frequency, duty and supply current at code 32
     make check    # tests, then the whole sign-off run and the open items; .ci/run calls this
 
-`make BENCH CORNER=slow` runs one bench at one corner, for example `make trim CORNER=fast`. The benches are clock, clock_long, trim, trimsweep, supply, startup, line, reg_start, reg_loop, tpc_loop, replica_loop, model, model_fit, logic, reset and flow. `make layout` draws and extracts bias_core (part of `make build`). `make crossings` runs the blocks' shortest benches at the crossings of process against passives, and `make rating` the device rating check at 3.6 V; neither is part of `make check`.
+`make BENCH CORNER=slow` runs one bench at one corner, for example `make trim CORNER=fast`. The benches are clock, clock_long, trim, trimsweep, supply, startup, line, reg_start, reg_loop, tpc_loop, replica_loop, cosim, model, model_fit, logic, reset and flow. `make layout` draws and extracts bias_core (part of `make build`). `make crossings` runs the blocks' shortest benches at the crossings of process against passives, and `make rating` the device rating check at 3.6 V; neither is part of `make check`.
 
 The project needs `signoff`, the sign-off tool, on PATH. `make check` runs `signoff run` on each configuration in signoff/ (bias_core.toml for the drawn core, bunsen_clock.toml for the whole circuit), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make check` prints. Until the logic exists, the verdict can be no better than SIGNOFF OPEN.
+
+## Tester logs
+
+tools/trim_log.py reduces a tester's count log to the frequency of each part at each code and to the code that the trim rule picks. It needs Python 3 and its standard library only.
+
+    python3 tools/trim_log.py counts.csv > trims.csv
+
+The log is CSV with a header line that names the five fields below, in any order. Each row is one count of clk edges at one code.
+
+| Field | Contents |
+|---|---|
+| part | part identifier |
+| code | trim code, 0 to 63 |
+| window | window length in reference periods, a positive integer |
+| f_ref_hz | reference frequency in Hz |
+| count | clk rising edges counted in the window |
+
+The frequency is count times f_ref_hz over window. The trim code is found by successive approximation from bit 5 to bit 0, which keeps a bit while the frequency at the trial code is at or below 2.008 MHz (2.00 MHz plus half a step), the rule of the trim bench and the trim logic. Code 63 gives the highest frequency. A log needs the codes that the search visits for each part, and may hold others.
+
+The output is two CSV tables separated by a blank line. The first lists part, code and frequency_mhz for every code in the log, and the second part, trim_code and frequency_mhz for each part. The frequency at the trim code is left empty when the log has no count at that code, which happens only for code 0.
+
+A part whose rows are incomplete or inconsistent is left out of the output and named in a message on standard error, and the exit status is 1. This covers a code that the search needs but the log lacks, a repeated code with a different count, mixed windows or reference frequencies, a field that is not a number, a code outside 0 to 63, and a count of zero. A log that cannot be read as a whole (no file, no header line, a row with the wrong number of fields, a last line without a line end) gives status 2 and no output. `make test` runs the tool's tests in tests/test_trim_log.py on the logs in tests/cases/.
 
 ## Documents
 
