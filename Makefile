@@ -1,9 +1,10 @@
 CONFIG := signoff/bunsen_clock.toml
 CORNER ?= tt
-BENCHES := clock clock_long trim trimsweep cosim supply startup line reg_start reg_loop tpc_loop replica_loop model model_fit logic reset flow
+BENCHES := clock clock_long trim trimsweep supply startup line reg_start reg_loop tpc_loop replica_loop model_fit logic reset flow
+RECORDS := model cosim
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup build layout sim test check pending runtime crossings rating $(BENCHES)
+.PHONY: all setup build layout sim test check pending runtime crossings rating records $(BENCHES) $(RECORDS)
 
 all: build
 
@@ -58,6 +59,15 @@ crossings: build
 rating: build
 	signoff sim tools/rating.toml rating --corner tt,slow,fast -j 3 --out build/rating
 
+# the model against the transistors at every corner and the cosimulation at slow, too long for
+# the sign-off run on two cores
+records: build
+	signoff sim records/records.toml model --corner tt,slow,fast -j 3 --out build/records/model
+	signoff sim records/records.toml cosim --corner slow --out build/records/cosim
+
 # one bench at one corner: make trim CORNER=slow
 $(BENCHES): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+$(RECORDS): build
+	signoff sim records/records.toml $@ --corner $(CORNER)

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# installs what the benches and tests need and checks for the sign-off tool and the PDK
+# installs what the benches, tests and plots need and checks for the sign-off tool and the PDK
 set -euo pipefail
 
 need=()
@@ -11,7 +11,7 @@ command -v git >/dev/null || need+=(git)
 command -v python3 >/dev/null || need+=(python3)
 command -v iverilog >/dev/null || need+=(iverilog)
 command -v klayout >/dev/null || need+=(klayout)
-command -v iverilog >/dev/null || need+=(iverilog)
+command -v gnuplot >/dev/null || need+=(gnuplot-nox)
 if [ ${#need[@]} -gt 0 ]; then
     sudo=""
     [ "$(id -u)" -eq 0 ] || sudo=sudo
