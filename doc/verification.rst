@@ -252,7 +252,7 @@ Both rows (model_codes_drift and model_offsets_error) are held to the error afte
 Model against the transistors
 -----------------------------
 
-Runs: ``signoff sim signoff/bunsen_clock.toml model --corner CORNER --out /tmp/model/CORNER2``, one corner a run, on the extracted core, at commits 10727dd (tt, fast) and 2d09eb5 (slow). Each tree held uncommitted changes to documents and to the model's default values, which every parameter file overrides. Frequencies are in MHz, the model first and the transistors second. The CPU is the user time of the signoff call, with other jobs on the machine. Each whole-circuit run took 38 s to 57 s of analysis. The block sweeps with the model take what model_fit takes alone, 46 s of user time at slow and 69 s at tt, where the failed KLU attempt comes first (/tmp/model/fit_slow and /tmp/model/fit_final).
+Runs: ``make records`` at commit 439123e (``signoff sim records/records.toml model --corner tt,slow,fast``, run folder build/records/model), on the extracted core. It gave every figure below to the last digit, and parameter files equal to the earlier runs of the bench at commits 10727dd (tt, fast) and 2d09eb5 (slow), whose trees held uncommitted changes to documents and to the model's default values. tests/cases/model_tt.txt, model_slow.txt and model_fast.txt are the parameter files of the 439123e run. Frequencies are in MHz, the model first and the transistors second. The CPU is the user time of the signoff call, with other jobs on the machine. Each whole-circuit run took 38 s to 57 s of analysis. The block sweeps with the model take what model_fit takes alone, 46 s of user time at slow and 69 s at tt, where the failed KLU attempt comes first (/tmp/model/fit_slow and /tmp/model/fit_final).
 
 .. list-table::
    :header-rows: 1
