@@ -4,7 +4,7 @@ BENCHES := clock clock_long trim trimsweep supply startup line reg_start reg_loo
 RECORDS := model cosim
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup build layout sim test check pending runtime crossings rating records $(BENCHES) $(RECORDS)
+.PHONY: all setup build layout sim test check pending runtime crossings rating records datasheet $(BENCHES) $(RECORDS)
 
 all: build
 
@@ -64,6 +64,12 @@ rating: build
 records: build
 	signoff sim records/records.toml model --corner tt,slow,fast -j 3 --out build/records/model
 	signoff sim records/records.toml cosim --corner slow --out build/records/cosim
+
+# the datasheet's plots in doc/ from the folder of a whole sign-off run of bunsen_clock.toml
+RUN ?= build/signoff/bunsen_clock
+
+datasheet:
+	tclsh doc/plots.tcl $(RUN)
 
 # one bench at one corner: make trim CORNER=slow
 $(BENCHES): build

@@ -667,18 +667,57 @@ proc clock::full_session {root folder session runs} {
     foreach run $runs {
         set name [lindex $run 0]
         set table [clock::read_table [file join $folder $name.txt]]
-        set times [dict get $table time]
-        set release [lindex [clock::crossings $times [dict get $table v_xdut.por] 1.2 fall] 0]
-        if {$release eq ""} {
-            error "$name: the ring was never released"
+        if {[catch {clock::run_frequency $table [clock::run_span [lindex $run 3]]} frequency]} {
+            error "$name: $frequency; see $log"
         }
-        if {[lindex $times end] < $release + 0.999 * [clock::run_span [lindex $run 3]]} {
-            error "$name: the run stopped at [lindex $times end] s; see $log"
-        }
-        set ring [clock::difference [dict get $table v_xdut.outp] [dict get $table v_xdut.outn]]
-        set rises [clock::crossings $times $ring 0.0 rise]
-        set falls [clock::crossings $times $ring 0.0 fall]
-        dict set found $name [lindex [clock::frequency_duty $rises $falls $release 5 7] 0]
+        dict set found $name $frequency
     }
     return $found
+}
+
+# frequency of one run of a session, on periods 5 to 7 of the ring after por falls
+proc clock::run_frequency {table span} {
+    set times [dict get $table time]
+    set release [lindex [clock::crossings $times [dict get $table v_xdut.por] 1.2 fall] 0]
+    if {$release eq ""} {
+        error "the ring was never released"
+    }
+    if {[lindex $times end] < $release + 0.999 * $span} {
+        error "the run stopped at [lindex $times end] s"
+    }
+    set ring [clock::difference [dict get $table v_xdut.outp] [dict get $table v_xdut.outn]]
+    set rises [clock::crossings $times $ring 0.0 rise]
+    set falls [clock::crossings $times $ring 0.0 fall]
+    lindex [clock::frequency_duty $rises $falls $release 5 7] 0
+}
+
+# trim sweep timing: each slot settles 2.7 us and counts over the last 1.8 us, which holds
+# two rising edges down to 1.1 MHz (code 0 at slow is about 1.3 MHz); on the extracted core
+# the frequency rings for about 2 us after a code change, by 0.8 % in the first period at slow
+proc clock::sweep_timing {} {
+    dict create start 6.5e-6 slot 4.5e-6 settle 2.7e-6 parts 4 codes_per_part 16
+}
+
+# frequency in each slot of a sweep part from the slot after skip, count slots
+proc clock::sweep_part {table skip count} {
+    set timing [clock::sweep_timing]
+    dict with timing {}
+    set times [dict get $table time]
+    set release [lindex [clock::crossings $times [dict get $table v_xdut.por] 1.2 fall] 0]
+    if {$release eq "" || $release > $start + $settle} {
+        error "the ring was not released before the first code's window"
+    }
+    set ring [clock::difference [dict get $table v_xdut.outp] [dict get $table v_xdut.outn]]
+    set rises [clock::crossings $times $ring 0.0 rise]
+    set falls [clock::crossings $times $ring 0.0 fall]
+    set frequencies {}
+    for {set index $skip} {$index < $count + $skip} {incr index} {
+        set from [expr {$start + $index * $slot + $settle}]
+        set to [expr {$start + ($index + 1) * $slot}]
+        if {[catch {clock::window_frequency $rises $falls $from $to} frequency]} {
+            error "slot $index: $frequency"
+        }
+        lappend frequencies $frequency
+    }
+    return $frequencies
 }

@@ -5,15 +5,9 @@ source [file join [file dirname [info script]] clocklib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 
-# each slot settles 2.7 us and counts over the last 1.8 us, which holds two rising
-# edges down to 1.1 MHz (code 0 at slow is about 1.3 MHz); on the extracted core the
-# frequency rings for about 2 us after a code change, by 0.8 % in the first period at slow
-set start 6.5e-6
-set slot 4.5e-6
-set settle 2.7e-6
+set timing [clock::sweep_timing]
+dict with timing {}
 set edge 20e-9
-set parts 4
-set codes_per_part 16
 # two runs at once, because signoff runs the three corners beside the other benches and a
 # machine with more runs than cores spends about a fifth more cpu on each
 set jobs [expr {[info exists env(SWEEP_JOBS)] ? $env(SWEEP_JOBS) : 2}]
@@ -117,21 +111,10 @@ foreach name $names end $ends skip $skips {
     if {[lindex $times end] < $end * 0.9999} {
         error "$name: the run stopped at [lindex $times end] s; see $name.log"
     }
-    set release [lindex [clock::crossings $times [dict get $table v_xdut.por] 1.2 fall] 0]
-    if {$release eq "" || $release > $start + $settle} {
-        error "$name: the ring was not released before the first code's window"
+    if {[catch {clock::sweep_part $table $skip $codes_per_part} part_frequencies]} {
+        error "$name: $part_frequencies"
     }
-    set ring [clock::difference [dict get $table v_xdut.outp] [dict get $table v_xdut.outn]]
-    set rises [clock::crossings $times $ring 0.0 rise]
-    set falls [clock::crossings $times $ring 0.0 fall]
-    for {set index $skip} {$index < $codes_per_part + $skip} {incr index} {
-        set from [expr {$start + $index * $slot + $settle}]
-        set to [expr {$start + ($index + 1) * $slot}]
-        if {[catch {clock::window_frequency $rises $falls $from $to} frequency]} {
-            error "code [llength $frequencies]: $frequency"
-        }
-        lappend frequencies $frequency
-    }
+    lappend frequencies {*}$part_frequencies
 }
 
 dict for {name value} [clock::sweep_figures $frequencies] {

@@ -344,7 +344,7 @@ tests/faults/logic_keep_above.patch turns over the compare of trim_search, so th
 Measurement code
 ----------------
 
-benches/clocklib.tcl holds every measurement: the table reader, crossings, frequency and duty, averages, the valid-clock time, the sweep figures, the trim rule and estimate, the search path, the codes held on the trim pins, the best code from the tried codes, the worst error, settling, the phase margin and the analysis time. benches/modellib.tcl holds the model bench's own: the chain's pieces, the polynomial and ring fits, the worst difference, the slope, the drift over codes, the offset samples and the sweep reader. tests/clocklib.test and tests/model.test check each on a signal with a known answer, in both orders wherever a worst is picked, and with a missing or garbled input, which must fail. tests/model.test also runs the model in Icarus on hand-made parameters with a known frequency, its clk period, and an unknown name, a missing value and a missing file, each of which must stop it. ``make test`` runs them. The whole-circuit session of the trim bench, with its one repeat of a stopped run, is in benches/clocklib.tcl and is shared by the trim and model benches. After the move the trim bench at tt gave the same figures as before (2.0016 MHz at code 29, 0.55 % after trim, 0.46 % untrimmed, ``signoff sim signoff/bunsen_clock.toml trim --corner tt --samples 0``, 566 s of CPU). benches/logiclib.tcl and the testbenches of the trim logic have their own tests in tests/logic.test (doc/trim_search.rst).
+benches/clocklib.tcl holds every measurement: the table reader, crossings, frequency and duty, averages, the valid-clock time, the sweep figures, the trim rule and estimate, the search path, the codes held on the trim pins, the best code from the tried codes, the worst error, settling, the phase margin and the analysis time. benches/modellib.tcl holds the model bench's own: the chain's pieces, the polynomial and ring fits, the worst difference, the slope, the drift over codes, the offset samples and the sweep reader. tests/clocklib.test and tests/model.test check each on a signal with a known answer, in both orders wherever a worst is picked, and with a missing or garbled input, which must fail. tests/model.test also runs the model in Icarus on hand-made parameters with a known frequency, its clk period, and an unknown name, a missing value and a missing file, each of which must stop it. ``make test`` runs them. The whole-circuit session of the trim bench, with its one repeat of a stopped run, is in benches/clocklib.tcl and is shared by the trim and model benches. After the move the trim bench at tt gave the same figures as before (2.0016 MHz at code 29, 0.55 % after trim, 0.46 % untrimmed, ``signoff sim signoff/bunsen_clock.toml trim --corner tt --samples 0``, 566 s of CPU). benches/logiclib.tcl and the testbenches of the trim logic have their own tests in tests/logic.test (doc/trim_search.rst). doc/plots.tcl draws the plots of doc/datasheet.rst from a sign-off run folder with the same procedures, reads every frequency again from the waveforms and stops unless it rounds to the figure that the bench printed. Its own figure reader and the run and sweep frequencies (clock::run_frequency and clock::sweep_part, which the trim and trimsweep benches call) are checked in tests/plots.test.
 
 Crossings
 ---------

@@ -163,6 +163,7 @@ A part whose rows are incomplete or inconsistent is left out of the output and n
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with ports, operating conditions, electrical characteristics, the trim procedure and plots that doc/plots.tcl draws from a sign-off run folder (`make datasheet RUN=FOLDER`).
 - doc/verification.rst: the benches, how each figure is measured, and the runs behind the figures above.
 - doc/design_review.rst: the faults found in the plan before design, and what covers each.
 - doc/failures.rst: design failures met on the way, with cause and fix.
