@@ -168,8 +168,8 @@ The figures come from the runs listed under "Runs behind the figures". In run S 
      - %
      - S, trim, extracted core
    * - Error after trim under mismatch
-     - tt, worst of 5 samples
-     -
+     - tt, 5 samples
+     - 0.49
      -
      - 1.12
      - %
@@ -340,7 +340,7 @@ trim_search (rtl/trim_search.sv) finds the code on the tester. It counts rising 
 
 The tester drives the following sequence:
 
-#. Raise vdd and vdd_core and provide the 2 MHz reference on ref_clk.
+#. Raise vdd_core, then vdd, and provide the 2 MHz reference on ref_clk.
 #. Release rst_n and raise start.
 #. Wait for done. trim[5:0] then holds the code.
 #. Keep the code on trim[5:0]. trim_search holds it until the next start or reset, so a chip that resets the logic or removes its supply must keep the code elsewhere.
@@ -368,7 +368,7 @@ The tester drives the following sequence:
      - 0.456 ns, 0.185 ns
      - flow, run L, routed block
 
-The one step at 4096 periods comes from a tt case with -2 mV on the replica amplifier, where code 30 runs at 2.0081 MHz, within one count of the threshold. With a 64-period window one count is 1.56 % of the frequency, so that window serves only the cosimulation.
+The one step at 4096 periods comes from a tt case of run L with -2 mV on the replica amplifier (model), where code 30 runs at 2.0081 MHz, within one count of the threshold. With a 64-period window one count is 1.56 % of the frequency, so that window serves only the cosimulation.
 
 Tester logs
 ~~~~~~~~~~~
@@ -453,8 +453,8 @@ Limitations
 
 The following cases have not been run, and they stand with the other open items in signoff/pending:
 
-- a supply ramp of 1 ms on the whole circuit, on which por releases with vdd near 2.4 V to 2.5 V
+- a supply ramp of 1 ms on the whole circuit (on that ramp the regulator bench of run S releases por before vdd reaches 3.0 V, schematic, and design review R3-1 puts the release near 2.4 V to 2.5 V)
 - a dip of vdd to 1 V followed by a new ramp
 - vdd between 2.3 V and 3.0 V, where the clock runs on while the amplifiers lose headroom
-- the trim sweep at the crossings of process against passives, where ss transistors with bcs passives at 125 C need 21.0 % of range below code 32 (schematic)
-- the device rating check on the extracted core (on the schematic no device passes 3.3 V)
+- the trim sweep at the crossings of process against passives, where ss transistors with bcs passives at 125 C need 21.0 % of range below code 32 (``make crossings`` of commit 8ddc443, schematic)
+- the device rating check on the extracted core (``make rating`` on the schematic found no device above 3.3 V, doc/verification.rst)
