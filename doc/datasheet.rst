@@ -402,7 +402,7 @@ bias_core is drawn and measures 263.8 um by 231.4 um. The rhigh and rsil parts o
 Model
 -----
 
-model/bunsen_clock.sv is a real-number model of the clock for Icarus, with parameters taken from block sweeps at the same corner. The figures below come from the model bench runs recorded in doc/verification.rst (run M), which compare the model with the whole circuit at -40 C, 27 C and 125 C and codes 2, 32 and 61.
+model/bunsen_clock.sv is a real-number model of the clock for Icarus, with parameters taken from block sweeps at the same corner. The figures below come from the model bench runs recorded in doc/verification.rst (run M), which compare the model with the whole circuit at -40 C, 27 C and 125 C and codes 2, 32 and 61. Run R repeated the bench at the three corners and gave the same figures to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -441,6 +441,8 @@ Runs behind the figures
      - The whole sign-off run of commit 74ff015, ``make check`` on a clean clone with an empty HOME, held to two cores. signoff/bunsen_clock.toml gave SIGNOFF OPEN and signoff/bias_core.toml SIGNOFF PASS. bias_core is its extracted layout in every full-circuit bench, with couplings under 1 fF taken to vss, and the other blocks are schematics.
    * - M
      - ``signoff sim signoff/bunsen_clock.toml model``, one corner a run, at commits 10727dd (tt, fast) and 2d09eb5 (slow), on the extracted core.
+   * - R
+     - ``signoff sim records/records.toml model --corner tt,slow,fast -j 3`` of commit 439123e (``make records``, folder build/records/model), on the extracted core. The worst difference was 0.2032 % (tt), 0.1947 % (slow) and 0.2181 % (fast).
    * - L
      - ``signoff sim signoff/bunsen_clock.toml BENCH --corner tt`` of commit 7ffc8b0 for the logic, reset and flow benches. The logic bench runs trim_search around the model.
    * - C
