@@ -65,8 +65,8 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - R2-1
      - The rsil share of c is a smaller part of c at high codes, so the temperature correction weakens as the code rises and a chain balanced at typical is off by about -1.6 % and +1.8 % at the corners.
      - costs margin, may break temp_error
-     - Each string unit carries a series rsil part of 0.32 of its resistance. The schematic meets 4 % at every corner, but the slope still grows toward low codes (doc/verification.rst), so the sizing for an equal slope at codes 2, 32 and 61 is still open.
-     - temp_error at every corner; the slope at codes 2, 32 and 61 has no bench yet (temp_slope_codes in signoff/pending)
+     - Each string unit carries a series rsil part of 0.32 of its resistance. The slope still grows toward low codes, from -85 ppm/K at code 61 to 205 ppm/K at code 2 at tt on the extracted core, so the chain is not sized for an equal slope. Trimmed at any of the 64 codes, the model drifts by at most 2.30 % over temperature (slow), inside the 4 % of the specification but over its 2 % stretch.
+     - temp_error at every corner; the model bench's slopes at codes 2, 32 and 61 (make records, doc/verification.rst); model_codes_drift at every corner
    * - R2-2
      - A plain successive approximation keeps a bit while the clock is not above 2.00 MHz, so it can land a full step low (0.8 %), while the trim bench picked the better neighbour.
      - blocks freq_trimmed for a part trimmed by the logic
