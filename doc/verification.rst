@@ -147,7 +147,7 @@ The landed code is read on the trim pins after done. The codes that the search t
 
 d_cosim cannot take the logic back in time when ngspice rejects a time point, and the Icarus shim then reports a time reversal. The bench notes each one up to 5 ns, a hundredth of a reference period, and fails on a larger one. The run has a fixed end, 270 us, about 9 us after done.
 
-The bench has been run at slow alone, with ``signoff sim signoff/bunsen_clock.toml cosim --corner slow``, on the extracted bias_core with the other blocks as schematics. The second run below is that of the present RTL, and the first that of an earlier version which waited 8 reference periods after each code change, run to 245 us.
+The bench has been run at slow alone, first with ``signoff sim signoff/bunsen_clock.toml cosim --corner slow`` and last from records/records.toml, which holds it since it left the sign-off run for its run time, on the extracted bias_core with the other blocks as schematics. The second run below is that of the present RTL, and the first that of an earlier version which waited 8 reference periods after each code change, run to 245 us.
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +173,13 @@ The bench has been run at slow alone, with ``signoff sim signoff/bunsen_clock.to
      - 1
      - 0.7759
      - 2085
+   * - 16, ``make records`` at commit 439123e (``signoff sim records/records.toml cosim --corner slow``, build/records/cosim)
+     - 32 (1.6928), 48 (1.9115), 56 (2.0324), 52 (1.9709), 54 (2.0013), 55 (2.0169)
+     - 55
+     - 54
+     - 1
+     - 0.7759
+     - 2018
 
 At code 55 the ring gives 64.5 edges in a window, so the count is 64 or 65 by the phase of the ring against the reference. The search dropped bit 0 on a count of 65 in the first run and kept it on 64 in the second. Both runs are within the four steps of the row. The shim reported one time reversal of 0.07 ns in the first run and three of at most 0.9 ns in the second, each at the moment the logic changed the code (122.6 us and 134.6 us).
 
