@@ -89,7 +89,7 @@ dict for {group list} $pieces {
     }
 }
 lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "dc temp -40 125 33" \
-    "wrdata resistors.txt [join $names]" ".endc" ".end"
+    "wrdata resistors.txt [join $names]" "rusage time" ".endc" ".end"
 run_ngspice resistors $lines
 set currents [model::sweep_rows [file join $folder resistors.txt] $temperatures]
 
@@ -138,7 +138,7 @@ lappend lines "vsupply supply 0 $supply" "rsupply supply vdd 1" \
     "rload vreg 0 20k" ".nodeset v(vreg)=2.4 v(i_cp)=1.32" \
     ".control" "set wr_singlescale" "set wr_vecnames" \
     {*}[temperature_sweeps regulator "v(vreg) i(vmeter) v(sensor)"] \
-    "option temp=$reference" "dc vsupply 3.0 3.6 0.3" "wrdata line.txt v(vreg) i(vmeter)" ".endc" ".end"
+    "option temp=$reference" "dc vsupply 3.0 3.6 0.3" "wrdata line.txt v(vreg) i(vmeter)" "rusage time" ".endc" ".end"
 run_ngspice regulator $lines
 set regulator [read_temperature_sweeps regulator]
 foreach temperature $temperatures {
@@ -180,7 +180,7 @@ for {set bit 0} {$bit < 6} {incr bit} {
     lappend sets "v(code$bit)=[expr {$high ? $rail : 0}]" "v(code_b$bit)=[expr {$high ? 0 : $rail}]"
 }
 lappend lines ".nodeset [join $sets]" ".control" "set wr_singlescale" "set wr_vecnames" \
-    {*}[temperature_sweeps core "v(vreg) v(i_cp) v(vctrl) v(vcs) v(${inner}sense) v(${inner}top)"] ".endc" ".end"
+    {*}[temperature_sweeps core "v(vreg) v(i_cp) v(vctrl) v(vcs) v(${inner}sense) v(${inner}top)"] "rusage time" ".endc" ".end"
 # whether ngspice finds this point from the node sets depends on the solver and the corner,
 # and neither finds it everywhere, so sparse is tried when klu fails; the note leaves out
 # ngspice's own message, which would void the run
@@ -233,7 +233,7 @@ foreach temperature $temperatures {
             "dc vbias_cs 0.4 1.6 0.002" "wrdata half_[label $temperature]_$code.txt v(low)" "destroy"
     }
 }
-lappend lines ".endc" ".end"
+lappend lines "rusage time" ".endc" ".end"
 run_ngspice half $lines
 foreach temperature $temperatures {
     set rail [dict get $core $temperature v_vreg]

@@ -8,6 +8,9 @@ set target 2.0
 # half of a 0.8 % step above the target, as the trim logic compares its count
 set threshold [expr {$target * 1.004}]
 set temperatures {-40 -7 27 60 93 125}
+# code 32 drifts almost linearly, so its error before trim is read at the ends and at 27 C
+# (the six temperatures gave the same worst, at -40 C, at tt, slow and fast)
+set untrimmed_temperatures {-40 27 125}
 
 cd $folder
 
@@ -58,7 +61,7 @@ foreach temperature $temperatures {
     }
     set label [string map {- m} $temperature]
     lappend runs [list trimmed_$label $env(SIGNOFF_VDD) $temperature $code]
-    if {!$sampled} {
+    if {!$sampled && $temperature in $untrimmed_temperatures} {
         lappend runs [list untrimmed_$label $env(SIGNOFF_VDD) $temperature 32]
     }
 }
@@ -73,7 +76,7 @@ set untrimmed_over_temperature {}
 foreach temperature $temperatures {
     set label [string map {- m} $temperature]
     lappend trimmed_over_temperature [dict get $result trimmed_$label]
-    if {!$sampled} {
+    if {!$sampled && $temperature in $untrimmed_temperatures} {
         lappend untrimmed_over_temperature [dict get $result untrimmed_$label]
     }
     puts [format "freq_%sc_mhz = %.5f" $label [dict get $result trimmed_$label]]

@@ -191,3 +191,6 @@ A repeated run that had not stopped
 
 A 5 ns step with a pivot threshold of 1e-2
    At slow, with reltol=5e-4, a 5 ns largest step and pivrel=1e-2, the clock deck, the line deck and all six supply runs ran through, where the line and supply runs had stopped at 5 ns before. The analysis took 31.2 s against 41.8 s for the clock deck with 2 ns (33.2 s at 5 ns without the pivot threshold), 85.5 s against 107.3 s for the line deck, and 25 s to 33 s against 38 s to 42 s a supply run. The clock frequency moved from 1.692152 MHz to 1.692660 MHz (0.03 %), the line figures by at most 0.06 points (excess 3.99 % against 3.93 %). The gain is smaller than the 2.6x of the review because a 5 ns point needs about 4.2 Newton iterations against 2.9 at 2 ns (11145 against 16207 in all). The same options then failed wider: 2 of the 20 mismatch samples of the clock bench at tt stopped at about 4.0 us, as por fell, and 3 of the 4 trim sweep parts at slow stopped, two at the release (4.63 us) and one after a code change (24.6 us). A deck bench cannot be repeated without ngspice's message reaching signoff, which voids the run, so every bench keeps 2 ns. Changing reltol with `option` while a run is paused was tried as well, to run the release at 2.5e-4 and the rest at 5e-4 or 1e-3: the resumed runs took the same time points whatever the new value (3008 accepted points with 5e-4, 1e-3 and 1e-2), so the option does not reach a paused run.
+
+A run-time table that could not be read
+   In the sign-off run of commit 439123e every row passed or stood in signoff/pending, but `make check` failed in `make runtime`, because the DC sweeps of the model bench ended without `rusage time`, so their logs held no analysis time and benches/runtime.tcl refused them as it should. Every ngspice deck of the model bench now ends with `rusage time`. A run of model_fit at fast then gave six logs, each with its time, including the KLU attempt that fails at the core's operating point before the sparse solver is tried.

@@ -71,6 +71,11 @@ proc plot::trim_corner {folder} {
             if {$temperature == 27 && ![file exists $path]} {
                 set path [file join $folder code$run_code.txt]
             }
+            # the bench runs code 32 at -40, 27 and 125 C only; earlier runs hold all six
+            if {$kind eq "untrimmed" && $temperature ni {-40 27 125} && ![file exists $path]} {
+                lappend untrimmed ?
+                continue
+            }
             lappend $kind [plot::run_frequency $path $run_code]
         }
         plot::agree [plot::figure $printed freq_${label}c_mhz $log] [lindex $trimmed end] 5 \
@@ -79,7 +84,7 @@ proc plot::trim_corner {folder} {
     plot::agree [plot::figure $printed temp_error_pct $log] [clock::worst_error_pct $trimmed 2.0] 4 \
         "$folder: the error after trim"
     plot::agree [plot::figure $printed untrimmed_error_pct $log] \
-        [clock::worst_error_pct $untrimmed [lindex $untrimmed [lsearch $temperatures 27]]] 4 \
+        [clock::worst_error_pct [lsearch -all -inline -not $untrimmed ?] [lindex $untrimmed [lsearch $temperatures 27]]] 4 \
         "$folder: the error at code 32"
     dict create code $code trimmed $trimmed untrimmed $untrimmed
 }
@@ -173,6 +178,7 @@ proc plot::main {run {output ""}} {
     plot::write_data [file join $work temperature.dat] $rows
     set data [file join $work temperature.dat]
     set lines [list "set terminal pngcairo size 640,520 font 'Sans,10'" "set output '[file join $output temperature.png]'" \
+        "set datafile missing '?'" \
         "set multiplot layout 2,1" "set grid" "set key outside right" "set xrange \[-45:130\]" \
         "set lmargin 9" "set rmargin 16" "set ylabel 'Code 32 (MHz)'" "set format x ''" \
         "plot [join [lmap corner $corners column {2 4 6} colour $colours {

@@ -20,7 +20,7 @@ Benches
      - As clock, run 12 us past the release. No row; it prints periods 15 to 17 beside periods 5 to 7.
      - freq_15_17_mhz, drift_15_17_pct
    * - trim
-     - Tcl command bench. Code 32 at 3.3 V and 27 C and the string's steps give a first code, and neighbours are run until the code is the last one at or below 2.008 MHz. Then the trimmed code and code 32 run at -40, -7, 27, 60, 93 and 125 C at the corner's supply, all in one ngspice session (the trimmed code alone in a mismatch sample, since only temp_error_mismatch reads the samples), each run ending 5.4 us after its release (7.0 us below code 16), periods 5 to 7. A run that stops with a time step too small is repeated once with reltol=2.5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
+     - Tcl command bench. Code 32 at 3.3 V and 27 C and the string's steps give a first code, and neighbours are run until the code is the last one at or below 2.008 MHz. Then the trimmed code runs at -40, -7, 27, 60, 93 and 125 C and code 32 at -40, 27 and 125 C at the corner's supply, all in one ngspice session (the trimmed code alone in a mismatch sample, since only temp_error_mismatch reads the samples). Code 32 drifts almost linearly, and in the run of commit 74ff015 its worst error from six temperatures was at -40 C at every corner, the same figure as from the three, each run ending 5.4 us after its release (7.0 us below code 16), periods 5 to 7. A run that stops with a time step too small is repeated once with reltol=2.5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
      - freq_mhz, code, temp_error_pct, untrimmed_error_pct
    * - trimsweep
      - Tcl command bench. Four transients, two at a time, of codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63, each from its own power-up, 4.5 us a code, counted from 2.7 us after each code change. Every run after the first starts one code early and drops that slot. Every window must hold two or more rising and two or more falling edges.

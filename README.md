@@ -49,7 +49,7 @@ signoff/bias_core.toml judges the drawn core as a configuration of kind analog. 
 
 ## Results
 
-Every figure below comes from the whole sign-off run of commit 74ff015: `.ci/run` (`make check`) on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, 2026-12-25. signoff/bias_core.toml gave SIGNOFF PASS and signoff/bunsen_clock.toml SIGNOFF OPEN. The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
+Every figure below comes from the whole sign-off runs of commits 74ff015 and 439123e: `.ci/run` (`make check`) on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, 2026-12-25. Both gave the same figures for every row that both hold; the rows of the model records and the trim logic come from 439123e alone. signoff/bias_core.toml gave SIGNOFF PASS and signoff/bunsen_clock.toml SIGNOFF OPEN in both. In the run of 439123e `make check` then failed in `make runtime`, because the model bench's DC sweeps printed no analysis time; they print it now (doc/failures.rst). The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
 
 | Check or row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -86,12 +86,23 @@ Every figure below comes from the whole sign-off run of commit 74ff015: `.ci/run
 | line_por: por assertions through the steps | 0 | 0 | 0 | 0 |
 | rail_ripple: vreg ripple over the distance to the threshold | at most 0.5 | 0.236 | 0.263 | 0.202 |
 | startup_runts, startup_reset_low | 0 | 0, 0 | 0, 0 | 0, 0 |
+| model_codes_drift: model, worst drift over -40 to 125 C with any of the 64 codes trimmed at 27 C (%) | at most 4 | 2.14 | 2.30 | 1.92 |
+| model_offsets_error: model, worst error after trim, 100 fixed-seed offset pairs (%) | at most 4 | 0.97 | 0.76 | 2.14 |
+| fault rfix_wrong_material | caught | caught by model_codes_drift | | |
+| trim_logic: search around the model against the best code (steps) | at most 1 | 1 | | |
+| logic_bench: failures | 0 | 0 | | |
+| logic_reset: unknown outputs after reset | 0 | 0 | | |
+| flow_setup, flow_hold: worst slack at slow and fast with a 5 % derate (ns) | at least 0 | 347.62, 0.185 | | |
+| flow_route: violations after detailed routing | 0 | 0 | | |
+| fault logic_keep_above, fault startup_kick_wrong_gate | caught | caught | | |
+| model_agreement: model against the transistors (%), make records of 439123e, not in the sign-off run | at most 1 | 0.203 | 0.195 | 0.218 |
+| trim_cosim: d_cosim search at slow (steps), make records of 439123e, not in the sign-off run | at most 4 | | 1 | |
 
-The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The shortest period at slow, 4.77 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The rows of the model and the cosimulation have no bench yet and stand in signoff/pending, with every part not yet built. The trim logic was not part of that run, and its figures follow.
+The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The shortest period at slow, 4.77 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The model bench's nine whole-circuit runs a corner and the one cosimulation run do not fit the sign-off run on two cores, so records/records.toml holds them and `make records` runs them. model_agreement and trim_cosim, met there, stand in signoff/pending until the sign-off run can hold them.
 
 ### Trim logic
 
-Each figure below comes from `signoff sim signoff/bunsen_clock.toml BENCH --corner tt` of commit 7ffc8b0, one bench at a time. The logic bench runs trim_search in Icarus around the real-number model with the model's parameter files of tt, slow and fast, so its figures come from the model. The flow's figures come from the routed block, timed with OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with its extracted wiring and a 5 % derate.
+Each figure below comes from `signoff sim signoff/bunsen_clock.toml BENCH --corner tt` of commit 7ffc8b0, one bench at a time, and the sign-off run of commit 439123e gave the same. The logic bench runs trim_search in Icarus around the real-number model with the model's parameter files of tt, slow and fast, so its figures come from the model. The flow's figures come from the routed block, timed with OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with its extracted wiring and a 5 % derate.
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
@@ -112,19 +123,23 @@ The trim search has been run once in d_cosim against the whole circuit at slow, 
 
 ### CPU
 
-The same run took 107 min 15 s on two cores and 210.2 min of CPU (user time of signoff run's children, from the shell's `times`). That is inside the 120 minutes that CI may take on a machine with two cores, but over the 20 minutes and 80 minutes of CPU that the run may take on 8 cores, so the overrun stands in signoff/pending (runtime). signoff ran two jobs at a time and the trim sweep two ngspice runs inside its job, so up to four runs shared the two cores. ngspice's analysis time is counted on the wall clock, so the times below include that sharing. Analysis time of each bench, summed over its corners and samples (`make runtime`):
+The sign-off run of commit 439123e took 111 min 7 s on two cores and 218.3 min of CPU (user time of signoff run's children, from the shell's `times`), against the 120 minutes that CI may take on a machine with two cores. The run of 74ff015, without the model records and the trim logic, took 107 min 15 s and 210.2 min. Both are over the 20 minutes and 80 minutes of CPU that the run may take on 8 cores, so the overrun stands in signoff/pending (runtime). signoff ran two jobs at a time and the trim sweep two ngspice runs inside its job, so up to four runs shared the two cores. ngspice's analysis time is counted on the wall clock, so the times below include that sharing. Analysis time of each bench in the run of 439123e, summed over its corners and samples (`make runtime`, which failed in that run on the model bench's DC sweeps, whose logs printed no time, so model_fit is taken from a run of its fast corner alone):
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| trimsweep | 3 corners, 4 runs each | 9769 (2914 to 3483 a corner) |
-| trim | 3 corners and 5 samples, in 3 to 5 sessions each | 4177 |
-| supply | 3 corners, 6 runs each | 1116 |
-| clock | 3 corners and 20 samples | 860 (31 to 49 each) |
-| line | 3 corners | 304 |
-| startup | 3 corners | 145 |
-| reg_start | 9, two ramps each | 126 |
-| reg_loop, tpc_loop, replica_loop | 9 each | 28 |
-| all | | 16525 |
+| trimsweep | 3 corners, 4 runs each | 10069 (2489 to 4048 a corner) |
+| trim | 3 corners and 5 samples, in 3 to 5 sessions each | 3785 |
+| supply | 3 corners, 6 runs each | 1481 |
+| clock | 3 corners and 20 samples | 773 |
+| line | 3 corners | 338 |
+| startup | 3 corners | 187 |
+| reg_start | 9, two ramps each | 130 |
+| model_fit | 3 corners, 6 sweeps each | about 50 a corner |
+| reg_loop, tpc_loop, replica_loop | 9 each | 39 |
+| flow (OpenROAD, not ngspice) | 1 | 123 s of CPU |
+| logic, reset (Icarus) | 1 each | under 30 s of CPU |
+
+Since that run the trim bench runs code 32 at -40, 27 and 125 C instead of six temperatures, which saves nine runs. In the run of 74ff015 the three temperatures give the same worst error before trim as the six at every corner, and the changed bench gave the figures of that run at tt and slow (`signoff sim`, trim). The records, outside the sign-off run, took about 500 s of CPU a corner for the model bench and 2018 s of analysis for the cosimulation run (`make records` of 439123e).
 
 A part of the trim sweep runs 6.5 us of power-up and 17 slots of 4.5 us, and while the ring runs the whole circuit costs about 7 s of analysis a simulated microsecond with a largest step of 2 ns. A 5 ns step saves a fifth to a quarter of that but stops some runs as por falls (doc/failures.rst), so every bench keeps 2 ns.
 
@@ -135,7 +150,7 @@ Two commands do the whole set-up on a fresh machine with the IHP SG13G2 PDK unde
     make sim      # the clock bench at tt: frequency, duty and supply current at code 32
     make check    # tests, then the whole sign-off run and the open items; .ci/run calls this
 
-`make BENCH CORNER=slow` runs one bench at one corner, for example `make trim CORNER=fast`. The benches are clock, clock_long, trim, trimsweep, supply, startup, line, reg_start, reg_loop, tpc_loop, replica_loop, cosim, model, model_fit, logic, reset and flow. `make layout` draws and extracts bias_core (part of `make build`). `make crossings` runs the blocks' shortest benches at the crossings of process against passives, and `make rating` the device rating check at 3.6 V; neither is part of `make check`.
+`make BENCH CORNER=slow` runs one bench at one corner, for example `make trim CORNER=fast`. The benches are clock, clock_long, trim, trimsweep, supply, startup, line, reg_start, reg_loop, tpc_loop, replica_loop, cosim, model, model_fit, logic, reset and flow. `make layout` draws and extracts bias_core (part of `make build`). `make crossings` runs the blocks' shortest benches at the crossings of process against passives, `make rating` the device rating check at 3.6 V, `make records` the model against the transistors at every corner and the cosimulation at slow, and `make datasheet RUN=FOLDER` the datasheet's plots from a sign-off run folder; none of them is part of `make check`.
 
 The project needs `signoff`, the sign-off tool, on PATH. `make check` runs `signoff run` on each configuration in signoff/ (bias_core.toml for the drawn core, bunsen_clock.toml for the whole circuit), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make check` prints. Until the logic exists, the verdict can be no better than SIGNOFF OPEN.
 
