@@ -123,7 +123,7 @@ The trim search has been run once in d_cosim against the whole circuit at slow, 
 
 ### CPU
 
-The sign-off run of commit 439123e took 111 min 7 s on two cores and 218.3 min of CPU (user time of signoff run's children, from the shell's `times`), against the 120 minutes that CI may take on a machine with two cores. The run of 74ff015, without the model records and the trim logic, took 107 min 15 s and 210.2 min. Both are over the 20 minutes and 80 minutes of CPU that the run may take on 8 cores, so the overrun stands in signoff/pending (runtime). signoff ran two jobs at a time and the trim sweep two ngspice runs inside its job, so up to four runs shared the two cores. ngspice's analysis time is counted on the wall clock, so the times below include that sharing. Analysis time of each bench in the run of 439123e, summed over its corners and samples (`make runtime`, which failed in that run on the model bench's DC sweeps, whose logs printed no time, so model_fit is taken from a run of its fast corner alone):
+The clean-clone run of commit 08ad004 on 8 cores took 31 min 0 s and 199.2 min of CPU, about 100 minutes on two cores, and passed (SIGNOFF PASS and SIGNOFF OPEN, `make check` exit 0). The sign-off run of commit 439123e took 111 min 7 s on two cores and 218.3 min of CPU (user time of signoff run's children, from the shell's `times`), against the 120 minutes that CI may take on a machine with two cores. The run of 74ff015, without the model records and the trim logic, took 107 min 15 s and 210.2 min. Both are over the 20 minutes and 80 minutes of CPU that the run may take on 8 cores, so the overrun stands in signoff/pending (runtime). signoff ran two jobs at a time and the trim sweep two ngspice runs inside its job, so up to four runs shared the two cores. ngspice's analysis time is counted on the wall clock, so the times below include that sharing. Analysis time of each bench in the run of 439123e, summed over its corners and samples (`make runtime`, which failed in that run on the model bench's DC sweeps, whose logs printed no time, so model_fit is taken from a run of its fast corner alone):
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
