@@ -698,9 +698,84 @@ proc clock::sweep_timing {} {
     dict create start 6.5e-6 slot 4.5e-6 settle 2.7e-6 parts 4 codes_per_part 16
 }
 
-# frequency in each slot of a sweep part from the slot after skip, count slots
-proc clock::sweep_part {table skip count} {
-    set timing [clock::sweep_timing]
+# pwl of one trim bit, held at the first code through power-up, then one code a slot
+proc clock::bit_wave {bit codes start slot edge level} {
+    set value [expr {(([lindex $codes 0] >> $bit) & 1) * $level}]
+    set points [list 0 $value]
+    for {set index 1} {$index < [llength $codes]} {incr index} {
+        set next [expr {(([lindex $codes $index] >> $bit) & 1) * $level}]
+        if {$next != $value} {
+            set time [expr {$start + $index * $slot}]
+            lappend points [format %.6g $time] $value [format %.6g [expr {$time + $edge}]] $next
+            set value $next
+        }
+    }
+    return "pwl([join $points { }])"
+}
+
+# deck of a stepped run: the trim code steps through codes, one a slot after the timing's
+# start, each bit through 1 kohm with 20 ns edges; the table is written to table, and options
+# such as temp=-40 replace the header's
+proc clock::stepped_deck {root title codes timing table {options {}}} {
+    global env
+    dict with timing {}
+    set lines [clock::deck_head $root $title]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines "vbit$bit bit$bit 0 [clock::bit_wave $bit $codes $start $slot 20e-9 $env(SIGNOFF_VDD_CORE)]" \
+            "rtrim$bit bit$bit trim$bit 1k"
+    }
+    lappend lines "xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock" \
+        "xload clk 0 cap_cmim w=11.5u l=11.5u" ".control"
+    if {$options ne ""} {
+        lappend lines "option $options"
+    }
+    lappend lines "save xdut.por xdut.outp xdut.outn" "tran 2n [expr {$start + [llength $codes] * $slot}]" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata $table v(xdut.por) v(xdut.outp) v(xdut.outn)" "rusage time" ".endc" ".end"
+    return $lines
+}
+
+# one stepped run in the folder, which must be the working folder; returns the frequency of
+# each code in MHz. A run that stops with a time step too small is repeated once with half the
+# relative tolerance, as the trim bench's runs are, and a repeat that stops too fails.
+proc clock::stepped_run {root folder name codes timing {options {}}} {
+    dict with timing {}
+    set end [expr {$start + [llength $codes] * $slot}]
+    foreach attempt {first repeat} {
+        set lines [clock::stepped_deck $root "stepped run $name" $codes $timing $name.txt $options]
+        set text [clock::run_deck $folder $name $lines]
+        set stopped 0
+        foreach line [split $text "\n"] {
+            if {[regexp -nocase {^\s*(error\M|fatal)} $line]} {
+                error "ngspice in $name: [string trim $line]; see [file join $folder $name.log]"
+            }
+            if {[regexp -nocase {timestep too small} $line]} {
+                set stopped 1
+            }
+        }
+        set table [clock::read_table [file join $folder $name.txt]]
+        if {!$stopped && [lindex [dict get $table time] end] >= $end * 0.9999} {
+            break
+        }
+        if {$attempt eq "repeat"} {
+            error "$name: the repeated run stopped too; see [file join $folder $name.log]"
+        }
+        puts "note: retry $name: stopped, repeated with reltol=2.5e-4"
+        file rename -force [file join $folder $name.log] [file join $folder $name.stopped.log]
+        set options [string trim "$options reltol=2.5e-4"]
+    }
+    if {[catch {clock::sweep_part $table 0 [llength $codes] $timing} frequencies]} {
+        error "$name: $frequencies"
+    }
+    return $frequencies
+}
+
+# frequency in each slot of a stepped run from the slot after skip, count slots; timing as
+# clock::sweep_timing gives it unless another is given
+proc clock::sweep_part {table skip count {timing {}}} {
+    if {![dict size $timing]} {
+        set timing [clock::sweep_timing]
+    }
     dict with timing {}
     set times [dict get $table time]
     set release [lindex [clock::crossings $times [dict get $table v_xdut.por] 1.2 fall] 0]

@@ -457,13 +457,15 @@ if {!$transistors} {
     exit 0
 }
 
-# whole circuit on transistors, one session for each temperature
+# whole circuit on transistors, one run for each temperature with the codes in turn; a jump
+# of 30 codes settles within 0.02 % in 3 us at slow, so the slots are longer than the sweep's
+set timing [dict create start 6.5e-6 slot 5.0e-6 settle 3.2e-6]
 set pairs {}
 foreach temperature $compare_temperatures {
-    set runs [lmap code $compare_codes {list code${code}_[label $temperature] $supply $temperature $code}]
-    set result [clock::full_session $root $folder full_[label $temperature] $runs]
-    foreach code $compare_codes {
-        set simulated [expr {1e6 * [dict get $result code${code}_[label $temperature]]}]
+    set name full_[label $temperature]
+    set frequencies [clock::stepped_run $root $folder $name $compare_codes $timing "temp=$temperature"]
+    foreach code $compare_codes simulated $frequencies {
+        set simulated [expr {1e6 * $simulated}]
         set modelled [dict get $curves 0 $code $temperature]
         set full($code,$temperature) $simulated
         lappend pairs [list $modelled $simulated]

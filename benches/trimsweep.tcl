@@ -7,44 +7,25 @@ set folder $env(SIGNOFF_DIR)
 
 set timing [clock::sweep_timing]
 dict with timing {}
-set edge 20e-9
-# two runs at once, because signoff runs the three corners beside the other benches and a
-# machine with more runs than cores spends about a fifth more cpu on each
-set jobs [expr {[info exists env(SWEEP_JOBS)] ? $env(SWEEP_JOBS) : 2}]
-
-# bit held at the first code through power-up, then one code a slot
-proc bit_wave {bit first count level} {
-    global start slot edge
-    set value [expr {(($first >> $bit) & 1) * $level}]
-    set points [list 0 $value]
-    for {set index 1} {$index < $count} {incr index} {
-        set next [expr {((($first + $index) >> $bit) & 1) * $level}]
-        if {$next != $value} {
-            set time [expr {$start + $index * $slot}]
-            lappend points [format %.6g $time] $value [format %.6g [expr {$time + $edge}]] $next
-            set value $next
-        }
-    }
-    return "pwl([join $points { }])"
+# two runs at once on four cores or more, one at a time below that, because signoff runs two
+# benches at once on two cores and a machine with more runs than cores spends about a fifth
+# more cpu on each
+set jobs [expr {[exec nproc] >= 4 ? 2 : 1}]
+if {[info exists env(SWEEP_JOBS)]} {
+    set jobs $env(SWEEP_JOBS)
 }
 
 proc write_deck {part first count} {
-    global env root folder start slot
-    set level $env(SIGNOFF_VDD_CORE)
-    set lines [clock::deck_head $root "trim sweep part $part"]
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend lines "vbit$bit bit$bit 0 [bit_wave $bit $first $count $level]" "rtrim$bit bit$bit trim$bit 1k"
+    global root folder timing
+    set codes {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend codes [expr {$first + $index}]
     }
-    set end [expr {$start + $count * $slot}]
-    lappend lines "xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock" \
-        "xload clk 0 cap_cmim w=11.5u l=11.5u" \
-        ".control" "save xdut.por xdut.outp xdut.outn" "tran 2n $end" \
-        "set wr_singlescale" "set wr_vecnames" \
-        "wrdata part$part.txt v(xdut.por) v(xdut.outp) v(xdut.outn)" "rusage time" ".endc" ".end"
     set channel [open [file join $folder part$part.sp] w]
-    puts $channel [join $lines "\n"]
+    puts $channel [join [clock::stepped_deck $root "trim sweep part $part" $codes $timing part$part.txt] "\n"]
     close $channel
-    return $end
+    dict with timing {}
+    expr {$start + $count * $slot}
 }
 
 # at most jobs at once

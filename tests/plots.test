@@ -78,6 +78,32 @@ test sweep-part-late-release {a ring released after the first window opens must 
     clock::sweep_part [sweep_table 9.5e-6] 0 16
 } -returnCodes error -result {the ring was not released before the first code's window}
 
+test sweep-part-own-timing {slots of another timing give their own frequencies} -body {
+    set timing [dict create start 6.5e-6 slot 5.0e-6 settle 3.2e-6]
+    set table [ring_table 5e-9 21.5e-6 3e-6 {{0 1.4e6} {11.5e-6 2.2e6} {16.5e-6 1.8e6}}]
+    lmap value [clock::sweep_part $table 0 3 $timing] {format %.4f $value}
+} -result {1.4000 2.2000 1.8000}
+
+test bit-wave-known {each bit of a code list, with its edges at the slot boundaries} -body {
+    list [clock::bit_wave 0 {1 2 3} 1e-6 1e-6 2e-8 1.2] [clock::bit_wave 1 {1 2 3} 1e-6 1e-6 2e-8 1.2]
+} -result {{pwl(0 1.2 2e-06 1.2 2.02e-06 0.0 3e-06 0.0 3.02e-06 1.2)} {pwl(0 0.0 2e-06 0.0 2.02e-06 1.2)}}
+
+test stepped-deck-known {a stepped deck ends after its last slot and sets its own temperature} -setup {
+    array set saved [array get env]
+    set env(SIGNOFF_HEADER) header.spice
+    set env(SIGNOFF_NETLIST) cells.spice
+    set env(SIGNOFF_VDD) 3.0
+    set env(SIGNOFF_VDD_CORE) 1.08
+} -body {
+    set lines [clock::stepped_deck [file join $here ..] "three codes" {2 32 61} \
+        [dict create start 6.5e-6 slot 5.0e-6 settle 3.2e-6] full.txt temp=-40]
+    list [llength [lsearch -all -regexp $lines {^vbit[0-5] }]] [lsearch -inline $lines "tran *"] \
+        [lsearch -inline $lines "option *"] [lsearch -inline $lines "vbit5 *"]
+} -cleanup {
+    array unset env
+    array set env [array get saved]
+} -result {6 {tran 2n 2.15e-5} {option temp=-40} {vbit5 bit5 0 pwl(0 0.0 1.15e-05 0.0 1.152e-05 1.08)}}
+
 test figures-known {figures and notes of a bench's output} -body {
     set figures [plot::figures [file join $cases trim_figures.log]]
     list [dict get $figures code] [dict get $figures freq_27c_mhz] [dict size $figures]
