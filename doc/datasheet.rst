@@ -402,7 +402,7 @@ bias_core is drawn and measures 263.8 um by 231.4 um. The rhigh and rsil parts o
 Model
 -----
 
-model/bunsen_clock.sv is a real-number model of the clock for Icarus, with parameters taken from block sweeps at the same corner. The figures below come from the model bench runs recorded in doc/verification.rst (run M), which compare the model with the whole circuit at -40 C, 27 C and 125 C and codes 2, 32 and 61. Run R repeated the bench at the three corners and gave the same figures to the digits shown.
+model/bunsen_clock.sv is a real-number model of the clock for Icarus, with parameters taken from block sweeps at the same corner. The figures below come from the model bench of run T, which compares the model with the whole circuit at -40 C, 27 C and 125 C and codes 2, 32 and 61, one transient a temperature with the codes in turn. Runs M and R, which ran each point from its own power-up, gave a worst difference of 0.203 %, 0.195 % and 0.218 % and the same model figures (doc/verification.rst).
 
 .. list-table::
    :header-rows: 1
@@ -413,10 +413,10 @@ model/bunsen_clock.sv is a real-number model of the clock for Icarus, with param
      - fast
      - Source
    * - Worst difference from the transistors (%)
-     - 0.203
-     - 0.195
-     - 0.218
-     - run M, model against the extracted core
+     - 0.228
+     - 0.196
+     - 0.220
+     - run T, model against the extracted core
    * - Worst drift from 27 C with any of the 64 codes trimmed (%)
      - 2.14
      - 2.30
@@ -441,6 +441,8 @@ Runs behind the figures
      - The whole sign-off run of commit 74ff015, ``make check`` on a clean clone with an empty HOME, held to two cores. signoff/bunsen_clock.toml gave SIGNOFF OPEN and signoff/bias_core.toml SIGNOFF PASS. bias_core is its extracted layout in every full-circuit bench, with couplings under 1 fF taken to vss, and the other blocks are schematics.
    * - M
      - ``signoff sim signoff/bunsen_clock.toml model``, one corner a run, at commits 10727dd (tt, fast) and 2d09eb5 (slow), on the extracted core.
+   * - T
+     - The whole sign-off run of commit 7bfd77d, ``make check`` on a clean clone with an empty HOME, held to two cores. signoff/bunsen_clock.toml gave SIGNOFF OPEN, open only on trim_cosim, and signoff/bias_core.toml SIGNOFF PASS. The figures of this datasheet that run S also holds (the electrical table and the trimmed frequencies at each temperature) came out the same to the digits shown, and the model bench ran inside the sign-off run.
    * - R
      - ``signoff sim records/records.toml model --corner tt,slow,fast -j 3`` of commit 439123e (``make records``, folder build/records/model), on the extracted core. The worst difference was 0.2032 % (tt), 0.1947 % (slow) and 0.2181 % (fast).
    * - L

@@ -65,8 +65,8 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - R2-1
      - The rsil share of c is a smaller part of c at high codes, so the temperature correction weakens as the code rises and a chain balanced at typical is off by about -1.6 % and +1.8 % at the corners.
      - costs margin, may break temp_error
-     - Each string unit carries a series rsil part of 0.32 of its resistance. The slope still grows toward low codes, from -85 ppm/K at code 61 to 205 ppm/K at code 2 at tt on the extracted core, so the chain is not sized for an equal slope. Trimmed at any of the 64 codes, the model drifts by at most 2.30 % over temperature (slow), inside the 4 % of the specification but over its 2 % stretch.
-     - temp_error at every corner; the model bench's slopes at codes 2, 32 and 61 (make records, doc/verification.rst); model_codes_drift at every corner
+     - Each string unit carries a series rsil part of 0.32 of its resistance. The slope still grows toward low codes, from -87 ppm/K at code 61 to 207 ppm/K at code 2 at tt on the extracted core (sign-off run of commit 7bfd77d), so the chain is not sized for an equal slope. Trimmed at any of the 64 codes, the model drifts by at most 2.30 % over temperature (slow), inside the 4 % of the specification but over its 2 % stretch.
+     - temp_error at every corner; the model bench's slopes at codes 2, 32 and 61 (sign-off run, doc/verification.rst); model_codes_drift at every corner
    * - R2-2
      - A plain successive approximation keeps a bit while the clock is not above 2.00 MHz, so it can land a full step low (0.8 %), while the trim bench picked the better neighbour.
      - blocks freq_trimmed for a part trimmed by the logic
@@ -110,7 +110,7 @@ The whole circuit on the schematic was reviewed by reading every netlist and the
    * - L-5
      - CI took 47 minutes and 212 minutes of CPU on 8 cores, with the slow trim sweep a single run of 32 minutes.
      - blocks CI on 2 cores
-     - KLU, runs that end a fixed span after the release, periods on the ring's output and a trim sweep of four runs, two at a time. A 5 ns step stops runs at por's release unless the tolerance is tightened, which costs the gain back (cold_stop), so the overrun stays open.
+     - KLU, runs that end a fixed span after the release, periods on the ring's output, a trim sweep of four runs (two at a time on four cores or more, one at a time on two) and the model's codes stepped within one run a temperature. The sign-off run of commit 7bfd77d, model bench included, took 90 min 27 s and 177.3 min of CPU held to two cores. A 5 ns step stops runs at por's release unless the tolerance is tightened, which costs the gain back (cold_stop), so the 8-core targets stay open.
      - the CPU table in the README, from the clean-clone CI run
 
 Review of the changed plan

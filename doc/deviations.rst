@@ -22,7 +22,10 @@ Trim sweep slot of 3.3 us
    The plan steps the code every 2 us. The replica loop was still moving about 2 us after a tap change at the slow corner, so each slot waits 1.5 us, and the count window of 1.8 us must hold two rising edges at the slow corner's lowest codes (1.3 MHz), so each slot is 3.3 us.
 
 Trim sweep in four runs
-   One transient of all 64 codes took 1639 s to 1966 s at slow, over the 10 minutes allowed for one run. The sweep is a command bench that runs codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63 as four transients, two at a time, each with its own power-up and its first code held through it. The ring's frequency still moves by about 0.02 % in the first slot after the release at fast, which showed as steps 0.02 % too large into codes 16, 32 and 48 and too small out of them. Every run but the first therefore starts one code early and drops that slot, so that each code from 16 on is counted after a code change, as in the single transient. The power-ups and the repeated codes add 14 % to the simulated time.
+   One transient of all 64 codes took 1639 s to 1966 s at slow, over the 10 minutes allowed for one run. The sweep is a command bench that runs codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63 as four transients, each with its own power-up and its first code held through it, two at a time where the machine has four cores or more and one at a time below that, since signoff already runs two benches at once on two cores. The ring's frequency still moves by about 0.02 % in the first slot after the release at fast, which showed as steps 0.02 % too large into codes 16, 32 and 48 and too small out of them. Every run but the first therefore starts one code early and drops that slot, so that each code from 16 on is counted after a code change, as in the single transient. The power-ups and the repeated codes add 14 % to the simulated time.
+
+Model runs with the codes in turn
+   The model bench compares the model with the whole circuit at codes 2, 32 and 61 and at -40 C, 27 C and 125 C. It ran each of the nine points from its own power-up, about 500 s of CPU a corner, and stood outside the sign-off run for that. It now runs one transient a temperature in which the code steps from 2 to 32 to 61 in slots of 5 us, as the trim sweep steps its codes, and reads each code over the last 1.8 us of its slot. A jump of 30 codes settles within 0.02 % in 3 us at slow, so the slot is 0.5 us longer than the sweep's. The three runs took 77 s to 106 s of analysis each (``signoff sim`` at each corner, one core each), and the bench is part of the sign-off run.
 
 Trim search from code 32
    The trim bench used to run codes 0, 32 and 63 and interpolate. It now runs code 32 alone and takes the first code from the string's proxy steps (0.844 % below code 32 and 0.736 % above), and the search through the neighbours then finds the code as before.

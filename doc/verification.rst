@@ -17,13 +17,13 @@ Benches
      - Full circuit at code 32, vdd rising from 0 V in 1 us through 1 ohm, trim inputs through 1 kohm, clk into a 200 fF cap_cmim. The run ends 5.4 us after por falls. Periods 5 to 7 after the release.
      - freq_mhz, duty_pct, idd_ua (average supply current over the same periods), vreg_ripple_mv, vreg_ripple_share
    * - clock_long
-     - As clock, run 12 us past the release. No row; it prints periods 15 to 17 beside periods 5 to 7.
+     - As clock, run 12 us past the release. No row; it prints periods 15 to 17 beside periods 5 to 7, and stands in records/records.toml (``make records``).
      - freq_15_17_mhz, drift_15_17_pct
    * - trim
      - Tcl command bench. Code 32 at 3.3 V and 27 C and the string's steps give a first code, and neighbours are run until the code is the last one at or below 2.008 MHz. Then the trimmed code runs at -40, -7, 27, 60, 93 and 125 C and code 32 at -40, 27 and 125 C at the corner's supply, all in one ngspice session (the trimmed code alone in a mismatch sample, since only temp_error_mismatch reads the samples). Code 32 drifts almost linearly, and in the run of commit 74ff015 its worst error from six temperatures was at -40 C at every corner, the same figure as from the three, each run ending 5.4 us after its release (7.0 us below code 16), periods 5 to 7. A run that stops with a time step too small is repeated once with reltol=2.5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
      - freq_mhz, code, temp_error_pct, untrimmed_error_pct
    * - trimsweep
-     - Tcl command bench. Four transients, two at a time, of codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63, each from its own power-up, 4.5 us a code, counted from 2.7 us after each code change. Every run after the first starts one code early and drops that slot. Every window must hold two or more rising and two or more falling edges.
+     - Tcl command bench. Four transients of codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63, each from its own power-up, 4.5 us a code, counted from 2.7 us after each code change, two at a time on four cores or more and one at a time below that. Every run after the first starts one code early and drops that slot. Every window must hold two or more rising and two or more falling edges.
      - down_pct, up_pct, step_min_pct, step_max_pct
    * - cosim
      - Tcl command bench, slow corner only. rtl/trim_search.sv, compiled by Icarus with a 64-period window, runs in d_cosim beside the whole circuit in one 270 us transient. The tester's 2 MHz reference, reset and start come through 1 kohm with 5 ns edges, clk reaches the logic through an adc_bridge at half of vdd_core, and the trim outputs drive the pins through dac_bridges with 5 ns edges and 1 kohm.
@@ -47,7 +47,7 @@ Benches
      - tools/layout_rules.py on build/layout/bias_core.gds (signoff/bias_core.toml, no corners).
      - lu_b_violations and the wide-metal spacing counts
    * - model
-     - Tcl command bench. The block sweeps below, the fit, the model in Icarus, then the whole circuit at -40, 27 and 125 C and codes 2, 32 and 61 at the corner's supply, one ngspice session a temperature, as in the trim bench (periods 5 to 7 after the release, one repeat of a stopped run).
+     - Tcl command bench. The block sweeps below, the fit, the model in Icarus, then the whole circuit at -40, 27 and 125 C at the corner's supply, one transient a temperature in which the code steps from 2 to 32 to 61 through 1 kohm with 20 ns edges, 5 us a code from 6.5 us, each counted over the last 1.8 us of its slot. A run that stops with a time step too small is repeated once with reltol=2.5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
      - error_pct, slope_code2_ppm_per_k, slope_code32_ppm_per_k, slope_code61_ppm_per_k, each frequency of both, and the records of model_fit
    * - model_fit
      - The model bench without the whole circuit.
@@ -259,7 +259,9 @@ Both rows (model_codes_drift and model_offsets_error) are held to the error afte
 Model against the transistors
 -----------------------------
 
-Runs: ``make records`` at commit 439123e (``signoff sim records/records.toml model --corner tt,slow,fast``, run folder build/records/model), on the extracted core. It gave every figure below to the last digit, and parameter files equal to the earlier runs of the bench at commits 10727dd (tt, fast) and 2d09eb5 (slow), whose trees held uncommitted changes to documents and to the model's default values. tests/cases/model_tt.txt, model_slow.txt and model_fast.txt are the parameter files of the 439123e run. Frequencies are in MHz, the model first and the transistors second. The CPU is the user time of the signoff call, with other jobs on the machine. Each whole-circuit run took 38 s to 57 s of analysis. The block sweeps with the model take what model_fit takes alone, 46 s of user time at slow and 69 s at tt, where the failed KLU attempt comes first (/tmp/model/fit_slow and /tmp/model/fit_final).
+Runs: the whole sign-off run of commit 7bfd77d, ``make check`` on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` (bench model, run folder build/signoff/bunsen_clock/spec/model), on the extracted core. Its parameter files equal tests/cases/model_tt.txt, model_slow.txt and model_fast.txt, from the runs at commit 439123e, below their first line, so the model's records are those of the earlier runs. Frequencies are in MHz, the model first and the transistors second. The bench took 259 s (tt), 226 s (slow) and 298 s (fast) of analysis in that run, of which model_fit's block sweeps alone took 35 s, 23 s and 46 s.
+
+Before commit 7bfd77d the bench ran each point from its own power-up, one ngspice session a temperature, and read periods 5 to 7 after the release (``make records`` at commit 439123e, build/records/model). That gave 0.203 % (tt), 0.195 % (slow) and 0.218 % (fast). The stepped runs read code 2 from 9.7 us and codes 32 and 61 from 3.2 us after their changes, all later than periods 5 to 7 after a release, and find the ring up to 0.05 % faster at code 61 and 0.03 % at code 2, which moved the tt figure to 0.228 %.
 
 .. list-table::
    :header-rows: 1
@@ -269,57 +271,57 @@ Runs: ``make records`` at commit 439123e (``signoff sim records/records.toml mod
      - slow
      - fast
    * - -40 C, code 2 (MHz)
-     - 1.5867, 1.5890 (-0.14 %)
-     - 1.3084, 1.3102 (-0.14 %)
-     - 1.9635, 1.9666 (-0.16 %)
+     - 1.5867, 1.5889 (-0.14 %)
+     - 1.3084, 1.3103 (-0.15 %)
+     - 1.9635, 1.9664 (-0.15 %)
    * - -40 C, code 32 (MHz)
-     - 2.0445, 2.0418 (+0.14 %)
-     - 1.6949, 1.6921 (+0.16 %)
-     - 2.5145, 2.5120 (+0.10 %)
+     - 2.0445, 2.0420 (+0.13 %)
+     - 1.6949, 1.6924 (+0.14 %)
+     - 2.5145, 2.5121 (+0.10 %)
    * - -40 C, code 61 (MHz)
-     - 2.5349, 2.5349 (+0.00 %)
-     - 2.1106, 2.1093 (+0.06 %)
-     - 3.1018, 3.1033 (-0.05 %)
+     - 2.5349, 2.5362 (-0.05 %)
+     - 2.1106, 2.1112 (-0.03 %)
+     - 3.1018, 3.1043 (-0.08 %)
    * - 27 C, code 2 (MHz)
-     - 1.6078, 1.6108 (-0.19 %)
-     - 1.3256, 1.3280 (-0.18 %)
-     - 1.9904, 1.9945 (-0.21 %)
+     - 1.6077, 1.6108 (-0.19 %)
+     - 1.3256, 1.3282 (-0.19 %)
+     - 1.9904, 1.9944 (-0.20 %)
    * - 27 C, code 32 (MHz)
      - 2.0532, 2.0512 (+0.10 %)
-     - 1.7030, 1.7009 (+0.13 %)
-     - 2.5243, 2.5231 (+0.05 %)
+     - 1.7030, 1.7010 (+0.12 %)
+     - 2.5243, 2.5232 (+0.05 %)
    * - 27 C, code 61 (MHz)
-     - 2.5259, 2.5287 (-0.11 %)
-     - 2.1054, 2.1065 (-0.05 %)
-     - 3.0880, 3.0928 (-0.16 %)
+     - 2.5259, 2.5293 (-0.14 %)
+     - 2.1054, 2.1074 (-0.10 %)
+     - 3.0880, 3.0933 (-0.17 %)
    * - 125 C, code 2 (MHz)
-     - 1.6402, 1.6435 (-0.20 %)
-     - 1.3547, 1.3573 (-0.19 %)
+     - 1.6402, 1.6439 (-0.23 %)
+     - 1.3547, 1.3573 (-0.20 %)
      - 2.0260, 2.0304 (-0.22 %)
    * - 125 C, code 32 (MHz)
      - 2.0587, 2.0568 (+0.09 %)
      - 1.7131, 1.7110 (+0.12 %)
      - 2.5207, 2.5196 (+0.05 %)
    * - 125 C, code 61 (MHz)
-     - 2.4964, 2.4995 (-0.12 %)
-     - 2.0896, 2.0917 (-0.10 %)
-     - 3.0355, 3.0405 (-0.16 %)
+     - 2.4964, 2.4996 (-0.13 %)
+     - 2.0897, 2.0916 (-0.10 %)
+     - 3.0355, 3.0406 (-0.17 %)
    * - error_pct, worst of the nine (%)
-     - 0.203
-     - 0.195
-     - 0.218
+     - 0.228
+     - 0.196
+     - 0.220
    * - slope_code2_ppm_per_k, transistors
-     - 205.2
-     - 215.2
-     - 193.8
+     - 207.2
+     - 214.6
+     - 194.7
    * - slope_code32_ppm_per_k, transistors
-     - 44.3
-     - 67.2
-     - 18.1
+     - 43.8
+     - 66.0
+     - 17.9
    * - slope_code61_ppm_per_k, transistors
-     - -84.7
-     - -50.7
-     - -123.2
+     - -87.5
+     - -56.4
+     - -124.9
    * - model_temp_error_codes_pct, model (%)
      - 2.14
      - 2.30
@@ -332,12 +334,12 @@ Runs: ``make records`` at commit 439123e (``signoff sim records/records.toml mod
      - 0.71, 0.12, 0.97
      - 0.48, 0.13, 0.76
      - 1.78, 0.15, 2.14
-   * - CPU of the bench, user time (s)
-     - 493
-     - 458
-     - 543
+   * - Analysis time of the bench, sign-off run (s)
+     - 259
+     - 226
+     - 298
 
-The slope over temperature is read on the transistor runs as (f(125 C) - f(-40 C)) / f(27 C) / 165 K. It still grows toward low codes, from -51 to -123 ppm/K at code 61 to 194 to 215 ppm/K at code 2 over the three corners.
+The slope over temperature is read on the transistor runs as (f(125 C) - f(-40 C)) / f(27 C) / 165 K. It still grows toward low codes, from -56 to -125 ppm/K at code 61 to 195 to 215 ppm/K at code 2 over the three corners.
 
 Planted faults
 --------------

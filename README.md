@@ -49,7 +49,7 @@ signoff/bias_core.toml judges the drawn core as a configuration of kind analog. 
 
 ## Results
 
-Every figure below comes from the whole sign-off runs of commits 74ff015 and 439123e: `.ci/run` (`make check`) on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, 2026-12-25. Both gave the same figures for every row that both hold; the rows of the model records and the trim logic come from 439123e alone. signoff/bias_core.toml gave SIGNOFF PASS and signoff/bunsen_clock.toml SIGNOFF OPEN in both. In the run of 439123e `make check` then failed in `make runtime`, because the model bench's DC sweeps printed no analysis time; they print it now (doc/failures.rst). The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
+Every figure below comes from the whole sign-off run of commit 7bfd77d: `.ci/run` (`make check`) on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, 2026-12-25. It gave the same figures as the earlier runs of commits 74ff015 and 439123e for every row that they hold, and the model bench's agreement row is judged in it since that commit. signoff/bias_core.toml gave SIGNOFF PASS and signoff/bunsen_clock.toml SIGNOFF OPEN, open only on trim_cosim, and `make check` exited 0. The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
 
 | Check or row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -95,14 +95,14 @@ Every figure below comes from the whole sign-off runs of commits 74ff015 and 439
 | flow_setup, flow_hold: worst slack at slow and fast with a 5 % derate (ns) | at least 0 | 347.62, 0.185 | | |
 | flow_route: violations after detailed routing | 0 | 0 | | |
 | fault logic_keep_above, fault startup_kick_wrong_gate | caught | caught | | |
-| model_agreement: model against the transistors (%), make records of 439123e, not in the sign-off run | at most 1 | 0.203 | 0.195 | 0.218 |
+| model_agreement: model against the transistors (%) | at most 1 | 0.228 | 0.196 | 0.220 |
 | trim_cosim: d_cosim search at slow (steps), make records of 439123e, not in the sign-off run | at most 4 | | 1 | |
 
-The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The shortest period at slow, 4.77 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The model bench's nine whole-circuit runs a corner and the one cosimulation run do not fit the sign-off run on two cores, so records/records.toml holds them and `make records` runs them. model_agreement and trim_cosim, met there, stand in signoff/pending until the sign-off run can hold them.
+The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The shortest period at slow, 4.77 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The model bench runs the whole circuit once a temperature with codes 2, 32 and 61 in turn (doc/deviations.rst). The one cosimulation run takes about 34 minutes of CPU by itself and does not fit the sign-off run on two cores, so records/records.toml holds it and `make records` runs it. trim_cosim, met there, stands in signoff/pending.
 
 ### Trim logic
 
-Each figure below comes from `signoff sim signoff/bunsen_clock.toml BENCH --corner tt` of commit 7ffc8b0, one bench at a time, and the sign-off run of commit 439123e gave the same. The logic bench runs trim_search in Icarus around the real-number model with the model's parameter files of tt, slow and fast, so its figures come from the model. The flow's figures come from the routed block, timed with OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with its extracted wiring and a 5 % derate.
+Each figure below comes from `signoff sim signoff/bunsen_clock.toml BENCH --corner tt` of commit 7ffc8b0, one bench at a time, and the sign-off runs of commits 439123e and 7bfd77d gave the same. The logic bench runs trim_search in Icarus around the real-number model with the model's parameter files of tt, slow and fast, so its figures come from the model. The flow's figures come from the routed block, timed with OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with its extracted wiring and a 5 % derate.
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
@@ -117,31 +117,33 @@ Each figure below comes from `signoff sim signoff/bunsen_clock.toml BENCH --corn
 
 signoff's fault run planted tests/faults/logic_keep_above.patch in a copy and ran logic_bench alone, which read 186 failures. The same patch on a copy under `signoff sim` gave 186 failures and code_error_steps = 63. The whole faults check, whose clean pass runs every row first, was not run to its end here.
 
-The logic bench took 24 s of CPU, its planted fault 26 s (on a copy of commit 578a28e, whose RTL is the same), the reset test 1 s, and the flow 135 s of wall time and 140 s of CPU (its own figures flow_wall_s and flow_cpu_s, from the shell's `times` around the flow's make), which together add about 3.2 minutes to the CPU of the whole run.
+The logic bench took 24 s of CPU, its planted fault 26 s (on a copy of commit 578a28e, whose RTL is the same), the reset test 1 s, and the flow 135 s of wall time and 140 s of CPU (its own figures flow_wall_s and flow_cpu_s, from the shell's `times` around the flow's make, 98 s of each in the sign-off run of 7bfd77d), which together add about 3 minutes to the CPU of the whole run.
 
 The trim search has been run once in d_cosim against the whole circuit at slow, outside the whole run (`signoff sim signoff/bunsen_clock.toml cosim --corner slow`, extracted bias_core, the RTL of rtl/trim_search.sv with a 64-period window). It landed on code 55 where the best code by the trim rule, from the frequencies that the same run measured at the codes tried, is 54, so trim_cosim is 1 step against at most 4 (doc/verification.rst).
 
 ### CPU
 
-The clean-clone run of commit 08ad004 on 8 cores took 31 min 0 s and 199.2 min of CPU, about 100 minutes on two cores, and passed (SIGNOFF PASS and SIGNOFF OPEN, `make check` exit 0). The sign-off run of commit 439123e took 111 min 7 s on two cores and 218.3 min of CPU (user time of signoff run's children, from the shell's `times`), against the 120 minutes that CI may take on a machine with two cores. The run of 74ff015, without the model records and the trim logic, took 107 min 15 s and 210.2 min. Both are over the 20 minutes and 80 minutes of CPU that the run may take on 8 cores, so the overrun stands in signoff/pending (runtime). signoff ran two jobs at a time and the trim sweep two ngspice runs inside its job, so up to four runs shared the two cores. ngspice's analysis time is counted on the wall clock, so the times below include that sharing. Analysis time of each bench in the run of 439123e, summed over its corners and samples (`make runtime`, which failed in that run on the model bench's DC sweeps, whose logs printed no time, so model_fit is taken from a run of its fast corner alone):
+The clean-clone run of commit 7bfd77d, held to two cores with `taskset -c 0,1`, took 90 min 27 s and 177.3 min of user CPU (user time of the run's children, from the shell's `times`), with the model bench inside it, against the 120 minutes that CI may take on a machine with two cores. The run of 439123e, held the same way, took 111 min 7 s and 218.3 min, and the run of 08ad004 on 8 cores 31 min 0 s and 199.2 min. All are over the 20 minutes and 80 minutes of CPU that the run may take on 8 cores (30 and 110 with the model and logic), and signoff/pending (runtime) holds that overrun with the analysis that puts it out of reach of this design. signoff runs two jobs at a time on two cores, and since 7bfd77d the trim sweep runs its four parts one at a time there (two at a time on four cores or more), so no more runs than cores share the machine. Analysis time of each bench in the run of 7bfd77d, summed over its corners and samples (`make runtime`; ngspice counts it on the wall clock):
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| trimsweep | 3 corners, 4 runs each | 10069 (2489 to 4048 a corner) |
-| trim | 3 corners and 5 samples, in 3 to 5 sessions each | 3785 |
-| supply | 3 corners, 6 runs each | 1481 |
-| clock | 3 corners and 20 samples | 773 |
-| line | 3 corners | 338 |
-| startup | 3 corners | 187 |
-| reg_start | 9, two ramps each | 130 |
-| model_fit | 3 corners, 6 sweeps each | about 50 a corner |
-| reg_loop, tpc_loop, replica_loop | 9 each | 39 |
-| flow (OpenROAD, not ngspice) | 1 | 123 s of CPU |
+| trimsweep | 3 corners, 4 runs each | 4112 (1315 to 1420 a corner) |
+| trim | 3 corners and 5 samples, in 3 to 5 sessions each | 2695 |
+| model | 3 corners, 3 stepped runs and the block sweeps each | 783 |
+| clock | 3 corners and 20 samples | 765 |
+| supply | 3 corners, 6 runs each | 638 |
+| line | 3 corners | 259 |
+| startup | 3 corners | 145 |
+| reg_start | 9, two ramps each | 108 |
+| model_fit | 3 corners, 5 or 6 sweeps each | 104 |
+| reg_loop, tpc_loop, replica_loop | 9 each | 28 |
+| all ngspice runs | | 9638 |
+| flow (OpenROAD, not ngspice) | 1 | 98 s of CPU |
 | logic, reset (Icarus) | 1 each | under 30 s of CPU |
 
-Since that run the trim bench runs code 32 at -40, 27 and 125 C instead of six temperatures, which saves nine runs. In the run of 74ff015 the three temperatures give the same worst error before trim as the six at every corner, and the changed bench gave the figures of that run at tt and slow (`signoff sim`, trim). The records, outside the sign-off run, took about 500 s of CPU a corner for the model bench and 2018 s of analysis for the cosimulation run (`make records` of 439123e).
+In the run of 439123e the trim sweep took 10069 s, with two of its runs at a time beside another job on two cores. The records, outside the sign-off run, took 2018 s of analysis for the cosimulation run (`make records` of 439123e). clock_long, which no row reads, was never run by signoff run and stands with the records.
 
-A part of the trim sweep runs 6.5 us of power-up and 17 slots of 4.5 us, and while the ring runs the whole circuit costs about 7 s of analysis a simulated microsecond with a largest step of 2 ns. A 5 ns step saves a fifth to a quarter of that but stops some runs as por falls (doc/failures.rst), so every bench keeps 2 ns.
+A part of the trim sweep runs 6.5 us of power-up and 17 slots of 4.5 us. On one core the whole circuit costs 3.6 s to 4.9 s of CPU a simulated microsecond with a largest step of 2 ns, four fifths of it in loading the matrix, mostly the models of its 350 PSP transistors and about 170 r3_cmc resistors (the clock deck at tt, `rusage all`). A 5 ns step saves a fifth to a quarter of that but stops some runs as por falls (doc/failures.rst), so every bench keeps 2 ns.
 
 ## Use
 
@@ -150,9 +152,9 @@ Two commands do the whole set-up on a fresh machine with the IHP SG13G2 PDK unde
     make sim      # the clock bench at tt: frequency, duty and supply current at code 32
     make check    # tests, then the whole sign-off run and the open items; .ci/run calls this
 
-`make BENCH CORNER=slow` runs one bench at one corner, for example `make trim CORNER=fast`. The benches are clock, clock_long, trim, trimsweep, supply, startup, line, reg_start, reg_loop, tpc_loop, replica_loop, cosim, model, model_fit, logic, reset and flow. `make layout` draws and extracts bias_core (part of `make build`). `make crossings` runs the blocks' shortest benches at the crossings of process against passives, `make rating` the device rating check at 3.6 V, `make records` the model against the transistors at every corner and the cosimulation at slow, and `make datasheet RUN=FOLDER` the datasheet's plots from a sign-off run folder; none of them is part of `make check`.
+`make BENCH CORNER=slow` runs one bench at one corner, for example `make trim CORNER=fast`. The benches are clock, trim, trimsweep, model, supply, startup, line, reg_start, reg_loop, tpc_loop, replica_loop, model_fit, logic, reset and flow, and those of records/records.toml are clock_long and cosim. `make layout` draws and extracts bias_core (part of `make build`). `make crossings` runs the blocks' shortest benches at the crossings of process against passives, `make rating` the device rating check at 3.6 V, `make records` the long clock run at every corner and the cosimulation at slow, and `make datasheet RUN=FOLDER` the datasheet's plots from a sign-off run folder; none of them is part of `make check`.
 
-The project needs `signoff`, the sign-off tool, on PATH. `make check` runs `signoff run` on each configuration in signoff/ (bias_core.toml for the drawn core, bunsen_clock.toml for the whole circuit), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make check` prints. Until the logic exists, the verdict can be no better than SIGNOFF OPEN.
+The project needs `signoff`, the sign-off tool, on PATH. `make check` runs `signoff run` on each configuration in signoff/ (bias_core.toml for the drawn core, bunsen_clock.toml for the whole circuit), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make check` prints. While a row stands in signoff/pending, the verdict can be no better than SIGNOFF OPEN.
 
 ## Tester logs
 
