@@ -1,7 +1,7 @@
 CONFIG := signoff/bunsen_clock.toml
 CORNER ?= tt
-BENCHES := clock trim trimsweep model supply startup line reg_start reg_loop tpc_loop replica_loop model_fit logic reset flow
-RECORDS := clock_long cosim
+BENCHES := clock trim trimsweep model cosim supply startup line reg_start reg_loop tpc_loop replica_loop model_fit logic reset flow
+RECORDS := clock_long
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all setup build layout sim test check pending runtime crossings rating records datasheet $(BENCHES) $(RECORDS)
@@ -59,10 +59,9 @@ crossings: build
 rating: build
 	signoff sim tools/rating.toml rating --corner tt,slow,fast -j 3 --out build/rating
 
-# the long clock run at every corner and the cosimulation at slow, outside the sign-off run
+# the long clock run at every corner, outside the sign-off run
 records: build
 	signoff sim records/records.toml clock_long --corner tt,slow,fast --samples 0 -j 3 --out build/records/clock_long
-	signoff sim records/records.toml cosim --corner slow --out build/records/cosim
 
 # the datasheet's plots in doc/ from the folder of a whole sign-off run of bunsen_clock.toml
 RUN ?= build/signoff/bunsen_clock

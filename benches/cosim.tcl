@@ -30,12 +30,16 @@ if {[catch {exec iverilog -g2012 -P trim_search.WINDOW_LOG2=$window_log2 -o sear
 }
 
 # logic inputs from the tester and trim outputs into the pins, each through 1 kohm with 5 ns edges
-set high_time [expr {$reference_period / 2 - $edge}]
+# the reference is a smooth square wave, tanh of a sine, whose 10 % to 90 % edges take 5 ns and
+# whose first rising edge comes at 52.5 ns; a pulse source would put four breakpoints in every
+# period, each restarting the integration of the whole circuit, which nearly doubles the run
+set sharpness [expr {log(9.0) / ($edge * 2 * acos(-1) / $reference_period)}]
 set lines [clock::deck_head $root "trim search in d_cosim"]
 lappend lines \
     "xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock" \
     "xload clk 0 cap_cmim w=11.5u l=11.5u" \
-    "vreference reference_source 0 pulse(0 $level 50n $edge $edge $high_time $reference_period)" \
+    [format "breference reference_source 0 v = %g * (1 + tanh(%.4f * sin(6.2831853 * (time - 52.5e-9) / %g)))" \
+        [expr {$level / 2.0}] $sharpness $reference_period] \
     "vreset reset_source 0 pwl(0 0 $release 0 [format %.6g [expr {$release + $edge}]] $level)" \
     "vstart start_source 0 pwl(0 0 $start 0 [format %.6g [expr {$start + $edge}]] $level [format %.6g [expr {$start + 2e-6}]] $level [format %.6g [expr {$start + 2e-6 + $edge}]] 0)"
 foreach name {reference reset start} {
