@@ -9,8 +9,8 @@ set timing [clock::sweep_timing]
 dict with timing {}
 # two runs at once on four cores or more, one at a time below that, because signoff runs two
 # benches at once on two cores and a machine with more runs than cores spends about a fifth
-# more cpu on each
-set jobs [expr {[exec nproc] >= 4 ? 2 : 1}]
+# more cpu on each; signoff sets OMP_NUM_THREADS=1, which nproc would report in place of the cores
+set jobs [expr {[exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc] >= 4 ? 2 : 1}]
 if {[info exists env(SWEEP_JOBS)]} {
     set jobs $env(SWEEP_JOBS)
 }

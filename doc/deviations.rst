@@ -27,6 +27,9 @@ Trim sweep in four runs
 Model runs with the codes in turn
    The model bench compares the model with the whole circuit at codes 2, 32 and 61 and at -40 C, 27 C and 125 C. It ran each of the nine points from its own power-up, about 500 s of CPU a corner, and stood outside the sign-off run for that. It now runs one transient a temperature in which the code steps from 2 to 32 to 61 in slots of 5 us, as the trim sweep steps its codes, and reads each code over the last 1.8 us of its slot. A jump of 30 codes settles within 0.02 % in 3 us at slow, so the slot is 0.5 us longer than the sweep's. The three runs took 77 s to 106 s of analysis each (``signoff sim`` at each corner, one core each), and the bench is part of the sign-off run.
 
+Tester reference without breakpoints
+   The cosimulation drives the trim search with a 2 MHz tester reference through 1 kohm. A pulse source puts a breakpoint at each of its four corners in every period, and at each breakpoint ngspice restarts the integration of the whole circuit with short steps, so the 270 us run took 2018 s of analysis. The reference is now tanh of a sine with the same 5 ns edges, which sets no breakpoint, and the run takes 1493 s with the same codes tried and the same landed code. That brings the cosimulation into the sign-off run on two cores, although the run stays over the 12 minutes allowed for one run.
+
 Trim search from code 32
    The trim bench used to run codes 0, 32 and 63 and interpolate. It now runs code 32 alone and takes the first code from the string's proxy steps (0.844 % below code 32 and 0.736 % above), and the search through the neighbours then finds the code as before.
 

@@ -26,7 +26,7 @@ Benches
      - Tcl command bench. Four transients of codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63, each from its own power-up, 4.5 us a code, counted from 2.7 us after each code change, two at a time on four cores or more and one at a time below that. Every run after the first starts one code early and drops that slot. Every window must hold two or more rising and two or more falling edges.
      - down_pct, up_pct, step_min_pct, step_max_pct
    * - cosim
-     - Tcl command bench, slow corner only. rtl/trim_search.sv, compiled by Icarus with a 64-period window, runs in d_cosim beside the whole circuit in one 270 us transient. The tester's 2 MHz reference, reset and start come through 1 kohm with 5 ns edges, clk reaches the logic through an adc_bridge at half of vdd_core, and the trim outputs drive the pins through dac_bridges with 5 ns edges and 1 kohm.
+     - Tcl command bench, slow corner only. rtl/trim_search.sv, compiled by Icarus with a 64-period window, runs in d_cosim beside the whole circuit in one 270 us transient. The tester's 2 MHz reference (tanh of a sine, so that its edges set no breakpoints), reset and start come through 1 kohm with 5 ns edges, clk reaches the logic through an adc_bridge at half of vdd_core, and the trim outputs drive the pins through dac_bridges with 5 ns edges and 1 kohm.
      - code_error_steps, landed_code, best_code, step_pct, freq_codeN_mhz at each code visited, search_us
    * - supply
      - Full circuit at codes 0 and 63, vdd at 3.0, 3.3 and 3.6 V, six runs in one session, each ending 7.0 us after por falls at code 0 and 5.4 us at code 63, periods 5 to 7.
@@ -147,7 +147,7 @@ The landed code is read on the trim pins after done. The codes that the search t
 
 d_cosim cannot take the logic back in time when ngspice rejects a time point, and the Icarus shim then reports a time reversal. The bench notes each one up to 5 ns, a hundredth of a reference period, and fails on a larger one. The run has a fixed end, 270 us, about 9 us after done.
 
-The bench has been run at slow alone, first with ``signoff sim signoff/bunsen_clock.toml cosim --corner slow`` and last from records/records.toml, which holds it since it left the sign-off run for its run time, on the extracted bias_core with the other blocks as schematics. The second run below is that of the present RTL, and the first that of an earlier version which waited 8 reference periods after each code change, run to 245 us.
+The bench runs at slow alone, on the extracted bias_core with the other blocks as schematics, and is part of the sign-off run since commit 9d9cf1f. The runs below were made with ``signoff sim signoff/bunsen_clock.toml cosim --corner slow``, and from records/records.toml while the bench stood there for its run time. The first is that of an earlier version of the RTL which waited 8 reference periods after each code change, run to 245 us, and the others that of the present RTL. Until commit 9d9cf1f the reference was a pulse source, whose four corners in every period are breakpoints at which ngspice restarts the integration of the whole circuit with short steps. The reference is now 0.54 V (1 + tanh(35 sin(2 pi 2 MHz (t - 52.5 ns)))), which has the same 5 ns edges (10 % to 90 %) and sets no breakpoint. Over the first 40 us at slow, the deck with the pulse and without the logic took 278 s of analysis, and the deck with the logic and the reference held low 153 s.
 
 .. list-table::
    :header-rows: 1
@@ -180,10 +180,17 @@ The bench has been run at slow alone, first with ``signoff sim signoff/bunsen_cl
      - 1
      - 0.7759
      - 2018
+   * - 16, reference without breakpoints (``signoff sim`` on the tree of commit 9d9cf1f)
+     - 32 (1.69284), 48 (1.91150), 56 (2.03234), 52 (1.97090), 54 (2.00132), 55 (2.01688)
+     - 55
+     - 54
+     - 1
+     - 0.7774
+     - 1493
 
 At code 55 the ring gives 64.5 edges in a window, so the count is 64 or 65 by the phase of the ring against the reference. The search dropped bit 0 on a count of 65 in the first run and kept it on 64 in the second. Both runs are within the four steps of the row. The shim reported one time reversal of 0.07 ns in the first run and three of at most 0.9 ns in the second, each at the moment the logic changed the code (122.6 us and 134.6 us).
 
-Each run is one ngspice process of about 35 minutes of CPU (2085 s of analysis for 270 us, 7.7 s a simulated microsecond), more than three times the 10 minutes allowed for one ngspice run. The 192 us of count windows alone need about 25 minutes at that rate, so a search with 64-period windows cannot fit in that time with a 2 ns largest step.
+With the pulse reference each run was one ngspice process of about 35 minutes of CPU (2085 s of analysis for 270 us, 7.7 s a simulated microsecond). Without its breakpoints the run takes 1493 s, 5.5 s a microsecond, which is still more than twice the 12 minutes allowed for one ngspice run. The 240 us that the search needs after the release (six windows of 64 periods with a wait of 16 before each) take at least 14 minutes at the 3.6 s a microsecond of the whole circuit at slow, so a search with 64-period windows cannot fit in that time with a 2 ns largest step, and the run stands over it (signoff/pending, runtime).
 
 Temperature slope against the code
 ----------------------------------

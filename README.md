@@ -119,7 +119,7 @@ signoff's fault run planted tests/faults/logic_keep_above.patch in a copy and ra
 
 The logic bench took 24 s of CPU, its planted fault 26 s (on a copy of commit 578a28e, whose RTL is the same), the reset test 1 s, and the flow 135 s of wall time and 140 s of CPU (its own figures flow_wall_s and flow_cpu_s, from the shell's `times` around the flow's make, 98 s of each in the sign-off run of 7bfd77d), which together add about 3 minutes to the CPU of the whole run.
 
-The trim search has been run once in d_cosim against the whole circuit at slow, outside the whole run (`signoff sim signoff/bunsen_clock.toml cosim --corner slow`, extracted bias_core, the RTL of rtl/trim_search.sv with a 64-period window). It landed on code 55 where the best code by the trim rule, from the frequencies that the same run measured at the codes tried, is 54, so trim_cosim is 1 step against at most 4 (doc/verification.rst).
+The cosim bench runs the trim search in d_cosim against the whole circuit at slow (extracted bias_core, the RTL of rtl/trim_search.sv with a 64-period window), in the sign-off run since commit 9d9cf1f. It lands on code 55 where the best code by the trim rule, from the frequencies that the same run measured at the codes tried, is 54, so trim_cosim is 1 step against at most 4 (doc/verification.rst).
 
 ### CPU
 
@@ -152,7 +152,7 @@ Two commands do the whole set-up on a fresh machine with the IHP SG13G2 PDK unde
     make sim      # the clock bench at tt: frequency, duty and supply current at code 32
     make check    # tests, then the whole sign-off run and the open items; .ci/run calls this
 
-`make BENCH CORNER=slow` runs one bench at one corner, for example `make trim CORNER=fast`. The benches are clock, trim, trimsweep, model, supply, startup, line, reg_start, reg_loop, tpc_loop, replica_loop, model_fit, logic, reset and flow, and those of records/records.toml are clock_long and cosim. `make layout` draws and extracts bias_core (part of `make build`). `make crossings` runs the blocks' shortest benches at the crossings of process against passives, `make rating` the device rating check at 3.6 V, `make records` the long clock run at every corner and the cosimulation at slow, and `make datasheet RUN=FOLDER` the datasheet's plots from a sign-off run folder; none of them is part of `make check`.
+`make BENCH CORNER=slow` runs one bench at one corner, for example `make trim CORNER=fast`. The benches are clock, trim, trimsweep, model, cosim, supply, startup, line, reg_start, reg_loop, tpc_loop, replica_loop, model_fit, logic, reset and flow, and records/records.toml holds clock_long, which no row reads. `make layout` draws and extracts bias_core (part of `make build`). `make crossings` runs the blocks' shortest benches at the crossings of process against passives, `make rating` the device rating check at 3.6 V, `make records` the long clock run at every corner, and `make datasheet RUN=FOLDER` the datasheet's plots from a sign-off run folder; none of them is part of `make check`.
 
 The project needs `signoff`, the sign-off tool, on PATH. `make check` runs `signoff run` on each configuration in signoff/ (bias_core.toml for the drawn core, bunsen_clock.toml for the whole circuit), and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make check` prints. While a row stands in signoff/pending, the verdict can be no better than SIGNOFF OPEN.
 
