@@ -199,4 +199,4 @@ A larger step from a saved state
    To keep the release at 2 ns and run the rest with a larger step, the state of every node of the clock deck at tt was written 0.9 us after the release and read back as .ic lines by a second run with vdd held at 3.3 V. KLU refuses .ic lines on the nodes that only rppd resistors touch, whose diagonal it does not hold, so these runs used the sparse solver. Over the same 5 us the second run took 25.6 s with 2 ns, 21.5 s with 5 ns, where the frequency came out 0.07 % high, and 26.2 s with 20 ns, where each point needed 7.3 Newton iterations and the frequency came out 0.3 % high. With 20 ns and trtol=20 it stopped after 2 us with a time step too small at vdd, so the stops do not belong to the release alone. trtol=20 at 2 ns saved 9 % to 13 % of the clock deck at slow and fast and moved the duty cycle by up to 0.1 point. The clock deck at tt ran 1.37 times faster with the tap tree's 126 switches taken out (vcomp tied to tap 32) and 1.23 times faster again with every kit resistor as a plain one, so the cost lies in the devices that the design holds, and no bench option was changed.
 
 A core count read under signoff
-   The trim sweep chose two runs at a time from `nproc`, which honours OMP_NUM_THREADS, and signoff sets that to 1 in every job's environment. In the first 8-core run of commit 9d9cf1f every part therefore ran alone, and the run was stopped after 12 minutes. The bench now asks nproc with OMP_NUM_THREADS and OMP_THREAD_LIMIT removed, which gives the cores of the process's affinity (2 under `taskset -c 0,1`, 8 on the whole machine).
+   The trim sweep chose two runs at a time from `nproc`, which honours OMP_NUM_THREADS, and signoff sets that to 1 in every job's environment. In the first 8-core run of commit 9d9cf1f every part therefore ran alone, and that run was stopped after about 11 minutes. The bench now asks nproc with OMP_NUM_THREADS and OMP_THREAD_LIMIT removed, which gives the cores of the process's affinity (2 under `taskset -c 0,1`, 8 on the whole machine).

@@ -187,6 +187,13 @@ The bench runs at slow alone, on the extracted bias_core with the other blocks a
      - 1
      - 0.7774
      - 1493
+   * - 16, reference without breakpoints, sign-off run of commit 00f9d29 on 8 cores
+     - 32 (1.69284), 48 (1.91150), 56 (2.03234), 52 (1.97090), 54 (2.00132), 55 (2.01688)
+     - 55
+     - 54
+     - 1
+     - 0.7774
+     - 1965
 
 At code 55 the ring gives 64.5 edges in a window, so the count is 64 or 65 by the phase of the ring against the reference. The search dropped bit 0 on a count of 65 in the first run and kept it on 64 in the second. Both runs are within the four steps of the row. The shim reported one time reversal of 0.07 ns in the first run and three of at most 0.9 ns in the second, each at the moment the logic changed the code (122.6 us and 134.6 us).
 

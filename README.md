@@ -49,7 +49,7 @@ signoff/bias_core.toml judges the drawn core as a configuration of kind analog. 
 
 ## Results
 
-Every figure below comes from the whole sign-off run of commit 7bfd77d: `.ci/run` (`make check`) on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, 2026-12-25. It gave the same figures as the earlier runs of commits 74ff015 and 439123e for every row that they hold, and the model bench's agreement row is judged in it since that commit. signoff/bias_core.toml gave SIGNOFF PASS and signoff/bunsen_clock.toml SIGNOFF OPEN, open only on trim_cosim, and `make check` exited 0. The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
+Every figure below comes from the whole sign-off run of commit 00f9d29: `.ci/run` (`make check`) on a clean clone with an empty HOME on 8 cores, 2026-12-25. signoff/bias_core.toml and signoff/bunsen_clock.toml both gave SIGNOFF PASS, and `make check` exited 0. The run of commit 7bfd77d, held to two cores with `taskset -c 0,1`, and the earlier runs of 74ff015 and 439123e gave the same figures for every row that they hold. The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
 
 | Check or row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -96,13 +96,13 @@ Every figure below comes from the whole sign-off run of commit 7bfd77d: `.ci/run
 | flow_route: violations after detailed routing | 0 | 0 | | |
 | fault logic_keep_above, fault startup_kick_wrong_gate | caught | caught | | |
 | model_agreement: model against the transistors (%) | at most 1 | 0.228 | 0.196 | 0.220 |
-| trim_cosim: d_cosim search at slow (steps), make records of 439123e, not in the sign-off run | at most 4 | | 1 | |
+| trim_cosim: d_cosim search at slow, landed code against the best code (steps) | at most 4 | | 1 (55 against 54) | |
 
-The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The shortest period at slow, 4.77 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The model bench runs the whole circuit once a temperature with codes 2, 32 and 61 in turn (doc/deviations.rst). The one cosimulation run takes about 34 minutes of CPU by itself and does not fit the sign-off run on two cores, so records/records.toml holds it and `make records` runs it. trim_cosim, met there, stands in signoff/pending.
+The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The shortest period at slow, 4.77 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The model bench runs the whole circuit once a temperature with codes 2, 32 and 61 in turn, and the cosimulation's tester reference sets no breakpoints (doc/deviations.rst), which brought both benches into the sign-off run.
 
 ### Trim logic
 
-Each figure below comes from `signoff sim signoff/bunsen_clock.toml BENCH --corner tt` of commit 7ffc8b0, one bench at a time, and the sign-off runs of commits 439123e and 7bfd77d gave the same. The logic bench runs trim_search in Icarus around the real-number model with the model's parameter files of tt, slow and fast, so its figures come from the model. The flow's figures come from the routed block, timed with OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with its extracted wiring and a 5 % derate.
+Each figure below comes from `signoff sim signoff/bunsen_clock.toml BENCH --corner tt` of commit 7ffc8b0, one bench at a time, and the sign-off runs of commits 439123e, 7bfd77d and 00f9d29 gave the same. The logic bench runs trim_search in Icarus around the real-number model with the model's parameter files of tt, slow and fast, so its figures come from the model. The flow's figures come from the routed block, timed with OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with its extracted wiring and a 5 % derate.
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
@@ -117,31 +117,32 @@ Each figure below comes from `signoff sim signoff/bunsen_clock.toml BENCH --corn
 
 signoff's fault run planted tests/faults/logic_keep_above.patch in a copy and ran logic_bench alone, which read 186 failures. The same patch on a copy under `signoff sim` gave 186 failures and code_error_steps = 63. The whole faults check, whose clean pass runs every row first, was not run to its end here.
 
-The logic bench took 24 s of CPU, its planted fault 26 s (on a copy of commit 578a28e, whose RTL is the same), the reset test 1 s, and the flow 135 s of wall time and 140 s of CPU (its own figures flow_wall_s and flow_cpu_s, from the shell's `times` around the flow's make, 98 s of each in the sign-off run of 7bfd77d), which together add about 3 minutes to the CPU of the whole run.
+The logic bench took 24 s of CPU, its planted fault 26 s (on a copy of commit 578a28e, whose RTL is the same), the reset test 1 s, and the flow 135 s of wall time and 140 s of CPU (its own figures flow_wall_s and flow_cpu_s, from the shell's `times` around the flow's make, 98 s of each in the sign-off run of 7bfd77d, 159 s and 114 s in that of 00f9d29), which together add about 3 minutes to the CPU of the whole run.
 
-The cosim bench runs the trim search in d_cosim against the whole circuit at slow (extracted bias_core, the RTL of rtl/trim_search.sv with a 64-period window), in the sign-off run since commit 9d9cf1f. It lands on code 55 where the best code by the trim rule, from the frequencies that the same run measured at the codes tried, is 54, so trim_cosim is 1 step against at most 4 (doc/verification.rst).
+The cosim bench runs the trim search in d_cosim against the whole circuit at slow (extracted bias_core, the RTL of rtl/trim_search.sv with a 64-period window), in the sign-off run since commit 9d9cf1f. In the run of 00f9d29 it landed on code 55 where the best code by the trim rule, from the frequencies that the same run measured at the codes tried, is 54, so trim_cosim is 1 step against at most 4 (doc/verification.rst).
 
 ### CPU
 
-The clean-clone run of commit 7bfd77d, held to two cores with `taskset -c 0,1`, took 90 min 27 s and 177.3 min of user CPU (user time of the run's children, from the shell's `times`), with the model bench inside it, against the 120 minutes that CI may take on a machine with two cores. The run of 439123e, held the same way, took 111 min 7 s and 218.3 min, and the run of 08ad004 on 8 cores 31 min 0 s and 199.2 min. All are over the 20 minutes and 80 minutes of CPU that the run may take on 8 cores (30 and 110 with the model and logic), and signoff/pending (runtime) holds that overrun with the analysis that puts it out of reach of this design. signoff runs two jobs at a time on two cores, and since 7bfd77d the trim sweep runs its four parts one at a time there (two at a time on four cores or more), so no more runs than cores share the machine. Analysis time of each bench in the run of 7bfd77d, summed over its corners and samples (`make runtime`; ngspice counts it on the wall clock):
+The clean-clone run of commit 00f9d29 on 8 cores took 50 min 43 s and 216.1 min of user CPU (user time of the run's children, from the shell's `times`), the cosimulation alone about 33 minutes of its wall time. The run of commit 7bfd77d, held to two cores with `taskset -c 0,1`, took 90 min 27 s and 177.3 min without the cosimulation. On two cores the cosimulation would start about 84 minutes into the run and add one run of about 25 minutes at its end, so the two-core run is expected to take about 112 minutes, against the 120 minutes that CI may take there. That figure is an estimate from the two runs and has not been measured. Both runs are over the 20 minutes and 80 minutes of CPU that the run may take on 8 cores (30 and 110 with the model and logic), and signoff/pending (runtime) holds that overrun with the analysis that puts it out of reach of this design. signoff runs two jobs at a time on two cores, and the trim sweep runs its four parts one at a time there and two at a time on four cores or more, so that no more runs than cores share a two-core machine. Analysis time of each bench in the run of 00f9d29, summed over its corners and samples (`make runtime`; ngspice counts it on the wall clock, with up to eleven runs on the 8 cores):
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| trimsweep | 3 corners, 4 runs each | 4112 (1315 to 1420 a corner) |
-| trim | 3 corners and 5 samples, in 3 to 5 sessions each | 2695 |
-| model | 3 corners, 3 stepped runs and the block sweeps each | 783 |
-| clock | 3 corners and 20 samples | 765 |
-| supply | 3 corners, 6 runs each | 638 |
-| line | 3 corners | 259 |
-| startup | 3 corners | 145 |
-| reg_start | 9, two ramps each | 108 |
-| model_fit | 3 corners, 5 or 6 sweeps each | 104 |
-| reg_loop, tpc_loop, replica_loop | 9 each | 28 |
-| all ngspice runs | | 9638 |
-| flow (OpenROAD, not ngspice) | 1 | 98 s of CPU |
+| trimsweep | 3 corners, 4 runs each | 5860 (1867 to 2053 a corner) |
+| trim | 3 corners and 5 samples, in 3 to 5 sessions each | 2747 |
+| cosim | 1, slow | 1965 |
+| model | 3 corners, 3 stepped runs and the block sweeps each | 1267 |
+| supply | 3 corners, 6 runs each | 1010 |
+| clock | 3 corners and 20 samples | 696 |
+| line | 3 corners | 378 |
+| startup | 3 corners | 203 |
+| model_fit | 3 corners, 5 or 6 sweeps each | 185 |
+| reg_start | 9, two ramps each | 162 |
+| reg_loop, tpc_loop, replica_loop | 9 each | 43 |
+| all ngspice runs | | 14516 |
+| flow (OpenROAD, not ngspice) | 1 | 114 s of CPU |
 | logic, reset (Icarus) | 1 each | under 30 s of CPU |
 
-In the run of 439123e the trim sweep took 10069 s, with two of its runs at a time beside another job on two cores. The records, outside the sign-off run, took 2018 s of analysis for the cosimulation run (`make records` of 439123e). clock_long, which no row reads, was never run by signoff run and stands with the records.
+In the two-core run of 7bfd77d, with no more runs than cores, the same benches took 9638 s in all (trimsweep 4112 s, model 783 s). The cosimulation took 1493 s of analysis alone on one core (`signoff sim` on the tree of 9d9cf1f), against 2018 s with a pulse source as the reference (`make records` of 439123e). clock_long, which no row reads, is never run by signoff run and stands in records/records.toml.
 
 A part of the trim sweep runs 6.5 us of power-up and 17 slots of 4.5 us. On one core the whole circuit costs 3.6 s to 4.9 s of CPU a simulated microsecond with a largest step of 2 ns, four fifths of it in loading the matrix, mostly the models of its 350 PSP transistors and about 170 r3_cmc resistors (the clock deck at tt, `rusage all`). A 5 ns step saves a fifth to a quarter of that but stops some runs as por falls (doc/failures.rst), so every bench keeps 2 ns.
 
