@@ -13,6 +13,14 @@ proc clock::top_level {root} {
     return [join $kept "\n"]
 }
 
+# the chip's decoupling at the vdd pin of the frequency runs, 1 nF behind the 1 ohm source:
+# without it the pin's own capacitance gives the source a time constant of picoseconds, which
+# trapezoidal steps of nanoseconds cannot damp, and some runs stopped with a time step too small
+# at vdd (doc/failures.rst)
+proc clock::supply_decap {} {
+    return "xdecap vdd 0 cap_cmim w=816u l=816u"
+}
+
 # deck head for a command bench: signoff's models and cells, the top level, and the supplies
 # through their source impedance with vdd rising from zero in 1 us
 proc clock::deck_head {root title} {
@@ -23,6 +31,7 @@ proc clock::deck_head {root title} {
         [clock::top_level $root] \
         "vsupply supply 0 pwl(0 0 1u $env(SIGNOFF_VDD))" \
         "rsupply supply vdd 1" \
+        [clock::supply_decap] \
         "vcore core 0 $env(SIGNOFF_VDD_CORE)" \
         "rcore core vdd_core 1"
 }
@@ -562,10 +571,11 @@ proc clock::time_high_while {times a level b c from} {
 
 proc clock::full_body {} {
     # vdd rises from zero in 1 us in every run, so each starts from the reset that por holds
-    return {
+    return [string map [list @decap@ [clock::supply_decap]] {
 .param supply_level=3.3
 vsupply supply 0 pwl(0 0 1u {supply_level})
 rsupply supply vdd 1
+@decap@
 vcore core 0 {vdd_core}
 rcore core vdd_core 1
 vbit5 bit5 0 0
@@ -582,12 +592,24 @@ rtrim1 bit1 trim1 1k
 rtrim0 bit0 trim0 1k
 xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock
 xload clk 0 cap_cmim w=11.5u l=11.5u
+}]
 }
+
+# integration of the runs that read only the ring's frequency, one attempt after another while
+# a run stops with a time step too small: trapezoidal steps of up to 4 ns with the default
+# relative tolerance read code 32 within 0.03 % of gear's 1 ns steps at tt and slow, where
+# gear's 2 ns steps with reltol=5e-4 read it 0.033 % low, in about twice fewer iterations; the
+# next attempt takes 3 ns and the deck's reltol=5e-4, which gives another path of time points,
+# and the last gear's 2 ns with reltol=2.5e-4; clk's edges fall between trapezoidal points (duty
+# up to 0.18 point off), so the benches that time clk keep gear's 2 ns (doc/verification.rst)
+proc clock::ring_integration {} {
+    return [list {step 4n options "method=trap reltol=1e-3"} {step 3n options "method=trap"} \
+        {step 2n options "method=gear reltol=2.5e-4"}]
 }
 
 # a run that ends a span after por falls; the span holds eight ring periods
-proc clock::stopped_run {span} {
-    return [list "stop when v(xdut.por) > 1.5" "tran 2n 14u" "delete all" \
+proc clock::stopped_run {span {step 2n}} {
+    return [list "stop when v(xdut.por) > 1.5" "tran $step 14u" "delete all" \
         "stop when v(xdut.por) < 1.2" "resume" "delete all" \
         "let run_target = time\[length(time)-1\] + $span" "stop when time > \$&run_target" "resume" "delete all"]
 }
@@ -626,18 +648,24 @@ proc clock::full_session {root folder session runs} {
         "let core_level = @vcore\[dc\]"]
     foreach run $runs {
         lassign $run name supply temperature code
-        lappend lines "alterparam supply_level=$supply" "reset" "option temp=$temperature"
+        set span [clock::run_span $code]
+        # the session's runs are short, so a stopped run goes straight to the last attempt
+        set integration [clock::ring_integration]
+        set first [lindex $integration 0]
+        set repeat [lindex $integration end]
+        lappend lines "alterparam supply_level=$supply" "reset" "option temp=$temperature [dict get $first options]"
         set alters {}
         for {set bit 0} {$bit < 6} {incr bit} {
             lappend alters [expr {($code >> $bit) & 1 ? "alter vbit$bit dc=\$&core_level" : "alter vbit$bit dc=0"}]
         }
-        lappend lines {*}$alters {*}[clock::stopped_run [clock::run_span $code]]
-        # a run that stops with a time step too small is repeated once with half the
-        # relative tolerance; reset restores the deck's options and sources, so the
+        lappend lines {*}$alters {*}[clock::stopped_run $span [dict get $first step]]
+        # a run that stops with a time step too small is repeated once with the last attempt
+        # of clock::ring_integration; reset restores the deck's options and sources, so the
         # temperature and the code are set again
         lappend lines "let run_end = time\[length(time)-1\]" "if run_end lt run_target - 1e-9" \
-            "echo \"retry $name: stopped at \$&run_end s, repeated with reltol=2.5e-4\"" \
-            "destroy" "reset" "option temp=$temperature reltol=2.5e-4" {*}$alters {*}[clock::stopped_run [clock::run_span $code]] "end"
+            "echo \"retry $name: stopped at \$&run_end s, repeated with [dict get $repeat options]\"" \
+            "destroy" "reset" "option temp=$temperature [dict get $repeat options]" {*}$alters \
+            {*}[clock::stopped_run $span [dict get $repeat step]] "end"
         lappend lines "wrdata $name.txt v(xdut.por) v(xdut.outp) v(xdut.outn)" "rusage time" "destroy"
     }
     lappend lines ".endc" ".end"
@@ -692,10 +720,11 @@ proc clock::run_frequency {table span} {
 }
 
 # trim sweep timing: each slot settles 2.7 us and counts over the last 1.8 us, which holds
-# two rising edges down to 1.1 MHz (code 0 at slow is about 1.3 MHz); on the extracted core
-# the frequency rings for about 2 us after a code change, by 0.8 % in the first period at slow
+# two rising edges down to 1.1 MHz (code 0 at slow is about 1.3 MHz); on the extracted core a
+# code change kicks the frequency by up to 4.4 % in its first period at slow (codes 30 to 33),
+# and the kick falls about threefold a period, to 0.06 % at 2.0 us and 0.012 % at 2.6 us
 proc clock::sweep_timing {} {
-    dict create start 6.5e-6 slot 4.5e-6 settle 2.7e-6 parts 4 codes_per_part 16
+    dict create start 6.5e-6 slot 4.5e-6 settle 2.7e-6 parts 2 codes_per_part 32
 }
 
 # pwl of one trim bit, held at the first code through power-up, then one code a slot
@@ -713,13 +742,37 @@ proc clock::bit_wave {bit codes start slot edge level} {
     return "pwl([join $points { }])"
 }
 
+# pwl of vdd, rising from zero to the first level in 1 us, then one level a slot, each
+# change a ramp that starts at the slot's beginning
+proc clock::supply_wave {levels start slot ramp} {
+    set value [lindex $levels 0]
+    set points [list 0 0 1e-6 $value]
+    for {set index 1} {$index < [llength $levels]} {incr index} {
+        set next [lindex $levels $index]
+        if {$next != $value} {
+            set time [expr {$start + $index * $slot}]
+            lappend points [format %.6g $time] $value [format %.6g [expr {$time + $ramp}]] $next
+            set value $next
+        }
+    }
+    return "pwl([join $points { }])"
+}
+
 # deck of a stepped run: the trim code steps through codes, one a slot after the timing's
 # start, each bit through 1 kohm with 20 ns edges; the table is written to table, and options
-# such as temp=-40 replace the header's
-proc clock::stepped_deck {root title codes timing table {options {}}} {
+# such as temp=-40 replace the header's, and step is the largest time step; vdd stays at the
+# corner's level, or takes one of supplies a slot with 1 us ramps between them
+proc clock::stepped_deck {root title codes timing table {options {}} {step 2n} {supplies {}}} {
     global env
     dict with timing {}
     set lines [clock::deck_head $root $title]
+    if {[llength $supplies]} {
+        if {[llength $supplies] != [llength $codes]} {
+            error "[llength $supplies] supply levels for [llength $codes] codes"
+        }
+        set index [lsearch -glob $lines "vsupply *"]
+        lset lines $index "vsupply supply 0 [clock::supply_wave $supplies $start $slot 1e-6]"
+    }
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend lines "vbit$bit bit$bit 0 [clock::bit_wave $bit $codes $start $slot 20e-9 $env(SIGNOFF_VDD_CORE)]" \
             "rtrim$bit bit$bit trim$bit 1k"
@@ -729,40 +782,53 @@ proc clock::stepped_deck {root title codes timing table {options {}}} {
     if {$options ne ""} {
         lappend lines "option $options"
     }
-    lappend lines "save xdut.por xdut.outp xdut.outn" "tran 2n [expr {$start + [llength $codes] * $slot}]" \
+    lappend lines "save xdut.por xdut.outp xdut.outn" "tran $step [expr {$start + [llength $codes] * $slot}]" \
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata $table v(xdut.por) v(xdut.outp) v(xdut.outn)" "rusage time" ".endc" ".end"
     return $lines
 }
 
-# one stepped run in the folder, which must be the working folder; returns the frequency of
-# each code in MHz. A run that stops with a time step too small is repeated once with half the
-# relative tolerance, as the trim bench's runs are, and a repeat that stops too fails.
-proc clock::stepped_run {root folder name codes timing {options {}}} {
+# one stepped run in the folder, which must be the working folder, with vdd at the corner's
+# level or at one of supplies a slot; returns the frequency of each slot in MHz. A run that
+# stops with a time step too small is repeated with the next attempt of clock::ring_integration,
+# and fails if the last one stops too.
+proc clock::stepped_run {root folder name codes timing {options {}} {supplies {}}} {
     dict with timing {}
     set end [expr {$start + [llength $codes] * $slot}]
-    foreach attempt {first repeat} {
-        set lines [clock::stepped_deck $root "stepped run $name" $codes $timing $name.txt $options]
-        set text [clock::run_deck $folder $name $lines]
-        set stopped 0
-        foreach line [split $text "\n"] {
-            if {[regexp -nocase {^\s*(error\M|fatal)} $line]} {
-                error "ngspice in $name: [string trim $line]; see [file join $folder $name.log]"
+    set attempts [clock::ring_integration]
+    foreach settings $attempts {
+        set lines [clock::stepped_deck $root "stepped run $name" $codes $timing $name.txt \
+            [string trim "$options [dict get $settings options]"] [dict get $settings step] $supplies]
+        # ngspice exits with an error once a stopped run reaches wrdata, so its log decides
+        if {[catch {clock::run_deck $folder $name $lines} text]} {
+            set failure $text
+            set channel [open [file join $folder $name.log]]
+            set text [read $channel]
+            close $channel
+            if {![regexp -nocase {timestep too small} $text]} {
+                error $failure
             }
-            if {[regexp -nocase {timestep too small} $line]} {
-                set stopped 1
+        }
+        # a stopped run's later errors follow from the stop
+        set stopped [regexp -nocase {timestep too small} $text]
+        if {!$stopped} {
+            foreach line [split $text "\n"] {
+                if {[regexp -nocase {^\s*(error\M|fatal)} $line]} {
+                    error "ngspice in $name: [string trim $line]; see [file join $folder $name.log]"
+                }
+            }
+            set table [clock::read_table [file join $folder $name.txt]]
+            if {[lindex [dict get $table time] end] >= $end * 0.9999} {
+                break
             }
         }
-        set table [clock::read_table [file join $folder $name.txt]]
-        if {!$stopped && [lindex [dict get $table time] end] >= $end * 0.9999} {
-            break
+        if {$settings eq [lindex $attempts end]} {
+            error "$name: the run stopped with every integration; see [file join $folder $name.log]"
         }
-        if {$attempt eq "repeat"} {
-            error "$name: the repeated run stopped too; see [file join $folder $name.log]"
-        }
-        puts "note: retry $name: stopped, repeated with reltol=2.5e-4"
-        file rename -force [file join $folder $name.log] [file join $folder $name.stopped.log]
-        set options [string trim "$options reltol=2.5e-4"]
+        set next [lindex $attempts [expr {[lsearch -exact $attempts $settings] + 1}]]
+        puts "note: retry $name: stopped with [dict get $settings options] and [dict get $settings step] steps,\
+            repeated with [dict get $next options] and [dict get $next step] steps"
+        file rename -force [file join $folder $name.log] [file join $folder $name.stopped_[dict get $settings step].log]
     }
     if {[catch {clock::sweep_part $table 0 [llength $codes] $timing} frequencies]} {
         error "$name: $frequencies"

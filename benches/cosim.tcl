@@ -15,8 +15,9 @@ set release 6.5e-6
 set start 7.0e-6
 set settle 3.0e-6
 set tail 0.3e-6
-# the search takes six windows with their waits and handshakes, about 42.5 us each
-set run_end 270e-6
+# the search takes six windows with their waits and handshakes, about 42.5 us each, and the
+# run ends the tail after done rises, or at the limit if it never does
+set run_limit 270e-6
 
 cd $folder
 
@@ -58,18 +59,40 @@ for {set bit 0} {$bit < 6} {incr bit} {
 }
 lappend lines "rdone done_source done 1k" "xwire_done done 0 cparasitic c=10f"
 set vectors {v(xdut.outp) v(xdut.outn) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done)}
-lappend lines ".control" "save xdut.outp xdut.outn trim5 trim4 trim3 trim2 trim1 trim0 done" \
-    "tran 2n $run_end" "set wr_singlescale" "set wr_vecnames" "wrdata cosim.txt $vectors" "rusage time" ".endc" ".end"
-set channel [open cosim.sp w]
-puts $channel [join $lines "\n"]
-close $channel
+set head $lines
 
-if {[catch {exec -ignorestderr ngspice -b cosim.sp > cosim.log 2>@1} message] && [lindex $::errorCode 0] ne "NONE"} {
-    error "ngspice failed: $message; see cosim.log"
+# a run that stops with a time step too small is repeated with the next attempt of
+# clock::ring_integration, and the bench fails if the last one stops too
+set attempts [clock::ring_integration]
+foreach settings $attempts {
+    set lines [concat $head [list ".control" "option [dict get $settings options]" \
+        "save xdut.outp xdut.outn trim5 trim4 trim3 trim2 trim1 trim0 done" \
+        "stop when v(done) > $half" "tran [dict get $settings step] $run_limit" "delete all" \
+        "let run_target = time\[length(time)-1\] + $tail" "stop when time > \$&run_target" "resume" "delete all" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata cosim.txt $vectors" "rusage time" ".endc" ".end"]]
+    set channel [open cosim.sp w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    set failed [expr {[catch {exec -ignorestderr ngspice -b cosim.sp > cosim.log 2>@1} message]
+        && [lindex $::errorCode 0] ne "NONE"}]
+    set channel [open cosim.log]
+    set text [read $channel]
+    close $channel
+    # ngspice exits with an error once a stopped run reaches wrdata, so the log decides
+    if {![regexp -nocase {timestep too small} $text]} {
+        if {$failed} {
+            error "ngspice failed: $message; see cosim.log"
+        }
+        break
+    }
+    if {$settings eq [lindex $attempts end]} {
+        error "the run stopped with a time step too small with every integration; see cosim.log"
+    }
+    set next [lindex $attempts [expr {[lsearch -exact $attempts $settings] + 1}]]
+    puts "note: the run stopped with [dict get $settings options] and [dict get $settings step] steps,\
+        repeated with [dict get $next options] and [dict get $next step] steps"
+    file rename -force cosim.log cosim.stopped_[dict get $settings step].log
 }
-set channel [open cosim.log]
-set text [read $channel]
-close $channel
 # the logic cannot step back when ngspice rejects a time point, so it may run ahead of the
 # circuit for a moment; up to 5 ns, a hundredth of a reference period, is noted
 set reversals 0
@@ -97,11 +120,8 @@ set finish [lindex [clock::crossings $times [dict get $table v_done] $half rise]
 if {$finish eq ""} {
     error "the search gave no done before [lindex $times end] s"
 }
-if {[lindex $times end] < 0.999 * $run_end} {
-    error "the run stopped at [lindex $times end] s; see cosim.log"
-}
-if {$finish > $run_end - $tail} {
-    error "done came at $finish s, too late for the trim to settle before the end of the run"
+if {[lindex $times end] < $finish + 0.999 * $tail} {
+    error "the run stopped at [lindex $times end] s, before the tail after done; see cosim.log"
 }
 
 # each trial code from the start or its change to the next change or done

@@ -16,19 +16,19 @@ Periods from the ring's differential output
    The frequency is read on v(xdut.outp) - v(xdut.outn), the buffer output of the ring, whose zero crossings are slow and smooth, and the duty cycle on clk at half of vdd_core. With the 2 ns largest step, single periods of clk scatter by 0.045 % (standard deviation) at code 0 and tt against 0.018 % on the ring output, and by 0.0035 % for both at code 32. The supply change at tt fell from 0.016 % to 0.0032 % with this reading, from the same runs, because the clk reading's own scatter was larger than the change.
 
 CPU of a frequency run
-   Every simulation uses KLU, which gave the same figures on the clock bench at tt and on the three loop benches (phase margins within 0.001 degree). The largest step stays at 2 ns. With 5 ns, three of the six supply runs at tt stopped with a time step too small at vdd (at 4.8 us, 5.3 us and 11.7 us), and with 10 ns the clock deck at tt stopped at its release, so the 2.6 times shorter analysis of the 5 ns step cannot be had until that failure is understood (doc/failures.rst). The CPU of every bench is in README.md.
+   Every simulation uses KLU, which gave the same figures on the clock bench at tt and on the three loop benches (phase margins within 0.001 degree). The benches that time clk or the rail keep gear's integration with a largest step of 2 ns: with gear's 5 ns, three of the six supply runs at tt stopped with a time step too small at vdd (at 4.8 us, 5.3 us and 11.7 us), and with 10 ns the clock deck at tt stopped at its release (doc/failures.rst). The benches that read only the ring's frequency (trimsweep, trim, model, supply, cosim) take trapezoidal steps of up to 4 ns, which read code 32 closer to gear's 1 ns run than gear's 2 ns does, in 1.8 to 1.9 times fewer Newton iterations, with 1 nF at the vdd pin and a repeat at 3 ns and then at gear's 2 ns for a run that stops (doc/verification.rst, Integration of the frequency runs). The CPU of every bench is in README.md.
 
-Trim sweep slot of 3.3 us
-   The plan steps the code every 2 us. The replica loop was still moving about 2 us after a tap change at the slow corner, so each slot waits 1.5 us, and the count window of 1.8 us must hold two rising edges at the slow corner's lowest codes (1.3 MHz), so each slot is 3.3 us.
+Trim sweep slot of 4.5 us
+   The plan steps the code every 2 us. On the extracted core a code change kicks the frequency by up to 4.4 % in its first period at slow, and the kick falls to 0.06 % at 2.0 us and 0.012 % at 2.6 us (codes 30 to 33), so each slot waits 2.7 us, and the count window of 1.8 us must hold two rising edges at the slow corner's lowest codes (1.3 MHz), so each slot is 4.5 us.
 
-Trim sweep in four runs
-   One transient of all 64 codes took 1639 s to 1966 s at slow, over the 10 minutes allowed for one run. The sweep is a command bench that runs codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63 as four transients, each with its own power-up and its first code held through it, two at a time where the machine has four cores or more and one at a time below that, since signoff already runs two benches at once on two cores. The ring's frequency still moves by about 0.02 % in the first slot after the release at fast, which showed as steps 0.02 % too large into codes 16, 32 and 48 and too small out of them. Every run but the first therefore starts one code early and drops that slot, so that each code from 16 on is counted after a code change, as in the single transient. The power-ups and the repeated codes add 14 % to the simulated time.
+Trim sweep in two runs
+   One transient of all 64 codes took 1639 s to 1966 s at slow with gear's 2 ns steps, over the 10 minutes allowed for one run. The sweep is a command bench that runs codes 0 to 31 and 31 to 63 as two transients, each with its own power-up and its first code held through it, one after the other. Until this version it ran four transients of 16 codes, two at a time on four cores or more; with trapezoidal steps a run of 32 codes takes about as long as one of 16 did, and the two power-ups and the repeated code add 4 % to the simulated time instead of 11 %. The ring's frequency still moves by about 0.02 % in the first slot after the release at fast, which showed as steps 0.02 % too large into the first code of a run and too small out of it. The second run therefore starts one code early and drops that slot, so that each code from 32 on is counted after a code change, as in the single transient.
 
 Model runs with the codes in turn
    The model bench compares the model with the whole circuit at codes 2, 32 and 61 and at -40 C, 27 C and 125 C. It ran each of the nine points from its own power-up, about 500 s of CPU a corner, and stood outside the sign-off run for that. It now runs one transient a temperature in which the code steps from 2 to 32 to 61 in slots of 5 us, as the trim sweep steps its codes, and reads each code over the last 1.8 us of its slot. A jump of 30 codes settles within 0.02 % in 3 us at slow, so the slot is 0.5 us longer than the sweep's. The three runs took 77 s to 106 s of analysis each (``signoff sim`` at each corner, one core each), and the bench is part of the sign-off run.
 
 Tester reference without breakpoints
-   The cosimulation drives the trim search with a 2 MHz tester reference through 1 kohm. A pulse source puts a breakpoint at each of its four corners in every period, and at each breakpoint ngspice restarts the integration of the whole circuit with short steps, so the 270 us run took 2018 s of analysis. The reference is now tanh of a sine with the same 5 ns edges, which sets no breakpoint, and the run takes 1493 s with the same codes tried and the same landed code. That brings the cosimulation into the sign-off run on two cores, although the run stays over the 12 minutes allowed for one run.
+   The cosimulation drives the trim search with a 2 MHz tester reference through 1 kohm. A pulse source puts a breakpoint at each of its four corners in every period, and at each breakpoint ngspice restarts the integration of the whole circuit with short steps, so the 270 us run took 2018 s of analysis. The reference is now tanh of a sine with the same 5 ns edges, which sets no breakpoint, and the run takes 1493 s with the same codes tried and the same landed code. That brought the cosimulation into the sign-off run on two cores. The run now ends 0.3 us after done rises instead of at a fixed 270 us, and takes trapezoidal steps of up to 4 ns like the other frequency runs.
 
 Trim search from code 32
    The trim bench used to run codes 0, 32 and 63 and interpolate. It now runs code 32 alone and takes the first code from the string's proxy steps (0.844 % below code 32 and 0.736 % above), and the search through the neighbours then finds the code as before.

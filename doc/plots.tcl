@@ -89,7 +89,7 @@ proc plot::trim_corner {folder} {
     dict create code $code trimmed $trimmed untrimmed $untrimmed
 }
 
-# frequency at every code from the four parts of one corner's trim sweep
+# frequency at every code from the parts of one corner's trim sweep
 proc plot::sweep_corner {folder} {
     set timing [clock::sweep_timing]
     dict with timing {}

@@ -104,6 +104,39 @@ test stepped-deck-known {a stepped deck ends after its last slot and sets its ow
     array set env [array get saved]
 } -result {6 {tran 2n 2.15e-5} {option temp=-40} {vbit5 bit5 0 pwl(0 0.0 1.15e-05 0.0 1.152e-05 1.08)}}
 
+test stepped-deck-supplies {a stepped deck with supply levels ramps vdd between them at the slot boundaries} -setup {
+    array set saved [array get env]
+    set env(SIGNOFF_HEADER) header.spice
+    set env(SIGNOFF_NETLIST) cells.spice
+    set env(SIGNOFF_VDD) 3.3
+    set env(SIGNOFF_VDD_CORE) 1.2
+} -body {
+    set lines [clock::stepped_deck [file join $here ..] "supply levels" {0 0 63} \
+        [dict create start 6.5e-6 slot 5.5e-6 settle 3.7e-6] supply.txt method=trap 4n {3.0 3.6 3.6}]
+    list [lsearch -all -inline $lines "vsupply *"] [lsearch -inline $lines "tran *"]
+} -cleanup {
+    array unset env
+    array set env [array get saved]
+} -result {{{vsupply supply 0 pwl(0 0 1e-6 3.0 1.2e-05 3.0 1.3e-05 3.6)}} {tran 4n 2.3e-5}}
+
+test stepped-deck-supply-count {supply levels that do not match the codes one to one must fail} -setup {
+    array set saved [array get env]
+    set env(SIGNOFF_HEADER) header.spice
+    set env(SIGNOFF_NETLIST) cells.spice
+    set env(SIGNOFF_VDD) 3.3
+    set env(SIGNOFF_VDD_CORE) 1.2
+} -body {
+    clock::stepped_deck [file join $here ..] "supply levels" {0 63} \
+        [dict create start 6.5e-6 slot 5.5e-6 settle 3.7e-6] supply.txt {} 4n {3.0 3.3 3.6}
+} -cleanup {
+    array unset env
+    array set env [array get saved]
+} -returnCodes error -result {3 supply levels for 2 codes}
+
+test supply-wave-down {a falling supply level ramps down, and a level held twice adds no corner} -body {
+    clock::supply_wave {3.6 3.6 3.0} 6.5e-6 5.5e-6 1e-6
+} -result {pwl(0 0 1e-6 3.6 1.75e-05 3.6 1.85e-05 3.0)}
+
 test figures-known {figures and notes of a bench's output} -body {
     set figures [plot::figures [file join $cases trim_figures.log]]
     list [dict get $figures code] [dict get $figures freq_27c_mhz] [dict size $figures]
