@@ -202,7 +202,7 @@ A core count read under signoff
    The trim sweep chose two runs at a time from `nproc`, which honours OMP_NUM_THREADS, and signoff sets that to 1 in every job's environment. In the first 8-core run of commit 9d9cf1f every part therefore ran alone, and that run was stopped after about 11 minutes. The bench now asks nproc with OMP_NUM_THREADS and OMP_THREAD_LIMIT removed, which gives the cores of the process's affinity (2 under `taskset -c 0,1`, 8 on the whole machine).
 
 Trapezoidal steps that stop at vdd
-   The frequency runs now take trapezoidal steps of up to 4 ns (doc/verification.rst, Integration of the frequency runs). Without further change, the first run of the trim sweep at tt (codes 0 to 31) stopped with a time step too small at 105.6 us, 95 ns after the code changed from 21 to 22, with the trouble at node vdd; codes 20 to 24 from their own power-up at tt ran through, so the stop belongs to the path of time points and not to one code change. With 5 ns steps the run of code 32 at slow stopped at the release (4.63 us, also at vdd), and with 4 ns steps and reltol=1e-3 a run of codes 0 to 5 at fast stopped at 23.96 us, again at vdd, every time it was run. vdd is fed through 1 ohm and holds only the pin's own capacitance, so the source has a time constant of picoseconds, far below the step; the trapezoidal rule does not damp such a mode but flips its sign from one point to the next. With 1 nF or 4 nF of cap_cmim at vdd the same run at fast ran through to its end (33.5 us). The frequency runs now carry 1 nF at the vdd pin, the chip's decoupling behind the 1 ohm source (clock::supply_decap), which left the frequency of code 32 over periods 5 to 7 unchanged in its sixth digit (2.05182 MHz at tt, 1.69233 MHz at slow) and the Newton iterations within 3 %. A run that still stops is repeated with trapezoidal steps of 3 ns, then with gear's 2 ns and reltol=2.5e-4.
+   The frequency runs now take trapezoidal steps of up to 4 ns (doc/verification.rst, Integration of the frequency runs). Without further change, the first run of the trim sweep at tt (codes 0 to 31) stopped with a time step too small at 105.6 us, 95 ns after the code changed from 21 to 22, with the trouble at node vdd; codes 20 to 24 from their own power-up at tt ran through, so the stop belongs to the path of time points and not to one code change. With 5 ns steps the run of code 32 at slow stopped at the release (4.63 us, also at vdd), and with 4 ns steps and reltol=1e-3 a run of codes 0 to 5 at fast stopped at 23.96 us, again at vdd, every time it was run. vdd is fed through 1 ohm and holds only the pin's own capacitance, so the source has a time constant of picoseconds, far below the step; the trapezoidal rule does not damp such a mode but flips its sign from one point to the next. With 1 nF or 4 nF of cap_cmim at vdd the same run at fast ran through to its end (33.5 us). The frequency runs now carry 1 nF at the vdd pin, the chip's decoupling behind the 1 ohm source (clock::supply_decap), which left the frequency of code 32 over periods 5 to 7 unchanged in its sixth digit (2.05182 MHz at tt, 1.69233 MHz at slow) and the Newton iterations within 3 %. With the capacitor and reltol=1e-3 the second trim sweep run at tt still stopped at 78.8 us, 0.3 us after the code changed from 46 to 47, again at vdd and after warnings of a singular matrix at an internal node of the branch resistor of bit 5's level shifter, and it stopped there every time it was run. The same run went through with pivrel=1e-2, stopped at 76.6 us with rshunt=1e12, and stopped at 78.8 us with itl4=40; without the capacitor, pivrel=1e-2 did not keep the run at fast above from stopping (22.99 us). The trapezoidal attempts therefore take pivrel=1e-2 as well, and a run that still stops is repeated with trapezoidal steps of 3 ns, then with gear's 2 ns and reltol=2.5e-4.
 
 Runs that end once their periods are read
    The trim bench's runs over temperature were given a span of 8.5 periods at 0.95 of the frequency expected from the runs at 27 C, in place of 5.4 us, to save about a tenth of each run. At slow, -40 C, the trimmed code's first rising edge came 0.90 us after the release and its first periods ran 13 %, 4 % and 1.3 % long, so the run held only 7 rising edges after the release instead of 8, and the bench failed. The saving left with a safe span (about 0.4 us of 10 us a run) did not pay for the change, and every run keeps 5.4 us.
@@ -211,4 +211,4 @@ Trapezoidal steps with damping
    ngspice's xmu option blends the trapezoidal rule with backward Euler and damps the mode at vdd without a capacitor. With xmu=0.45 and 0.49 the frequency of code 32 at tt came out 0.16 % and 0.03 % above gear's 1 ns run, against 0.002 % for the plain trapezoidal rule, so xmu stays at 0.5.
 
 A looser tolerance with trapezoidal steps
-   reltol=1e-3 in place of 5e-4 took 10 % to 12 % fewer Newton iterations with trapezoidal steps of 4 ns (code 32, tt and slow), with the frequency within 0.03 % of gear's 1 ns run, but the run at fast above stopped with it before vdd carried its capacitor. Every run keeps reltol=5e-4.
+   reltol=1e-3 in place of 5e-4 took 10 % to 12 % fewer Newton iterations with trapezoidal steps of 4 ns (code 32, tt and slow), with the frequency within 0.03 % of gear's 1 ns run, but it was the run at fast above that stopped at 23.96 us before vdd carried its capacitor. With the capacitor it ran through, so the first attempt of every frequency run takes reltol=1e-3, and the repeat at 3 ns the deck's 5e-4.

@@ -20,16 +20,16 @@ Benches
      - As clock, run 12 us past the release. No row; it prints periods 15 to 17 beside periods 5 to 7, and stands in records/records.toml (``make records``).
      - freq_15_17_mhz, drift_15_17_pct
    * - trim
-     - Tcl command bench. Code 32 at 3.3 V and 27 C and the string's steps give a first code, and neighbours are run until the code is the last one at or below 2.008 MHz. Then the trimmed code runs at -40, -7, 27, 60, 93 and 125 C and code 32 at -40, 27 and 125 C at the corner's supply, all in one ngspice session (the trimmed code alone in a mismatch sample, since only temp_error_mismatch reads the samples). Code 32 drifts almost linearly, and in the run of commit 74ff015 its worst error from six temperatures was at -40 C at every corner, the same figure as from the three, each run ending 5.4 us after its release (7.0 us below code 16), periods 5 to 7. A run that stops with a time step too small is repeated once with reltol=2.5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
+     - Tcl command bench. Code 32 at 3.3 V and 27 C and the string's steps give a first code, and neighbours are run until the code is the last one at or below 2.008 MHz. Then the trimmed code runs at -40, -7, 27, 60, 93 and 125 C and code 32 at -40, 27 and 125 C at the corner's supply, all in one ngspice session (the trimmed code alone in a mismatch sample, since only temp_error_mismatch reads the samples). Code 32 drifts almost linearly, and in the run of commit 74ff015 its worst error from six temperatures was at -40 C at every corner, the same figure as from the three, each run ending 5.4 us after its release (7.0 us below code 16), periods 5 to 7. Every run takes trapezoidal steps of up to 4 ns; a run that stops with a time step too small is repeated once with gear's 2 ns steps and reltol=2.5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
      - freq_mhz, code, temp_error_pct, untrimmed_error_pct
    * - trimsweep
-     - Tcl command bench. Four transients of codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63, each from its own power-up, 4.5 us a code, counted from 2.7 us after each code change, two at a time on four cores or more and one at a time below that. Every run after the first starts one code early and drops that slot. Every window must hold two or more rising and two or more falling edges.
+     - Tcl command bench. Two stepped transients, codes 0 to 31 and 31 to 63, each from its own power-up, one after the other, 4.5 us a code, counted from 2.7 us after each code change. The second run starts one code early and drops that slot. Every window must hold two or more rising and two or more falling edges. Trapezoidal steps of up to 4 ns (below, Integration of the frequency runs).
      - down_pct, up_pct, step_min_pct, step_max_pct
    * - cosim
-     - Tcl command bench, slow corner only. rtl/trim_search.sv, compiled by Icarus with a 64-period window, runs in d_cosim beside the whole circuit in one 270 us transient. The tester's 2 MHz reference (tanh of a sine, so that its edges set no breakpoints), reset and start come through 1 kohm with 5 ns edges, clk reaches the logic through an adc_bridge at half of vdd_core, and the trim outputs drive the pins through dac_bridges with 5 ns edges and 1 kohm.
+     - Tcl command bench, slow corner only. rtl/trim_search.sv, compiled by Icarus with a 64-period window, runs in d_cosim beside the whole circuit in one transient that ends 0.3 us after done rises (about 262 us), with trapezoidal steps of up to 4 ns. The tester's 2 MHz reference (tanh of a sine, so that its edges set no breakpoints), reset and start come through 1 kohm with 5 ns edges, clk reaches the logic through an adc_bridge at half of vdd_core, and the trim outputs drive the pins through dac_bridges with 5 ns edges and 1 kohm.
      - code_error_steps, landed_code, best_code, step_pct, freq_codeN_mhz at each code visited, search_us
    * - supply
-     - Full circuit at codes 0 and 63, vdd at 3.0, 3.3 and 3.6 V, six runs in one session, each ending 7.0 us after por falls at code 0 and 5.4 us at code 63, periods 5 to 7.
+     - Tcl command bench. Full circuit in one stepped transient: code 0 at 3.0, 3.3 and 3.6 V, then code 63 at 3.6, 3.3 and 3.0 V, each level reached by a 1 us ramp of vdd through 1 ohm, 5.5 us a slot after 6.5 us of power-up, counted from 3.7 us after each change, trapezoidal steps of up to 4 ns.
      - change_pct (worst of the two codes)
    * - startup
      - Full circuit, vdd from 0 V to the corner's supply in 10 us. The run ends 6 us after por falls, ten periods at the slow corner.
@@ -47,7 +47,7 @@ Benches
      - tools/layout_rules.py on build/layout/bias_core.gds (signoff/bias_core.toml, no corners).
      - lu_b_violations and the wide-metal spacing counts
    * - model
-     - Tcl command bench. The block sweeps below, the fit, the model in Icarus, then the whole circuit at -40, 27 and 125 C at the corner's supply, one transient a temperature in which the code steps from 2 to 32 to 61 through 1 kohm with 20 ns edges, 5 us a code from 6.5 us, each counted over the last 1.8 us of its slot. A run that stops with a time step too small is repeated once with reltol=2.5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
+     - Tcl command bench. The block sweeps below, the fit, the model in Icarus, then the whole circuit at -40, 27 and 125 C at the corner's supply, one transient a temperature in which the code steps from 2 to 32 to 61 through 1 kohm with 20 ns edges, 5 us a code from 6.5 us, each counted over the last 1.8 us of its slot. Every run takes trapezoidal steps of up to 4 ns; a run that stops with a time step too small is repeated with 3 ns, then with gear's 2 ns steps and reltol=2.5e-4, with a note in the bench's output each time, and the bench fails if the last stops too.
      - error_pct, slope_code2_ppm_per_k, slope_code32_ppm_per_k, slope_code61_ppm_per_k, each frequency of both, and the records of model_fit
    * - model_fit
      - The model bench without the whole circuit.
@@ -131,7 +131,475 @@ Before vcs carried 13.5 pF, periods 3 to 5 were read, against periods 15 to 17 (
      - 2.52391
      - -0.0149
 
-A single period read on the ring's output scatters by 0.0035 % at code 32 and 0.018 % at code 0 (tt, 2 ns step, schematic), against 0.0035 % and 0.045 % on clk. A 5 ns step stops with a time step too small in some runs (doc/failures.rst), so every bench keeps 2 ns.
+A single period read on the ring's output scatters by 0.0035 % at code 32 and 0.018 % at code 0 (tt, 2 ns step, schematic), against 0.0035 % and 0.045 % on clk. With gear's integration a 5 ns step stops with a time step too small in some runs (doc/failures.rst), so the benches that time clk keep gear's 2 ns, and those that read only the ring's frequency take trapezoidal steps of up to 4 ns (below).
+
+Integration of the frequency runs
+---------------------------------
+
+The benches that read only the ring's frequency (trimsweep, trim, model, supply and cosim) take trapezoidal steps of up to 4 ns with the default relative tolerance and a pivot threshold of 1e-2 (``option method=trap reltol=1e-3 pivrel=1e-2``, ``tran 4n``); those that time clk or the rail (clock, clock_long, line, startup, reg_start) keep gear's 2 ns and the deck's reltol=5e-4. Code 32 from power-up, periods 5 to 7 after the release, 14 us runs of the deck that clock::deck_head writes, with reltol=5e-4 and no vdd capacitor unless the row says otherwise (decks written outside the repository with benches/clocklib.tcl, ngspice 45, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration
+     - tt (MHz)
+     - slow (MHz)
+     - fast (MHz)
+     - Newton iterations, tt / slow / fast
+   * - gear, 1 ns (reference)
+     - 2.05184
+     - 1.69266
+     - 2.52027
+     - 40820 / 37127 / 41595
+   * - gear, 2 ns (the earlier method)
+     - 2.05117 (-0.033 %)
+     - 1.69212 (-0.032 %)
+     - 2.51956 (-0.028 %)
+     - 27363 / 24490 / 29221
+   * - gear, 3 ns
+     - not run
+     - 1.69192 (-0.044 %)
+     - not run
+     - - / 20662 / -
+   * - trapezoidal, 2 ns
+     - 2.05151 (-0.016 %)
+     - not run
+     - not run
+     - 22989 / - / -
+   * - trapezoidal, 3 ns
+     - not run
+     - 1.69240 (-0.015 %)
+     - not run
+     - - / 16391 / -
+   * - trapezoidal, 4 ns
+     - 2.05182 (-0.001 %)
+     - 1.69233 (-0.019 %)
+     - 2.51989 (-0.015 %)
+     - 14930 / 13911 / 15360
+   * - trapezoidal, 5 ns
+     - 2.05149 (-0.017 %)
+     - stopped at the release
+     - 2.51950 (-0.031 %)
+     - 14126 / - / 14405
+   * - trapezoidal, 4 ns, reltol=1e-3
+     - 2.05165 (-0.009 %)
+     - 1.69218 (-0.028 %)
+     - not run
+     - 13412 / 12294 / -
+   * - trapezoidal, 4 ns, reltol=1e-3, 1 nF at vdd
+     - 2.05166 (-0.009 %)
+     - 1.69217 (-0.029 %)
+     - 2.51981 (-0.018 %)
+     - 13461 / 12051 / 13605
+   * - trapezoidal, 4 ns, reltol=1e-3, pivrel=1e-2, 1 nF at vdd (the benches' first attempt)
+     - 2.05167 (-0.008 %)
+     - 1.69217 (-0.029 %)
+     - 2.51979 (-0.019 %)
+     - 13614 / 12042 / 13504
+
+Trapezoidal steps of 4 ns read the frequency closer to the reference than gear's 2 ns at every corner, in 1.8 to 1.9 times fewer iterations, and about 10 % fewer again with the default relative tolerance, which leaves them within 0.03 % of the reference. The duty cycle on clk is another matter: clk's edges last a few nanoseconds and fall between trapezoidal points, and with 4 ns the duty of the same runs came out 49.817 %, 49.592 % and 49.903 % against 49.871 %, 49.771 % and 50.001 % with gear's 2 ns (49.866 % and 49.757 % with 1 ns at tt and slow), so the benches that time clk keep gear.
+
+A trapezoidal run stops now and then with a time step too small at vdd, which the 1 ohm source and the pin's own capacitance make a mode of picoseconds that the trapezoidal rule does not damp (doc/failures.rst, Trapezoidal steps that stop at vdd). The frequency runs therefore carry 1 nF of cap_cmim at vdd, the chip's decoupling behind the 1 ohm source, and take a pivot threshold of 1e-2, which took one run through a stop that the capacitor alone did not prevent. A run that still stops is repeated with trapezoidal steps of 3 ns and reltol=5e-4, then with gear's 2 ns and reltol=2.5e-4 (clock::ring_integration; the trim bench's short runs go straight to the last), each repeat noted in the bench's output; the bench fails if the last stops too.
+
+Methods compared with the earlier sign-off
+------------------------------------------
+
+Every bench whose method changed to fit the sign-off into two cores was run once with the earlier method and once with this one, at tt and at slow, on the same netlist: the benches of commit 5d3ef0c in a work tree of that commit with this tree's build folder (the same extracted core and the same models), ``signoff sim signoff/bunsen_clock.toml BENCH --corner tt`` and ``--corner slow`` with ``--samples 0`` and a run folder of its own, one ngspice thread a run. A method was taken where every figure stays within 0.05 % of the earlier one for a frequency, 0.02 points for a step, a range or an error in per cent, and 0.1 point for a duty cycle, or where the comparison shows the earlier method to be the less accurate one. No bench that reads a duty cycle changed. These comparison runs were made before the trapezoidal attempts took a pivot threshold of 1e-2, which moved the frequency of code 32 by at most 0.001 % at tt, slow and fast (above). The tables give every figure that the benches print, in the units of their names; a difference is in per cent of the earlier figure for a frequency and in points otherwise (ppm/K for a slope).
+
+trimsweep
+   Trapezoidal steps of up to 4 ns with the default relative tolerance and 1 nF at vdd, and two runs of 32 codes one after the other in place of four of 16, two at a time.
+
+.. list-table:: trimsweep
+   :header-rows: 1
+
+   * - Figure
+     - tt, earlier
+     - tt, now
+     - tt, difference
+     - slow, earlier
+     - slow, now
+     - slow, difference
+   * - down_pct
+     - 22.7039
+     - 22.7161
+     - +0.0122
+     - 23.8849
+     - 23.8878
+     - +0.0029
+   * - up_pct
+     - 25.1246
+     - 25.1238
+     - -0.0008
+     - 26.6815
+     - 26.6791
+     - -0.0024
+   * - step_min_pct
+     - 0.7159
+     - 0.7150
+     - -0.0009
+     - 0.7474
+     - 0.7462
+     - -0.0012
+   * - step_max_pct
+     - 0.8239
+     - 0.8292
+     - +0.0053
+     - 0.8759
+     - 0.8811
+     - +0.0052
+   * - freq_code0_mhz
+     - 1.58555
+     - 1.58557
+     - +0.0013 %
+     - 1.28829
+     - 1.28834
+     - +0.0039 %
+   * - freq_code32_mhz
+     - 2.05127
+     - 2.05162
+     - +0.0171 %
+     - 1.69256
+     - 1.69268
+     - +0.0071 %
+   * - freq_code63_mhz
+     - 2.56664
+     - 2.56706
+     - +0.0164 %
+     - 2.14416
+     - 2.14428
+     - +0.0056 %
+
+Every figure is within the bounds: the frequencies move by +0.001 % to +0.017 %, the ranges by at most 0.0122 points (down_pct at tt) and the steps by at most 0.0053 points. At tt the second run stopped once with a time step too small at 78.8 us (at vdd, 0.3 us after the code changed from 46 to 47) and was repeated with trapezoidal steps of 3 ns, so its figures come from that repeat. The method is taken.
+
+trim
+   Trapezoidal steps of up to 4 ns with the default relative tolerance and 1 nF at vdd; the search, the runs and their spans are unchanged.
+
+.. list-table:: trim
+   :header-rows: 1
+
+   * - Figure
+     - tt, earlier
+     - tt, now
+     - tt, difference
+     - slow, earlier
+     - slow, now
+     - slow, difference
+   * - freq_m40c_mhz
+     - 1.99064
+     - 1.99081
+     - +0.0085 %
+     - 1.99939
+     - 1.99953
+     - +0.0070 %
+   * - freq_m7c_mhz
+     - 1.99541
+     - 1.99573
+     - +0.0160 %
+     - 1.99904
+     - 1.99948
+     - +0.0220 %
+   * - freq_27c_mhz
+     - 2.00156
+     - 2.00190
+     - +0.0170 %
+     - 1.99961
+     - 1.99998
+     - +0.0185 %
+   * - freq_60c_mhz
+     - 2.00735
+     - 2.00765
+     - +0.0149 %
+     - 1.99969
+     - 2.00028
+     - +0.0295 %
+   * - freq_93c_mhz
+     - 2.01108
+     - 2.01132
+     - +0.0119 %
+     - 1.99769
+     - 1.99819
+     - +0.0250 %
+   * - freq_125c_mhz
+     - 2.01052
+     - 2.01064
+     - +0.0060 %
+     - 1.99172
+     - 1.99206
+     - +0.0171 %
+   * - freq_mhz
+     - 2.00156
+     - 2.00190
+     - +0.0170 %
+     - 1.99976
+     - 2.00011
+     - +0.0175 %
+   * - code
+     - 29
+     - 29
+     - +0
+     - 54
+     - 54
+     - +0
+   * - temp_error_pct
+     - 0.5539
+     - 0.5662
+     - +0.0123
+     - 0.4139
+     - 0.3971
+     - -0.0168
+   * - untrimmed_error_pct
+     - 0.4592
+     - 0.4713
+     - +0.0121
+     - 0.5952
+     - 0.5855
+     - -0.0097
+
+Every figure is within the bounds, and the search lands on the same codes (29 at tt, 54 at slow): the frequencies move by +0.006 % to +0.030 %, temp_error_pct by +0.0123 and -0.0168 points, untrimmed_error_pct by +0.0121 and -0.0097 points. The run that sets temp_error_pct at slow (code 54, 125 C, 3.0 V), run alone with gear's 1 ns steps, gave 1.99223 MHz, an error of 0.389 %; gear's 2 ns gave 1.99172 MHz (0.414 %) and this method 1.99207 MHz (0.397 %). The method is taken.
+
+supply
+   One stepped run in place of six power-ups, trapezoidal steps of up to 4 ns and 1 nF at vdd.
+
+.. list-table:: supply
+   :header-rows: 1
+
+   * - Figure
+     - tt, earlier
+     - tt, now
+     - tt, difference
+     - slow, earlier
+     - slow, now
+     - slow, difference
+   * - freq_code0_3p0v_mhz
+     - 1.58541
+     - 1.58539
+     - -0.0013 %
+     - 1.28825
+     - 1.28836
+     - +0.0085 %
+   * - freq_code0_3p3v_mhz
+     - 1.58543
+     - 1.58533
+     - -0.0063 %
+     - 1.28828
+     - 1.28824
+     - -0.0031 %
+   * - freq_code0_3p6v_mhz
+     - 1.58545
+     - 1.58540
+     - -0.0032 %
+     - 1.28830
+     - 1.28819
+     - -0.0085 %
+   * - change_code0_pct
+     - 0.0029
+     - 0.0041
+     - +0.0012
+     - 0.0039
+     - 0.0135
+     - +0.0096
+   * - freq_code63_3p0v_mhz
+     - 2.56570
+     - 2.56634
+     - +0.0249 %
+     - 2.14197
+     - 2.14425
+     - +0.1064 %
+   * - freq_code63_3p3v_mhz
+     - 2.56590
+     - 2.56624
+     - +0.0133 %
+     - 2.14246
+     - 2.14428
+     - +0.0849 %
+   * - freq_code63_3p6v_mhz
+     - 2.56607
+     - 2.56650
+     - +0.0168 %
+     - 2.14262
+     - 2.14431
+     - +0.0789 %
+   * - change_code63_pct
+     - 0.0143
+     - 0.0100
+     - -0.0043
+     - 0.0303
+     - 0.0029
+     - -0.0274
+   * - change_pct
+     - 0.0143
+     - 0.0100
+     - -0.0043
+     - 0.0303
+     - 0.0135
+     - -0.0168
+
+At tt every figure is within the bounds. At slow the three frequencies of code 63 came out 0.079 % to 0.106 % higher and change_code63_pct 0.0274 points lower, beyond the bounds, because the earlier method read periods 5 to 7 after the release, which at code 63 and slow are still short of the settled frequency. In the earlier run at 3.0 V the periods from the third after the release ran at 2.1067, 2.1310, 2.1397, 2.1426, 2.1437, 2.1441 and 2.1442 MHz, so periods 5 to 7 gave 2.14197 MHz where the ring settles at 2.1442 MHz, within 0.01 % of the stepped run's 2.14425 MHz; the trim sweep's stepped run of the earlier method read code 63 at slow as 2.14416 MHz too. The earlier method was the less accurate one, and the stepped run is taken. change_pct, the figure of the row supply_change, moved by -0.0043 points at tt and -0.0168 points at slow.
+
+model
+   Trapezoidal steps of up to 4 ns with the default relative tolerance and 1 nF at vdd in the three stepped runs a corner; the block sweeps are unchanged, and every figure of the blocks and of the model itself came out identical at both corners.
+
+.. list-table:: model, whole-circuit figures (the block figures and the model's own came out identical)
+   :header-rows: 1
+
+   * - Figure
+     - tt, earlier
+     - tt, now
+     - tt, difference
+     - slow, earlier
+     - slow, now
+     - slow, difference
+   * - full_m40c_code2_mhz
+     - 1.58886
+     - 1.58901
+     - +0.0094 %
+     - 1.31031
+     - 1.31030
+     - -0.0008 %
+   * - full_m40c_code32_mhz
+     - 2.04195
+     - 2.04208
+     - +0.0064 %
+     - 1.69245
+     - 1.69257
+     - +0.0071 %
+   * - full_m40c_code61_mhz
+     - 2.53615
+     - 2.53631
+     - +0.0063 %
+     - 2.11124
+     - 2.11158
+     - +0.0161 %
+   * - full_27c_code2_mhz
+     - 1.61081
+     - 1.61120
+     - +0.0242 %
+     - 1.32817
+     - 1.32807
+     - -0.0075 %
+   * - full_27c_code32_mhz
+     - 2.05124
+     - 2.05178
+     - +0.0263 %
+     - 1.70095
+     - 1.70105
+     - +0.0059 %
+   * - full_27c_code61_mhz
+     - 2.52934
+     - 2.52909
+     - -0.0099 %
+     - 2.10737
+     - 2.10762
+     - +0.0119 %
+   * - full_125c_code2_mhz
+     - 1.64392
+     - 1.64386
+     - -0.0036 %
+     - 1.35734
+     - 1.35723
+     - -0.0081 %
+   * - full_125c_code32_mhz
+     - 2.05677
+     - 2.05698
+     - +0.0102 %
+     - 1.71098
+     - 1.71092
+     - -0.0035 %
+   * - full_125c_code61_mhz
+     - 2.49965
+     - 2.49983
+     - +0.0072 %
+     - 2.09164
+     - 2.09197
+     - +0.0158 %
+   * - error_pct
+     - 0.2277
+     - 0.2241
+     - -0.0036
+     - 0.1956
+     - 0.1877
+     - -0.0079
+   * - slope_code2_ppm_per_k
+     - 207.18
+     - 206.36
+     - -0.82
+     - 214.64
+     - 214.19
+     - -0.45
+   * - slope_code32_ppm_per_k
+     - 43.81
+     - 44.00
+     - +0.19
+     - 66.04
+     - 65.39
+     - -0.65
+   * - slope_code61_ppm_per_k
+     - -87.46
+     - -87.41
+     - +0.05
+     - -56.38
+     - -56.39
+     - -0.01
+
+Every figure is within the bounds: the whole-circuit frequencies move by -0.010 % to +0.026 % at tt and by -0.008 % to +0.016 % at slow, error_pct (the row model_agreement) by -0.0036 and -0.0079 points, and the slopes by at most 0.82 ppm/K, which is 0.014 % of the frequency over the 165 K range. The method is taken.
+
+cosim
+   Trapezoidal steps of up to 4 ns with the default relative tolerance and 1 nF at vdd, and an end 0.3 us after done in place of 270 us.
+
+.. list-table:: cosim
+   :header-rows: 1
+
+   * - Figure
+     - tt, earlier
+     - tt, now
+     - tt, difference
+     - slow, earlier
+     - slow, now
+     - slow, difference
+   * - freq_code32_mhz
+     - 2.05171
+     - 2.05217
+     - +0.0224 %
+     - 1.69284
+     - 1.69249
+     - -0.0207 %
+   * - search_us
+     - 260.557
+     - 260.558
+     - +0.001
+     - 260.557
+     - 260.558
+     - +0.001
+   * - step_pct
+     - 0.8215
+     - 0.8252
+     - +0.0037
+     - 0.7774
+     - 0.7807
+     - +0.0033
+   * - landed_code
+     - 30
+     - 30
+     - +0
+     - 55
+     - 55
+     - +0
+   * - best_code
+     - 29
+     - 29
+     - +0
+     - 54
+     - 54
+     - +0
+   * - code_error_steps
+     - 1
+     - 1
+     - +0
+     - 1
+     - 1
+     - +0
+
+Every figure is within the bounds: the same codes were tried in the same order and the search landed on the same code at both corners (30 at tt, 55 at slow, one step above the best code by the trim rule, 29 and 54), the frequencies at the codes tried move by -0.021 % to +0.022 %, step_pct by +0.0033 and +0.0037 points, and done came 1 ns later (260.558 us). The run ends at about 260.9 us instead of 270 us. The run at slow noted one time reversal of the logic, by 0.04 ns, where the earlier one noted none. In runs that overlapped on a machine loaded with up to 17 runs on 8 cores, the analysis took 1160 s at slow against 2183 s for the earlier method. The method is taken.
 
 Trim rule
 ---------
@@ -145,7 +613,7 @@ The cosim bench runs the trim search as the tester would use it. vdd rises in 1 
 
 The landed code is read on the trim pins after done. The codes that the search tried are read on the pins between its changes, and the bench fails unless they are exactly the path of a successive approximation to the landed code. The frequency at each of those codes is measured on the ring's differential output from 3 us after the change (after start for code 32) to the next change, which spans the count window. The best code by the trim rule is the last code at or below 2.008 MHz. It is found from the two tried codes that bracket 2.008 MHz, with the steps between them taken as equal, so both the frequencies and the step come from the same run. code_error_steps is the distance from the landed code to that code.
 
-d_cosim cannot take the logic back in time when ngspice rejects a time point, and the Icarus shim then reports a time reversal. The bench notes each one up to 5 ns, a hundredth of a reference period, and fails on a larger one. The run has a fixed end, 270 us, about 9 us after done.
+d_cosim cannot take the logic back in time when ngspice rejects a time point, and the Icarus shim then reports a time reversal. The bench notes each one up to 5 ns, a hundredth of a reference period, and fails on a larger one; with a largest step of 4 ns no rejected step reaches that. The run ends 0.3 us after done rises, or at 270 us if done never comes, which fails the bench.
 
 The bench runs at slow alone, on the extracted bias_core with the other blocks as schematics, and is part of the sign-off run since commit 9d9cf1f. The runs below were made with ``signoff sim signoff/bunsen_clock.toml cosim --corner slow``, and from records/records.toml while the bench stood there for its run time. The first is that of an earlier version of the RTL which waited 8 reference periods after each code change, run to 245 us, and the others that of the present RTL. Until commit 9d9cf1f the reference was a pulse source, whose four corners in every period are breakpoints at which ngspice restarts the integration of the whole circuit with short steps. The reference is now 0.54 V (1 + tanh(35 sin(2 pi 2 MHz (t - 52.5 ns)))), which has the same 5 ns edges (10 % to 90 %) and sets no breakpoint. Over the first 40 us at slow, the deck with the pulse and without the logic took 278 s of analysis, and the deck with the logic and the reference held low 153 s.
 
