@@ -596,16 +596,16 @@ xload clk 0 cap_cmim w=11.5u l=11.5u
 }
 
 # integration of the runs that read only the ring's frequency, one attempt after another while
-# a run stops with a time step too small: trapezoidal steps of up to 4 ns with the default
-# relative tolerance read code 32 within 0.03 % of gear's 1 ns steps at tt, slow and fast, where
-# gear's 2 ns steps with reltol=5e-4 read it 0.033 % low, in about twice fewer iterations; a
-# pivot threshold of 1e-2 took a trim sweep run at tt through a stop with a singular matrix
-# and left the frequency of code 32 within 0.001 % at tt, slow and fast; the next attempt
-# takes 3 ns and the deck's reltol=5e-4, which gives another path of time points, and the
-# last gear's 2 ns with reltol=2.5e-4; clk's edges fall between trapezoidal points (duty up
-# to 0.18 point off), so the benches that time clk keep gear's 2 ns (doc/verification.rst)
+# a run stops with a time step too small: trapezoidal steps of up to 4 ns read code 32 within
+# 0.02 % of gear's 1 ns steps at tt, slow and fast, where gear's 2 ns steps read it 0.03 % low,
+# in 1.8 to 1.9 times fewer iterations; with the default relative tolerance a tenth fewer again,
+# but the trim sweep's runs at tt stopped three times in four; a pivot threshold of 1e-2 took
+# one such run through a stop and moved the frequency of code 32 by at most 0.001 %; the next
+# attempt takes 3 ns, which gives another path of time points, and the last gear's 2 ns with
+# reltol=2.5e-4; clk's edges fall between trapezoidal points (duty up to 0.18 point off), so
+# the benches that time clk keep gear's 2 ns (doc/verification.rst)
 proc clock::ring_integration {} {
-    return [list {step 4n options "method=trap reltol=1e-3 pivrel=1e-2"} {step 3n options "method=trap pivrel=1e-2"} \
+    return [list {step 4n options "method=trap pivrel=1e-2"} {step 3n options "method=trap pivrel=1e-2"} \
         {step 2n options "method=gear reltol=2.5e-4"}]
 }
 
