@@ -16,7 +16,8 @@ proc clock::top_level {root} {
 # the chip's decoupling at the vdd pin of the frequency runs, 1 nF behind the 1 ohm source:
 # without it the pin's own capacitance gives the source a time constant of picoseconds, which
 # trapezoidal steps of nanoseconds cannot damp, and some runs stopped with a time step too small
-# at vdd (doc/failures.rst)
+# at vdd (doc/failures.rst); it follows the load in every deck, because a cap_cmim draws its own
+# mismatch number, and before the circuit it gave each seed other draws than the decks without it
 proc clock::supply_decap {} {
     return "xdecap vdd 0 cap_cmim w=816u l=816u"
 }
@@ -31,7 +32,6 @@ proc clock::deck_head {root title} {
         [clock::top_level $root] \
         "vsupply supply 0 pwl(0 0 1u $env(SIGNOFF_VDD))" \
         "rsupply supply vdd 1" \
-        [clock::supply_decap] \
         "vcore core 0 $env(SIGNOFF_VDD_CORE)" \
         "rcore core vdd_core 1"
 }
@@ -575,7 +575,6 @@ proc clock::full_body {} {
 .param supply_level=3.3
 vsupply supply 0 pwl(0 0 1u {supply_level})
 rsupply supply vdd 1
-@decap@
 vcore core 0 {vdd_core}
 rcore core vdd_core 1
 vbit5 bit5 0 0
@@ -592,6 +591,7 @@ rtrim1 bit1 trim1 1k
 rtrim0 bit0 trim0 1k
 xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock
 xload clk 0 cap_cmim w=11.5u l=11.5u
+@decap@
 }]
 }
 
@@ -780,7 +780,7 @@ proc clock::stepped_deck {root title codes timing table {options {}} {step 2n} {
             "rtrim$bit bit$bit trim$bit 1k"
     }
     lappend lines "xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock" \
-        "xload clk 0 cap_cmim w=11.5u l=11.5u" ".control"
+        "xload clk 0 cap_cmim w=11.5u l=11.5u" [clock::supply_decap] ".control"
     if {$options ne ""} {
         lappend lines "option $options"
     }

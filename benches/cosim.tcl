@@ -39,6 +39,7 @@ set lines [clock::deck_head $root "trim search in d_cosim"]
 lappend lines \
     "xdut vdd 0 vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk bunsen_clock" \
     "xload clk 0 cap_cmim w=11.5u l=11.5u" \
+    [clock::supply_decap] \
     [format "breference reference_source 0 v = %g * (1 + tanh(%.4f * sin(6.2831853 * (time - 52.5e-9) / %g)))" \
         [expr {$level / 2.0}] $sharpness $reference_period] \
     "vreset reset_source 0 pwl(0 0 $release 0 [format %.6g [expr {$release + $edge}]] $level)" \

@@ -208,7 +208,10 @@ Runs that end once their periods are read
    The trim bench's runs over temperature were given a span of 8.5 periods at 0.95 of the frequency expected from the runs at 27 C, in place of 5.4 us, to save about a tenth of each run. At slow, -40 C, the trimmed code's first rising edge came 0.90 us after the release and its first periods ran 13 %, 4 % and 1.3 % long, so the run held only 7 rising edges after the release instead of 8, and the bench failed. The saving left with a safe span (about 0.4 us of 10 us a run) did not pay for the change, and every run keeps 5.4 us.
 
 Trapezoidal steps with damping
-   ngspice's xmu option blends the trapezoidal rule with backward Euler and damps the mode at vdd without a capacitor. With xmu=0.45 and 0.49 the frequency of code 32 at tt came out 0.16 % and 0.03 % above gear's 1 ns run, against 0.002 % for the plain trapezoidal rule, so xmu stays at 0.5.
+   ngspice's xmu option blends the trapezoidal rule with backward Euler, which damps stiff modes such as the one at vdd. With xmu=0.45 and 0.49 the frequency of code 32 at tt came out 0.16 % and 0.03 % above gear's 1 ns run, against 0.002 % for the plain trapezoidal rule, so xmu stays at 0.5.
 
 A looser tolerance with trapezoidal steps
-   reltol=1e-3 in place of 5e-4 took 10 % to 12 % fewer Newton iterations with trapezoidal steps of 4 ns (code 32, tt and slow), with the frequency within 0.03 % of gear's 1 ns run, but it was the run at fast above that stopped at 23.96 us before vdd carried its capacitor. With the capacitor it ran through, so the first attempt of every frequency run takes reltol=1e-3, and the repeat at 3 ns the deck's 5e-4.
+   reltol=1e-3 in place of 5e-4 took 10 % to 12 % fewer Newton iterations with trapezoidal steps of 4 ns (code 32, tt and slow), with the frequency within 0.03 % of gear's 1 ns run, but it was the run at fast above that stopped at 23.96 us before vdd carried its capacitor. With the capacitor the first attempt took reltol=1e-3 for a while, and the trim sweep's two runs at tt then stopped three times in four runs: the second run at 78.8 us without the pivot threshold, and with pivrel=1e-2 the first at 99.99 us and the second at 107.5 us, each at vdd and in the middle of a slot; the two repeats with 3 ns that ran to their end went through (the third was ended unfinished when the method changed), at the cost of the stopped part and a longer run. Both runs went through with 4 ns steps, pivrel=1e-2 and reltol=5e-4 (172402 and 196582 Newton iterations, against 179910 and 202829 with 3 ns and reltol=1e-3), so every attempt keeps the deck's reltol=5e-4.
+
+Mismatch draws moved by the vdd capacitor
+   In the sign-off run of commit 4680cb9 the five mismatch samples of the trim bench landed on codes 30, 29, 24, 27 and 30 with errors after trim of 0.80 %, 0.66 %, 0.32 %, 0.59 % and 0.57 %, where the benches of 5d3ef0c on the same netlist gave codes 28, 24, 29, 26 and 29 and 0.69 %, 0.67 %, 0.97 %, 0.49 % and 1.12 % (``signoff sim signoff/bunsen_clock.toml trim --corner tt``). The 1 nF cap_cmim at vdd draws its own number from the kit's mismatch model, and it stood before the circuit in the decks, so every seed gave the circuit other draws. With the capacitor after the load, the same seeds landed on the earlier codes again, with errors of 0.68 %, 0.66 %, 0.96 %, 0.49 % and 1.14 %, each within 0.015 points of the earlier method's. The capacitor now follows the load in every deck.
