@@ -136,7 +136,7 @@ A single period read on the ring's output scatters by 0.0035 % at code 32 and 0.
 Integration of the frequency runs
 ---------------------------------
 
-The benches that read only the ring's frequency (trimsweep, trim, model, supply and cosim) take trapezoidal steps of up to 4 ns with the default relative tolerance and a pivot threshold of 1e-2 (``option method=trap reltol=1e-3 pivrel=1e-2``, ``tran 4n``); those that time clk or the rail (clock, clock_long, line, startup, reg_start) keep gear's 2 ns and the deck's reltol=5e-4. Code 32 from power-up, periods 5 to 7 after the release, 14 us runs of the deck that clock::deck_head writes, with reltol=5e-4 and no vdd capacitor unless the row says otherwise (decks written outside the repository with benches/clocklib.tcl, ngspice 45, extracted core):
+The benches that read only the ring's frequency (trimsweep, trim, model, supply and cosim) take trapezoidal steps of up to 4 ns with a pivot threshold of 1e-2 and the deck's reltol=5e-4 (``option method=trap pivrel=1e-2``, ``tran 4n``); those that time clk or the rail (clock, clock_long, line, startup, reg_start) keep gear's 2 ns and the deck's reltol=5e-4. Code 32 from power-up, periods 5 to 7 after the release, 14 us runs of the deck that clock::deck_head writes, with reltol=5e-4 and no vdd capacitor unless the row says otherwise (decks written outside the repository with benches/clocklib.tcl, ngspice 45, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +181,11 @@ The benches that read only the ring's frequency (trimsweep, trim, model, supply 
      - stopped at the release
      - 2.51950 (-0.031 %)
      - 14126 / - / 14405
+   * - trapezoidal, 4 ns, pivrel=1e-2, 1 nF at vdd (the benches' first attempt)
+     - 2.05172 (-0.006 %)
+     - 1.69234 (-0.019 %)
+     - 2.52001 (-0.010 %)
+     - 14956 / 13824 / 15705
    * - trapezoidal, 4 ns, reltol=1e-3
      - 2.05165 (-0.009 %)
      - 1.69218 (-0.028 %)
@@ -191,23 +196,23 @@ The benches that read only the ring's frequency (trimsweep, trim, model, supply 
      - 1.69217 (-0.029 %)
      - 2.51981 (-0.018 %)
      - 13461 / 12051 / 13605
-   * - trapezoidal, 4 ns, reltol=1e-3, pivrel=1e-2, 1 nF at vdd (the benches' first attempt)
+   * - trapezoidal, 4 ns, reltol=1e-3, pivrel=1e-2, 1 nF at vdd
      - 2.05167 (-0.008 %)
      - 1.69217 (-0.029 %)
      - 2.51979 (-0.019 %)
      - 13614 / 12042 / 13504
 
-Trapezoidal steps of 4 ns read the frequency closer to the reference than gear's 2 ns at every corner, in 1.8 to 1.9 times fewer iterations, and about 10 % fewer again with the default relative tolerance, which leaves them within 0.03 % of the reference. The duty cycle on clk is another matter: clk's edges last a few nanoseconds and fall between trapezoidal points, and with 4 ns the duty of the same runs came out 49.817 %, 49.592 % and 49.903 % against 49.871 %, 49.771 % and 50.001 % with gear's 2 ns (49.866 % and 49.757 % with 1 ns at tt and slow), so the benches that time clk keep gear.
+Trapezoidal steps of 4 ns read the frequency closer to the reference than gear's 2 ns at every corner, in 1.8 to 1.9 times fewer iterations. The default relative tolerance (reltol=1e-3) takes about 10 % fewer again and stays within 0.03 % of the reference, but with it three of the four trim sweep runs at tt stopped with a time step too small, with and without the pivot threshold, so the benches keep the deck's reltol=5e-4 (doc/failures.rst). The duty cycle on clk is another matter: clk's edges last a few nanoseconds and fall between trapezoidal points, and with 4 ns the duty of the same runs came out 49.817 %, 49.592 % and 49.903 % against 49.871 %, 49.771 % and 50.001 % with gear's 2 ns (49.866 % and 49.757 % with 1 ns at tt and slow), so the benches that time clk keep gear.
 
 A trapezoidal run stops now and then with a time step too small at vdd, which the 1 ohm source and the pin's own capacitance make a mode of picoseconds that the trapezoidal rule does not damp (doc/failures.rst, Trapezoidal steps that stop at vdd). The frequency runs therefore carry 1 nF of cap_cmim at vdd, the chip's decoupling behind the 1 ohm source, and take a pivot threshold of 1e-2, which took one run through a stop that the capacitor alone did not prevent. A run that still stops is repeated with trapezoidal steps of 3 ns and reltol=5e-4, then with gear's 2 ns and reltol=2.5e-4 (clock::ring_integration; the trim bench's short runs go straight to the last), each repeat noted in the bench's output; the bench fails if the last stops too.
 
 Methods compared with the earlier sign-off
 ------------------------------------------
 
-Every bench whose method changed to fit the sign-off into two cores was run once with the earlier method and once with this one, at tt and at slow, on the same netlist: the benches of commit 5d3ef0c in a work tree of that commit with this tree's build folder (the same extracted core and the same models), ``signoff sim signoff/bunsen_clock.toml BENCH --corner tt`` and ``--corner slow`` with ``--samples 0`` and a run folder of its own, one ngspice thread a run. A method was taken where every figure stays within 0.05 % of the earlier one for a frequency, 0.02 points for a step, a range or an error in per cent, and 0.1 point for a duty cycle, or where the comparison shows the earlier method to be the less accurate one. No bench that reads a duty cycle changed. These comparison runs were made before the trapezoidal attempts took a pivot threshold of 1e-2, which moved the frequency of code 32 by at most 0.001 % at tt, slow and fast (above). The tables give every figure that the benches print, in the units of their names; a difference is in per cent of the earlier figure for a frequency and in points otherwise (ppm/K for a slope).
+Every bench whose method changed to fit the sign-off into two cores was run once with the earlier method and once with this one, at tt and at slow, on the same netlist: the benches of commit 5d3ef0c in a work tree of that commit with this tree's build folder (the same extracted core and the same models), and those of commit 4680cb9 (whose vdd capacitor stood before the circuit, which changes no draw at the nominal corners), ``signoff sim signoff/bunsen_clock.toml BENCH --corner tt`` and ``--corner slow`` with ``--samples 0`` and a run folder of its own, one ngspice thread a run, on one machine with up to 17 runs on 8 cores. A method was taken where every figure stays within 0.05 % of the earlier one for a frequency, 0.02 points for a step, a range or an error in per cent, and 0.1 point for a duty cycle, or where the comparison shows the earlier method to be the less accurate one. No bench that reads a duty cycle changed. The tables give every figure that the benches print, in the units of their names; a difference is in per cent of the earlier figure for a frequency and in points otherwise (ppm/K for a slope). Where a bench noted a repeated run, its verdict says so. The sign-off run of commit cf917b7 (README) gave the figures of the new columns again within 0.04 points for ranges, steps and errors and 0.02 % for frequencies; runs that stopped at other points there took other repeats.
 
 trimsweep
-   Trapezoidal steps of up to 4 ns with the default relative tolerance and 1 nF at vdd, and two runs of 32 codes one after the other in place of four of 16, two at a time.
+   Trapezoidal steps of up to 4 ns with a pivot threshold of 1e-2 and 1 nF at vdd, and two runs of 32 codes one after the other in place of four of 16, two at a time.
 
 .. list-table:: trimsweep
    :header-rows: 1
@@ -221,58 +226,58 @@ trimsweep
      - slow, difference
    * - down_pct
      - 22.7039
-     - 22.7161
-     - +0.0122
+     - 22.7229
+     - +0.0190
      - 23.8849
-     - 23.8878
-     - +0.0029
+     - 23.8989
+     - +0.0140
    * - up_pct
      - 25.1246
-     - 25.1238
-     - -0.0008
+     - 25.0952
+     - -0.0294
      - 26.6815
-     - 26.6791
-     - -0.0024
+     - 26.6787
+     - -0.0028
    * - step_min_pct
      - 0.7159
-     - 0.7150
-     - -0.0009
+     - 0.7135
+     - -0.0024
      - 0.7474
-     - 0.7462
-     - -0.0012
+     - 0.7375
+     - -0.0099
    * - step_max_pct
      - 0.8239
-     - 0.8292
-     - +0.0053
+     - 0.8260
+     - +0.0021
      - 0.8759
-     - 0.8811
-     - +0.0052
+     - 0.8896
+     - +0.0137
    * - freq_code0_mhz
      - 1.58555
-     - 1.58557
-     - +0.0013 %
+     - 1.58559
+     - +0.0025 %
      - 1.28829
-     - 1.28834
-     - +0.0039 %
+     - 1.28821
+     - -0.0062 %
    * - freq_code32_mhz
      - 2.05127
-     - 2.05162
-     - +0.0171 %
+     - 2.05182
+     - +0.0268 %
      - 1.69256
-     - 1.69268
-     - +0.0071 %
+     - 1.69276
+     - +0.0118 %
    * - freq_code63_mhz
      - 2.56664
-     - 2.56706
-     - +0.0164 %
+     - 2.56673
+     - +0.0035 %
      - 2.14416
-     - 2.14428
-     - +0.0056 %
+     - 2.14437
+     - +0.0098 %
 
-Every figure is within the bounds: the frequencies move by +0.001 % to +0.017 %, the ranges by at most 0.0122 points (down_pct at tt) and the steps by at most 0.0053 points. At tt the second run stopped once with a time step too small at 78.8 us (at vdd, 0.3 us after the code changed from 46 to 47) and was repeated with trapezoidal steps of 3 ns, so its figures come from that repeat. The method is taken.
+Every frequency is within 0.027 %, every step within 0.014 points and down_pct within 0.019 points. up_pct came out 0.0294 points lower at tt, beyond the bound. A stepped run of codes 31, 32, 62 and 63 at tt from its own power-up, read as the sweep reads its slots, gave an upper range of 25.0945 % with gear's 1 ns steps, 25.1227 % with gear's 2 ns (the earlier method, 0.028 points above) and 25.0923 % with this method (0.002 points below), so the earlier method was the less accurate one, and the method is taken. Neither run noted a repeat.
 
 trim
-   Trapezoidal steps of up to 4 ns with the default relative tolerance and 1 nF at vdd; the search, the runs and their spans are unchanged.
+   Trapezoidal steps of up to 4 ns with a pivot threshold of 1e-2 and 1 nF at vdd; the search, the runs and their spans are unchanged.
 
 .. list-table:: trim
    :header-rows: 1
@@ -286,53 +291,53 @@ trim
      - slow, difference
    * - freq_m40c_mhz
      - 1.99064
-     - 1.99081
-     - +0.0085 %
+     - 1.99083
+     - +0.0095 %
      - 1.99939
-     - 1.99953
-     - +0.0070 %
+     - 1.99981
+     - +0.0210 %
    * - freq_m7c_mhz
      - 1.99541
-     - 1.99573
-     - +0.0160 %
+     - 1.99593
+     - +0.0261 %
      - 1.99904
-     - 1.99948
-     - +0.0220 %
+     - 1.99954
+     - +0.0250 %
    * - freq_27c_mhz
      - 2.00156
-     - 2.00190
-     - +0.0170 %
+     - 2.00204
+     - +0.0240 %
      - 1.99961
-     - 1.99998
-     - +0.0185 %
+     - 2.00007
+     - +0.0230 %
    * - freq_60c_mhz
      - 2.00735
-     - 2.00765
-     - +0.0149 %
+     - 2.00788
+     - +0.0264 %
      - 1.99969
-     - 2.00028
-     - +0.0295 %
+     - 2.00025
+     - +0.0280 %
    * - freq_93c_mhz
      - 2.01108
-     - 2.01132
-     - +0.0119 %
+     - 2.01135
+     - +0.0134 %
      - 1.99769
-     - 1.99819
-     - +0.0250 %
+     - 1.99824
+     - +0.0275 %
    * - freq_125c_mhz
      - 2.01052
-     - 2.01064
-     - +0.0060 %
+     - 2.01076
+     - +0.0119 %
      - 1.99172
-     - 1.99206
-     - +0.0171 %
+     - 1.99210
+     - +0.0191 %
    * - freq_mhz
      - 2.00156
-     - 2.00190
-     - +0.0170 %
+     - 2.00204
+     - +0.0240 %
      - 1.99976
-     - 2.00011
-     - +0.0175 %
+     - 1.99995
+     - +0.0095 %
    * - code
      - 29
      - 29
@@ -342,23 +347,55 @@ trim
      - +0
    * - temp_error_pct
      - 0.5539
-     - 0.5662
-     - +0.0123
+     - 0.5673
+     - +0.0134
      - 0.4139
-     - 0.3971
-     - -0.0168
+     - 0.3948
+     - -0.0191
    * - untrimmed_error_pct
      - 0.4592
-     - 0.4713
-     - +0.0121
+     - 0.4752
+     - +0.0160
      - 0.5952
-     - 0.5855
-     - -0.0097
+     - 0.5898
+     - -0.0054
 
-Every figure is within the bounds, and the search lands on the same codes (29 at tt, 54 at slow): the frequencies move by +0.006 % to +0.030 %, temp_error_pct by +0.0123 and -0.0168 points, untrimmed_error_pct by +0.0121 and -0.0097 points. The run that sets temp_error_pct at slow (code 54, 125 C, 3.0 V), run alone with gear's 1 ns steps, gave 1.99223 MHz, an error of 0.389 %; gear's 2 ns gave 1.99172 MHz (0.414 %) and this method 1.99207 MHz (0.397 %). The method is taken.
+The search lands on the same codes (29 at tt, 54 at slow); the frequencies move by +0.009 % to +0.028 %, temp_error_pct by +0.0134 and -0.0191 points and untrimmed_error_pct by +0.0160 and -0.0054 points, all within the bounds. One run at each corner stopped at the release with trapezoidal steps (trimmed_m40 at tt at 3.86 us, code54 at slow at 4.78 us) and was repeated with gear's 2 ns and reltol=2.5e-4, as the bench's notes say. The run that sets temp_error_pct at slow (code 54, 125 C, 3.0 V), run alone with gear's 1 ns steps, gave 1.99223 MHz, an error of 0.389 %, against 1.99172 MHz (0.414 %) with the earlier method and 1.99210 MHz (0.395 %) with this one. The method is taken.
+
+The mismatch samples of the trim bench at tt (``signoff sim signoff/bunsen_clock.toml trim --corner tt``, five samples), with the benches of 5d3ef0c and with the vdd capacitor after the load as in this version (a work tree of commit 4680cb9 with that one change; before it the capacitor drew its mismatch number ahead of the circuit and every seed gave other samples, doc/failures.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Earlier: code, temp_error_pct
+     - Now: code, temp_error_pct
+     - Difference (points)
+   * - 1
+     - 28, 0.6910
+     - 28, 0.6787
+     - -0.0123
+   * - 2
+     - 24, 0.6690
+     - 24, 0.6583
+     - -0.0107
+   * - 3
+     - 29, 0.9699
+     - 29, 0.9552
+     - -0.0147
+   * - 4
+     - 26, 0.4939
+     - 26, 0.4887
+     - -0.0052
+   * - 5
+     - 29, 1.1207
+     - 29, 1.1352
+     - +0.0145
+
+Every sample lands on the same code, and its error moves by at most 0.015 points (sample 5 with one run repeated with gear's 2 ns after a stop at the release).
 
 supply
-   One stepped run in place of six power-ups, trapezoidal steps of up to 4 ns and 1 nF at vdd.
+   One stepped run in place of six power-ups, trapezoidal steps of up to 4 ns with a pivot threshold of 1e-2 and 1 nF at vdd.
 
 .. list-table:: supply
    :header-rows: 1
@@ -372,74 +409,74 @@ supply
      - slow, difference
    * - freq_code0_3p0v_mhz
      - 1.58541
-     - 1.58539
-     - -0.0013 %
+     - 1.58542
+     - +0.0006 %
      - 1.28825
-     - 1.28836
-     - +0.0085 %
+     - 1.28811
+     - -0.0109 %
    * - freq_code0_3p3v_mhz
      - 1.58543
-     - 1.58533
-     - -0.0063 %
+     - 1.58545
+     - +0.0013 %
      - 1.28828
-     - 1.28824
-     - -0.0031 %
+     - 1.28833
+     - +0.0039 %
    * - freq_code0_3p6v_mhz
      - 1.58545
-     - 1.58540
-     - -0.0032 %
+     - 1.58547
+     - +0.0013 %
      - 1.28830
-     - 1.28819
-     - -0.0085 %
+     - 1.28803
+     - -0.0210 %
    * - change_code0_pct
      - 0.0029
-     - 0.0041
-     - +0.0012
+     - 0.0030
+     - +0.0001
      - 0.0039
-     - 0.0135
-     - +0.0096
+     - 0.0238
+     - +0.0199
    * - freq_code63_3p0v_mhz
      - 2.56570
-     - 2.56634
-     - +0.0249 %
+     - 2.56659
+     - +0.0347 %
      - 2.14197
-     - 2.14425
-     - +0.1064 %
+     - 2.14433
+     - +0.1102 %
    * - freq_code63_3p3v_mhz
      - 2.56590
-     - 2.56624
-     - +0.0133 %
+     - 2.56660
+     - +0.0273 %
      - 2.14246
-     - 2.14428
-     - +0.0849 %
+     - 2.14435
+     - +0.0882 %
    * - freq_code63_3p6v_mhz
      - 2.56607
-     - 2.56650
-     - +0.0168 %
+     - 2.56670
+     - +0.0246 %
      - 2.14262
-     - 2.14431
-     - +0.0789 %
+     - 2.14444
+     - +0.0849 %
    * - change_code63_pct
      - 0.0143
-     - 0.0100
-     - -0.0043
+     - 0.0042
+     - -0.0101
      - 0.0303
-     - 0.0029
-     - -0.0274
+     - 0.0050
+     - -0.0253
    * - change_pct
      - 0.0143
-     - 0.0100
-     - -0.0043
+     - 0.0042
+     - -0.0101
      - 0.0303
-     - 0.0135
-     - -0.0168
+     - 0.0238
+     - -0.0065
 
-At tt every figure is within the bounds. At slow the three frequencies of code 63 came out 0.079 % to 0.106 % higher and change_code63_pct 0.0274 points lower, beyond the bounds, because the earlier method read periods 5 to 7 after the release, which at code 63 and slow are still short of the settled frequency. In the earlier run at 3.0 V the periods from the third after the release ran at 2.1067, 2.1310, 2.1397, 2.1426, 2.1437, 2.1441 and 2.1442 MHz, so periods 5 to 7 gave 2.14197 MHz where the ring settles at 2.1442 MHz, within 0.01 % of the stepped run's 2.14425 MHz; the trim sweep's stepped run of the earlier method read code 63 at slow as 2.14416 MHz too. The earlier method was the less accurate one, and the stepped run is taken. change_pct, the figure of the row supply_change, moved by -0.0043 points at tt and -0.0168 points at slow.
+At tt every figure is within the bounds, and at slow so are code 0's frequencies and change_code0_pct (+0.0199 points). At slow the three frequencies of code 63 came out 0.085 % to 0.110 % higher and change_code63_pct 0.0253 points lower, beyond the bounds, because the earlier method read periods 5 to 7 after the release, which at code 63 and slow are still short of the settled frequency. In the earlier run at 3.0 V the periods from the third after the release ran at 2.1067, 2.1310, 2.1397, 2.1426, 2.1437, 2.1441 and 2.1442 MHz, so periods 5 to 7 gave 2.14197 MHz where the ring settles at 2.1442 MHz, within 0.01 % of the stepped run's 2.14433 MHz; the earlier trim sweep read code 63 at slow as 2.14416 MHz too. The earlier method was the less accurate one, and the stepped run is taken. change_pct, the figure of the row supply_change, moved by -0.0101 points at tt and -0.0065 points at slow.
 
 model
-   Trapezoidal steps of up to 4 ns with the default relative tolerance and 1 nF at vdd in the three stepped runs a corner; the block sweeps are unchanged, and every figure of the blocks and of the model itself came out identical at both corners.
+   Trapezoidal steps of up to 4 ns with a pivot threshold of 1e-2 and 1 nF at vdd in the three stepped runs a corner; the block sweeps are unchanged, and every figure of the blocks and of the model itself came out identical at both corners.
 
-.. list-table:: model, whole-circuit figures (the block figures and the model's own came out identical)
+.. list-table:: model, whole-circuit figures
    :header-rows: 1
 
    * - Figure
@@ -451,100 +488,100 @@ model
      - slow, difference
    * - full_m40c_code2_mhz
      - 1.58886
-     - 1.58901
-     - +0.0094 %
+     - 1.58903
+     - +0.0107 %
      - 1.31031
-     - 1.31030
-     - -0.0008 %
+     - 1.31032
+     - +0.0008 %
    * - full_m40c_code32_mhz
      - 2.04195
-     - 2.04208
-     - +0.0064 %
+     - 2.04228
+     - +0.0162 %
      - 1.69245
-     - 1.69257
-     - +0.0071 %
+     - 1.69259
+     - +0.0083 %
    * - full_m40c_code61_mhz
      - 2.53615
-     - 2.53631
-     - +0.0063 %
+     - 2.53624
+     - +0.0035 %
      - 2.11124
-     - 2.11158
-     - +0.0161 %
+     - 2.11151
+     - +0.0128 %
    * - full_27c_code2_mhz
      - 1.61081
-     - 1.61120
-     - +0.0242 %
+     - 1.61102
+     - +0.0130 %
      - 1.32817
-     - 1.32807
-     - -0.0075 %
+     - 1.32814
+     - -0.0023 %
    * - full_27c_code32_mhz
      - 2.05124
-     - 2.05178
-     - +0.0263 %
+     - 2.05168
+     - +0.0215 %
      - 1.70095
      - 1.70105
      - +0.0059 %
    * - full_27c_code61_mhz
      - 2.52934
-     - 2.52909
-     - -0.0099 %
+     - 2.52932
+     - -0.0008 %
      - 2.10737
-     - 2.10762
-     - +0.0119 %
+     - 2.10768
+     - +0.0147 %
    * - full_125c_code2_mhz
      - 1.64392
-     - 1.64386
-     - -0.0036 %
+     - 1.64391
+     - -0.0006 %
      - 1.35734
-     - 1.35723
-     - -0.0081 %
+     - 1.35711
+     - -0.0169 %
    * - full_125c_code32_mhz
      - 2.05677
-     - 2.05698
-     - +0.0102 %
+     - 2.05709
+     - +0.0156 %
      - 1.71098
-     - 1.71092
-     - -0.0035 %
+     - 1.71088
+     - -0.0058 %
    * - full_125c_code61_mhz
      - 2.49965
-     - 2.49983
-     - +0.0072 %
+     - 2.50001
+     - +0.0144 %
      - 2.09164
-     - 2.09197
-     - +0.0158 %
+     - 2.09207
+     - +0.0206 %
    * - error_pct
      - 0.2277
-     - 0.2241
-     - -0.0036
+     - 0.2266
+     - -0.0011
      - 0.1956
-     - 0.1877
-     - -0.0079
+     - 0.1913
+     - -0.0043
    * - slope_code2_ppm_per_k
      - 207.18
-     - 206.36
-     - -0.82
+     - 206.45
+     - -0.73
      - 214.64
-     - 214.19
-     - -0.45
+     - 213.51
+     - -1.13
    * - slope_code32_ppm_per_k
      - 43.81
-     - 44.00
-     - +0.19
+     - 43.72
+     - -0.09
      - 66.04
-     - 65.39
-     - -0.65
+     - 65.18
+     - -0.86
    * - slope_code61_ppm_per_k
      - -87.46
-     - -87.41
-     - +0.05
+     - -86.81
+     - +0.65
      - -56.38
-     - -56.39
-     - -0.01
+     - -55.90
+     - +0.48
 
-Every figure is within the bounds: the whole-circuit frequencies move by -0.010 % to +0.026 % at tt and by -0.008 % to +0.016 % at slow, error_pct (the row model_agreement) by -0.0036 and -0.0079 points, and the slopes by at most 0.82 ppm/K, which is 0.014 % of the frequency over the 165 K range. The method is taken.
+Every figure is within the bounds: the whole-circuit frequencies move by -0.017 % to +0.022 %, error_pct (the row model_agreement) by -0.0011 and -0.0043 points, and the slopes by at most 1.13 ppm/K, which is 0.019 % of the frequency over the 165 K range. The method is taken.
 
 cosim
-   Trapezoidal steps of up to 4 ns with the default relative tolerance and 1 nF at vdd, and an end 0.3 us after done in place of 270 us.
+   Trapezoidal steps of up to 4 ns with a pivot threshold of 1e-2 and 1 nF at vdd, and an end 0.3 us after done in place of 270 us.
 
 .. list-table:: cosim
    :header-rows: 1
@@ -558,25 +595,25 @@ cosim
      - slow, difference
    * - freq_code32_mhz
      - 2.05171
-     - 2.05217
-     - +0.0224 %
+     - 2.05237
+     - +0.0322 %
      - 1.69284
-     - 1.69249
-     - -0.0207 %
+     - 1.69282
+     - -0.0012 %
    * - search_us
      - 260.557
-     - 260.558
-     - +0.001
+     - 260.557
+     - +0
      - 260.557
      - 260.558
      - +0.001
    * - step_pct
      - 0.8215
-     - 0.8252
-     - +0.0037
+     - 0.8243
+     - +0.0028
      - 0.7774
-     - 0.7807
-     - +0.0033
+     - 0.7695
+     - -0.0079
    * - landed_code
      - 30
      - 30
@@ -599,7 +636,7 @@ cosim
      - 1
      - +0
 
-Every figure is within the bounds: the same codes were tried in the same order and the search landed on the same code at both corners (30 at tt, 55 at slow, one step above the best code by the trim rule, 29 and 54), the frequencies at the codes tried move by -0.021 % to +0.022 %, step_pct by +0.0033 and +0.0037 points, and done came 1 ns later (260.558 us). The run ends at about 260.9 us instead of 270 us. The run at slow noted one time reversal of the logic, by 0.04 ns, where the earlier one noted none. In runs that overlapped on a machine loaded with up to 17 runs on 8 cores, the analysis took 1160 s at slow against 2183 s for the earlier method. The method is taken.
+Every figure is within the bounds: the same codes were tried in the same order and the search landed on the same code at both corners (30 at tt, 55 at slow, one step above the best code by the trim rule, 29 and 54), the frequencies at the codes tried move by -0.001 % to +0.032 %, step_pct by +0.0028 and -0.0079 points, and done came at the same time (260.557 us and 260.558 us). The run ends at about 260.9 us instead of 270 us. The method is taken.
 
 Trim rule
 ---------

@@ -49,7 +49,7 @@ signoff/bias_core.toml judges the drawn core as a configuration of kind analog. 
 
 ## Results
 
-Every figure below comes from the whole sign-off run of commit 00f9d29: `.ci/run` (`make check`) on a clean clone with an empty HOME on 8 cores, 2026-12-25. signoff/bias_core.toml and signoff/bunsen_clock.toml both gave SIGNOFF PASS, and `make check` exited 0. The run of commit 7bfd77d, held to two cores with `taskset -c 0,1`, and the earlier runs of 74ff015 and 439123e gave the same figures for every row that they hold. The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
+Every figure below comes from the whole sign-off run of commit cf917b7: `.ci/run` (`make check`) on a clean clone with an empty HOME and CI=true, held to two cores with `taskset -c 0,1`, 2026-12-25. signoff/bias_core.toml and signoff/bunsen_clock.toml both gave SIGNOFF PASS, and `make check` exited 0. Since the run of commit 00f9d29 the benches that read only the ring's frequency (trimsweep, trim, model, supply, cosim) take trapezoidal steps of up to 4 ns, and the supply bench steps its levels within one run (doc/verification.rst, Integration of the frequency runs); their figures moved by up to 0.03 % in frequency and 0.03 points in range, step and error, and supply_change at slow from 0.0303 % to 0.0187 %, because the earlier six power-ups read code 63 before it had settled (doc/verification.rst, Methods compared with the earlier sign-off). The other rows gave the same figures as the runs of 00f9d29, 7bfd77d, 74ff015 and 439123e. The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
 
 | Check or row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -59,15 +59,15 @@ Every figure below comes from the whole sign-off run of commit 00f9d29: `.ci/run
 | tpc_pm on Magic's full netlist (deg) | at least 50 | 58.76 | 56.94 | 61.56 |
 | clock_typical, clock_corners: code 32 frequency (MHz) | 1.52 to 2.66 | 2.0512 | 1.6922 | 2.5195 |
 | untrimmed_spread: sigma/mean, 20 samples (reported) | none | 2.01 % | | |
-| freq_trimmed: trimmed frequency at 3.3 V, 27 C (MHz) | 1.99 to 2.01 | 2.0016 | | |
-| temp_error: error after trim, -40 to 125 C (%) | at most 4 (stretch 2) | 0.55 | 0.41 | 1.67 |
-| temp_error_mismatch: worst of 5 samples (%) | at most 4 | 1.12 (samples from 0.49) | | |
-| temp_error_untrimmed: code 32 from its 27 C value (%, reported) | none | 0.46 | 0.60 | 0.44 |
-| trim_down: range below code 32 (%) | at least 20 | 22.70 | 23.88 | 20.54 |
-| trim_up: range above code 32 (%) | at least 20 | 25.12 | 26.68 | 22.27 |
-| trim_monotonic: smallest step (%) | above 0 | 0.716 | 0.747 | 0.641 |
-| trim_step: largest step (%) | at most 0.9 | 0.824 | 0.876 | 0.736 |
-| supply_change: 3.0 to 3.6 V, codes 0 and 63 (%) | at most 0.5 | 0.0143 | 0.0303 | 0.0062 |
+| freq_trimmed: trimmed frequency at 3.3 V, 27 C (MHz) | 1.99 to 2.01 | 2.0022 | | |
+| temp_error: error after trim, -40 to 125 C (%) | at most 4 (stretch 2) | 0.57 | 0.39 | 1.66 |
+| temp_error_mismatch: worst of 5 samples (%) | at most 4 | 1.14 (samples from 0.49) | | |
+| temp_error_untrimmed: code 32 from its 27 C value (%, reported) | none | 0.47 | 0.58 | 0.44 |
+| trim_down: range below code 32 (%) | at least 20 | 22.71 | 23.90 | 20.56 |
+| trim_up: range above code 32 (%) | at least 20 | 25.13 | 26.67 | 22.25 |
+| trim_monotonic: smallest step (%) | above 0 | 0.712 | 0.743 | 0.640 |
+| trim_step: largest step (%) | at most 0.9 | 0.832 | 0.885 | 0.739 |
+| supply_change: 3.0 to 3.6 V, codes 0 and 63 (%) | at most 0.5 | 0.0097 | 0.0187 | 0.0093 |
 | duty (%) | 45 to 55 | 49.88 | 49.75 | 50.00 |
 | duty_mismatch: 10 samples (%) | 45 to 55 | 49.06 to 50.39 | | |
 | supply_current at 3.3 V, 27 C (uA) | at most 300 (stretch 150) | 123.2 | | |
@@ -95,7 +95,7 @@ Every figure below comes from the whole sign-off run of commit 00f9d29: `.ci/run
 | flow_setup, flow_hold: worst slack at slow and fast with a 5 % derate (ns) | at least 0 | 347.62, 0.185 | | |
 | flow_route: violations after detailed routing | 0 | 0 | | |
 | fault logic_keep_above, fault startup_kick_wrong_gate | caught | caught | | |
-| model_agreement: model against the transistors (%) | at most 1 | 0.228 | 0.196 | 0.220 |
+| model_agreement: model against the transistors (%) | at most 1 | 0.229 | 0.183 | 0.221 |
 | trim_cosim: d_cosim search at slow, landed code against the best code (steps) | at most 4 | | 1 (55 against 54) | |
 
 The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The shortest period at slow, 4.77 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The model bench runs the whole circuit once a temperature with codes 2, 32 and 61 in turn, and the cosimulation's tester reference sets no breakpoints (doc/deviations.rst), which brought both benches into the sign-off run.
@@ -123,28 +123,27 @@ The cosim bench runs the trim search in d_cosim against the whole circuit at slo
 
 ### CPU
 
-The clean-clone run of commit 00f9d29 on 8 cores took 50 min 43 s and 216.1 min of user CPU (user time of the run's children, from the shell's `times`), the cosimulation alone about 33 minutes of its wall time. The run of commit 7bfd77d, held to two cores with `taskset -c 0,1`, took 90 min 27 s and 177.3 min without the cosimulation. On two cores the cosimulation would start about 84 minutes into the run and add one run of about 25 minutes at its end, so the two-core run is expected to take about 112 minutes, against the 120 minutes that CI may take there. That figure is an estimate from the two runs and has not been measured. Both runs are over the 20 minutes and 80 minutes of CPU that the run may take on 8 cores (30 and 110 with the model and logic), and signoff/pending (runtime) holds that overrun with the analysis that puts it out of reach of this design. signoff runs two jobs at a time on two cores, and the trim sweep runs its four parts one at a time there and two at a time on four cores or more, so that no more runs than cores share a two-core machine. Analysis time of each bench in the run of 00f9d29, summed over its corners and samples (`make runtime`; ngspice counts it on the wall clock, with up to eleven runs on the 8 cores):
+The clean-clone run of commit cf917b7 held to two cores (`HOME` empty, `CI=true`, `taskset -c 0,1 bash .ci/run` in a clone beside ../shared, timed with bash's `time`) took 69 min 31 s of wall time and 136.0 min of user CPU, against 116 min 23 s and 228.9 min for commit 5d3ef0c in the same conditions. The sign-off runs' children took 135.5 min of user CPU (the shell's `times` in `make check`). CPU of each bench on the two cores, the ngspice analysis time of its runs summed over corners and samples (`make runtime` in that run, which counts a stopped run and its repeat as two runs), beside the figures of 5d3ef0c:
 
-| Bench | Runs | Analysis time (s) |
-|---|---|---|
-| trimsweep | 3 corners, 4 runs each | 5860 (1867 to 2053 a corner) |
-| trim | 3 corners and 5 samples, in 3 to 5 sessions each | 2747 |
-| cosim | 1, slow | 1965 |
-| model | 3 corners, 3 stepped runs and the block sweeps each | 1267 |
-| supply | 3 corners, 6 runs each | 1010 |
-| clock | 3 corners and 20 samples | 696 |
-| line | 3 corners | 378 |
-| startup | 3 corners | 203 |
-| model_fit | 3 corners, 5 or 6 sweeps each | 185 |
-| reg_start | 9, two ramps each | 162 |
-| reg_loop, tpc_loop, replica_loop | 9 each | 43 |
-| all ngspice runs | | 14516 |
-| flow (OpenROAD, not ngspice) | 1 | 114 s of CPU |
-| logic, reset (Icarus) | 1 each | under 30 s of CPU |
+| Bench | Runs in cf917b7 | CPU on two cores, cf917b7 (min) | CPU on two cores, 5d3ef0c (min) | What changed |
+|---|---|---|---|---|
+| trimsweep | 3 corners, 2 stepped runs each, both runs at tt repeated at 3 ns | 38.5 | 77.9 | trapezoidal 4 ns steps, two runs of 32 codes in place of four of 16 |
+| trim | 3 corners and 5 samples, 26 sessions, 4 runs repeated with gear's 2 ns | 25.1 | 49.6 | trapezoidal 4 ns steps |
+| cosim | 1, slow | 18.9 | 30.9 | trapezoidal 4 ns steps, the run ends 0.3 us after done |
+| clock | 3 corners and 20 samples | 12.4 | 14.2 | none |
+| model | 3 corners, 3 stepped runs and the block sweeps each, 1 repeat at 3 ns (fast) | 8.8 | 19.9 | trapezoidal 4 ns steps |
+| supply | 3 corners, 1 stepped run each | 4.3 | 13.0 | one stepped run of the six levels and codes, trapezoidal 4 ns steps |
+| line | 3 corners | 4.6 | | none |
+| startup | 3 corners | 2.5 | | none |
+| reg_start | 9, two ramps each | 1.9 | | none |
+| model_fit | 3 corners, 5 or 6 sweeps each | 1.8 | 5.1 | none |
+| reg_loop, tpc_loop, replica_loop | 9 each | 0.4 | | none |
+| line, startup, reg_start and the loops together | | 9.4 | 9.6 | |
+| all ngspice runs | | 119.1 | 220.2 | |
 
-In the two-core run of 7bfd77d, with no more runs than cores, the same benches took 9638 s in all (trimsweep 4112 s, model 783 s). The cosimulation took 1493 s of analysis alone on one core (`signoff sim` on the tree of 9d9cf1f), against 2018 s with a pulse source as the reference (`make records` of 439123e). clock_long, which no row reads, is never run by signoff run and stands in records/records.toml.
+The analysis time of the planted faults' runs is not in `make runtime`, which reads the clean runs' folders; the flow (OpenROAD), the logic and reset benches (Icarus), the build, the tests and the layout checks of bias_core.toml make up the rest of the CPU. The longest single run is the cosimulation, 1131 s of analysis in that run and 1016 s alone on one core of an otherwise loaded machine (`signoff sim signoff/bunsen_clock.toml cosim --corner slow`, commit fef0a0e, whose first attempt took reltol=1e-3); each trim sweep run took 309 s to 424 s (the two at tt as repeats with 3 ns steps, after 87 s and more in their stopped first attempts). No run was timed on 8 cores for this version. The earlier clean-clone run of commit 4680cb9, whose vdd capacitor stood before the circuit, took 74 min 34 s and 145.8 min in the same conditions, with eight stopped runs against seven here.
 
-A part of the trim sweep runs 6.5 us of power-up and 17 slots of 4.5 us. On one core the whole circuit costs 3.6 s to 4.9 s of CPU a simulated microsecond with a largest step of 2 ns, four fifths of it in loading the matrix, mostly the models of its 350 PSP transistors and about 170 r3_cmc resistors (the clock deck at tt, `rusage all`). A 5 ns step saves a fifth to a quarter of that but stops some runs as por falls (doc/failures.rst), so every bench keeps 2 ns.
+On one core the whole circuit costs about 2.1 s to 2.4 s of CPU a simulated microsecond with trapezoidal steps of up to 4 ns (trim sweep runs of 150.5 us and 155 us), against 3.6 s to 4.9 s with gear's 2 ns, four fifths of it in loading the matrix, mostly the models of its 350 PSP transistors and about 170 r3_cmc resistors (the clock deck at tt, `rusage all`). The clock, line, start-up and regulator benches time clk or the rail and keep gear's 2 ns. In that run seven runs stopped with a time step too small and were repeated as doc/verification.rst describes: both trim sweep runs at tt and one model run at fast with trapezoidal 3 ns steps, and four trim runs at -40 C (stopped between 3.9 us and 8.9 us, at or after the release, at tt, slow, fast and in sample 5) with gear's 2 ns.
 
 ## Use
 
