@@ -141,7 +141,7 @@ The clean-clone run of commit cf917b7 held to two cores (`HOME` empty, `CI=true`
 | line, startup, reg_start and the loops together | | 9.4 | 9.6 | |
 | all ngspice runs | | 119.1 | 220.2 | |
 
-The analysis time of the planted faults' runs is not in `make runtime`, which reads the clean runs' folders; the flow (OpenROAD), the logic and reset benches (Icarus), the build, the tests and the layout checks of bias_core.toml make up the rest of the CPU. The longest single run is the cosimulation, 1131 s of analysis in that run and 1016 s alone on one core of an otherwise loaded machine (`signoff sim signoff/bunsen_clock.toml cosim --corner slow`, commit fef0a0e, whose first attempt took reltol=1e-3); each trim sweep run took 309 s to 424 s (the two at tt as repeats with 3 ns steps, after 87 s and more in their stopped first attempts). No run was timed on 8 cores for this version. The earlier clean-clone run of commit 4680cb9, whose vdd capacitor stood before the circuit, took 74 min 34 s and 145.8 min in the same conditions, with eight stopped runs against seven here.
+The analysis time of the planted faults' runs is not in `make runtime`, which reads the clean runs' folders; the flow (OpenROAD), the logic and reset benches (Icarus), the build, the tests and the layout checks of bias_core.toml make up the rest of the CPU. The longest single run is the cosimulation, 1131 s of analysis in that run and 1016 s alone on one core of an otherwise loaded machine (`signoff sim signoff/bunsen_clock.toml cosim --corner slow`, commit fef0a0e, whose first attempt took reltol=1e-3); each trim sweep run took 309 s to 424 s (the two at tt as repeats with 3 ns steps, after 87 s and more in their stopped first attempts). No run was timed on 8 cores for this version. The commits after cf917b7 change only the documents and signoff/pending, and the clean-clone run was not repeated on them. The earlier clean-clone run of commit 4680cb9, whose vdd capacitor stood before the circuit, took 74 min 34 s and 145.8 min in the same conditions, with eight stopped runs against seven here.
 
 On one core the whole circuit costs about 2.1 s to 2.4 s of CPU a simulated microsecond with trapezoidal steps of up to 4 ns (trim sweep runs of 150.5 us and 155 us), against 3.6 s to 4.9 s with gear's 2 ns, four fifths of it in loading the matrix, mostly the models of its 350 PSP transistors and about 170 r3_cmc resistors (the clock deck at tt, `rusage all`). The clock, line, start-up and regulator benches time clk or the rail and keep gear's 2 ns. In that run seven runs stopped with a time step too small and were repeated as doc/verification.rst describes: both trim sweep runs at tt and one model run at fast with trapezoidal 3 ns steps, and four trim runs at -40 C (stopped between 3.9 us and 8.9 us, at or after the release, at tt, slow, fast and in sample 5) with gear's 2 ns.
 
