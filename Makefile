@@ -1,10 +1,10 @@
 CONFIG := signoff/bunsen_clock.toml
 CORNER ?= tt
-BENCHES := clock trim trimsweep model cosim supply startup line reg_start reg_loop tpc_loop replica_loop model_fit logic reset flow
+BENCHES := clock trim trimsweep model cosim supply brownout startup line reg_start reg_loop tpc_loop replica_loop model_fit logic reset flow
 RECORDS := clock_long
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup build layout sim test check pending runtime crossings rating records datasheet $(BENCHES) $(RECORDS)
+.PHONY: all setup build layout sim test check pending runtime crossings rating records datasheet model-files $(BENCHES) $(RECORDS)
 
 all: build
 
@@ -62,6 +62,11 @@ rating: build
 # the long clock run at every corner, outside the sign-off run
 records: build
 	signoff sim records/records.toml clock_long --corner tt,slow,fast --samples 0 -j 3 --out build/records/clock_long
+
+# the logic bench's parameter files in tests/cases/ from a model or model_fit run at every corner,
+# e.g. make model-files RUN=build/model_fit after signoff sim ... model_fit --out build/model_fit
+model-files:
+	tclsh tools/commit_model.tcl $(RUN) tt slow fast
 
 # the datasheet's plots in doc/ from the folder of a whole sign-off run of bunsen_clock.toml
 RUN ?= build/signoff/bunsen_clock

@@ -394,6 +394,68 @@ proc clock::last_fall {times values level} {
     return $last
 }
 
+# figures of a run with dips of vdd, each starting at one of starts, falling for fall, held for
+# hold and back after another fall, with window after each return: whether por rose above half of
+# vreg in the dip and when, the fall of vreg's mean over the second half of the hold against the
+# 2 us before, the runts between the return and the valid clock (under 40 % of the period settled
+# before the first dip) and that valid time, and the time clk is high while por is asserted
+proc clock::dip_figures {table core_level starts fall hold window} {
+    set times [dict get $table time]
+    set clk [dict get $table v_clk]
+    set por [dict get $table v_xdut.por]
+    set vreg [dict get $table v_xdut.vreg]
+    set last [expr {[lindex $starts end] + 2 * $fall + $hold + $window}]
+    if {[lindex $times end] < 0.9999 * $last} {
+        error "the run ends at [lindex $times end] s, before the last window ends at $last s"
+    }
+    set half [expr {$core_level / 2.0}]
+    set rises [clock::crossings $times $clk $half rise]
+    set falls [clock::crossings $times $clk $half fall]
+    set first [lindex $starts 0]
+    set before [lmap rise $rises {expr {$rise < $first ? $rise : [continue]}}]
+    set period [clock::settled_period $before]
+
+    set found {}
+    foreach start $starts {
+        set back [expr {$start + 2 * $fall + $hold}]
+        set assert_after ""
+        foreach time $times p $por v $vreg {
+            if {$time >= $start && $time <= $back && $p > 0.5 * $v && $v > 0.3} {
+                set assert_after [expr {$time - $start}]
+                break
+            }
+        }
+        # means, because the ring's ripple and the ramp's own step would swamp a peak reading
+        set rail_before [clock::average $times $vreg [expr {$start - 2e-6}] $start]
+        set rail_held [clock::average $times $vreg [expr {$start + $fall + 0.5 * $hold}] [expr {$start + $fall + $hold}]]
+        set after [lmap rise $rises {expr {$rise > $back && $rise <= $back + $window ? $rise : [continue]}}]
+        if {[catch {clock::valid_time $after $back 0.04 4} valid]} {
+            error "dip at [format %.4g $start] s: no valid clock within [format %.4g $window] s of the return ($valid)"
+        }
+        set pulses [clock::pulses [clock::after $rises $back] [clock::after $falls $back] [expr {$back + $valid}]]
+        lappend found [dict create asserted [expr {$assert_after ne ""}] assert_after $assert_after \
+            rail_drop_pct [expr {100.0 * ($rail_before - $rail_held) / $rail_before}] \
+            runts [clock::runt_count $pulses [expr {0.4 * $period}]] valid $valid]
+    }
+    dict create dips $found high [clock::time_high_while $times $clk $half $por $vreg $first]
+}
+
+# value of a piecewise linear waveform at a time inside its span
+proc clock::value_at {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time s is outside the waveform's span"
+    }
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$time <= $t1} {
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $values end]
+}
+
 # phase margin at the first 0 dB crossing of a loop gain that is positive at low frequency
 proc clock::phase_margin {frequencies gains phases} {
     if {[lindex $gains 0] <= 0} {

@@ -47,6 +47,15 @@ proc run_ngspice {name lines} {
     return $text
 }
 
+# module head and tail of the benches that drive the model in Icarus
+proc model_bench_head {name} {
+    return "`timescale 1ns/1ps\nmodule $name;\n    reg \[5:0\] trim = 6'd32;\n    wire clk;\n    bunsen_clock_model dut (.trim(trim), .clk(clk));\n"
+}
+
+proc model_bench_tail {} {
+    return "        \$display(\"done\");\n        \$finish;\n    end\nendmodule\n"
+}
+
 proc header {title} {
     global env
     list "* $title" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""
@@ -125,20 +134,24 @@ proc chain_ratio {code temperature} {
     expr {$sum / ($ohms(top,rhigh,$temperature) + $ohms(top,rsil,$temperature))}
 }
 
-# regulator: rail and i_cp into a sensor-sized diode, at the corner's supply and over the range at 27 C
+# regulator: rail and i_cp into a sensor-sized diode, at the corner's supply and over the range at 27 C;
+# its own operating point at 26 C sets the core deck's node sets below
+set regulator_nodes [lmap node [dict keys [model::regulator_points]] {format v(xreg.%s) $node}]
 set lines [header "regulator rail and i_cp"]
 lappend lines "vsupply supply 0 $supply" "rsupply supply vdd 1" \
-    "xreg vdd 0 vreg vreg i_cp i_bias i_cmp por regulator" \
-    ".nodeset v(por)=0" \
+    "xreg vdd 0 vreg vreg i_cp i_bias i_cmp por por_n regulator" \
+    ".nodeset v(por)=0 v(por_n)=2.4 [join [model::regulator_nodesets xreg]]" \
     "vmeter sensor i_cp 0" \
     "xlcp sensor sensor vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u" \
     "xlbias1 i_bias i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u" \
     "xlbias2 i_bias i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u" \
-    "xlcmp i_cmp i_cmp 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u" \
-    "rload vreg 0 20k" ".nodeset v(vreg)=2.4 v(i_cp)=1.32" \
+    "vcmp i_cmp cmp 0" \
+    "xlcmp cmp cmp 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u" \
+    "xrload vreg 0 0 rppd w=1u l=142u" ".nodeset v(vreg)=2.4 v(i_cp)=1.32" \
     ".control" "set wr_singlescale" "set wr_vecnames" \
-    {*}[temperature_sweeps regulator "v(vreg) i(vmeter) v(sensor)"] \
-    "option temp=$reference" "dc vsupply 3.0 3.6 0.3" "wrdata line.txt v(vreg) i(vmeter)" "rusage time" ".endc" ".end"
+    {*}[temperature_sweeps regulator "v(vreg) i(vmeter) v(sensor) i(vcmp)"] \
+    "option temp=$reference" "dc vsupply 3.0 3.6 0.3" "wrdata line.txt v(vreg) i(vmeter)" "destroy" \
+    "dc temp 25.9 26.1 0.1" "wrdata regulator_op.txt [join $regulator_nodes]" "rusage time" ".endc" ".end"
 run_ngspice regulator $lines
 set regulator [read_temperature_sweeps regulator]
 foreach temperature $temperatures {
@@ -146,6 +159,10 @@ foreach temperature $temperatures {
     set icp($temperature) [dict get $values i_vmeter]
     if {$icp($temperature) <= 0} {
         error "i_cp is $icp($temperature) A at $temperature C"
+    }
+    set icmp($temperature) [dict get $values i_vcmp]
+    if {$icmp($temperature) <= 0} {
+        error "i_cmp is $icmp($temperature) A at $temperature C"
     }
     puts [format "vreg_%sc_v = %.5f" [label $temperature] [dict get $values v_vreg]]
     puts [format "icp_%sc_ua = %.5f" [label $temperature] [expr {1e6 * $icp($temperature)}]]
@@ -163,16 +180,20 @@ set inner [expr {[string first "xtpc_sense" $netlist] >= 0 ? "xcore.xtpc_" : "xc
 set lines [header "bias core operating point"]
 lappend lines "vsupply supply 0 $supply" "rsupply supply vdd 1" \
     "vcore core 0 $core_level" "rcore core vdd_core 1" \
-    "xreg vdd 0 vreg vreg i_cp i_bias i_cmp por regulator" \
+    "xreg vdd 0 vreg vreg i_cp i_bias i_cmp por por_n regulator" \
     "xcore vdd vreg 0 i_cp i_bias code5 code4 code3 code2 code1 code0" \
     "+ code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 sink sink vctrl vcs vcs bias_core" \
     "rreset vreg rst 100k" \
     "xring vreg 0 vctrl vcs rst outp outn ring" \
     "xlcmp i_cmp i_cmp 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u"
-# node sets at the regulator's own rail and sensor level at 26 C, the rest from tt
+# node sets at the regulator's own operating point at 26 C, the rest from tt
 set rail [dict get $regulator 26 v_vreg]
-set sets [list v(por)=0 v(vreg)=$rail v(i_cp)=[dict get $regulator 26 v_sensor] \
+set point [dict get [model::sweep_rows [file join $folder regulator_op.txt] 26] 26]
+set sets [list v(por)=0 v(por_n)=$rail v(vreg)=$rail v(i_cp)=[dict get $regulator 26 v_sensor] \
     v(vctrl)=[expr {$rail - 1.2}] v(vcs)=0.9 v(sink)=0.9 v(i_bias)=[expr {$supply - 0.9}]]
+foreach node $regulator_nodes {
+    lappend sets "$node=[dict get $point [string map {( _ ) {}} $node]]"
+}
 for {set bit 0} {$bit < 6} {incr bit} {
     set high [expr {$bit == 5}]
     lappend lines "vbit$bit bit$bit 0 [expr {$high ? $core_level : 0}]" "rtrim$bit bit$bit trim$bit 1k" \
@@ -252,14 +273,27 @@ foreach temperature $temperatures {
 
 # ring alone, released from reset at 50 ns; it starts at full swing at its settled bias, so
 # periods 2 to 4 are read, which 4.5 us holds down to 1.2 MHz
-set lines [header "ring against its bias"]
+# the converter loads outp and outn as in the whole circuit, with i_cmp at the regulator's own
+# current at each temperature, its clk into the clock bench's load, and por_n as the ring's
+# reset inverted; i_cmp comes from 2.85 V through 400 kohm against the converter's own diode
+# (about 0.85 V), set at each temperature for the regulator's current
+if {![regexp -line -nocase {^\.subckt\s+converter\M} $netlist]} {
+    error "the netlist has no converter to load the ring with; list converter in this bench's cells"
+}
+set lines [header "ring against its bias, loaded by the converter"]
 lappend lines "vrail rail 0 2.4" "rrail rail vreg 10" \
+    "vcore core 0 $core_level" "rcore core vdd_core 1" \
     "vbias_ctrl ctrl 0 1.2" "rctrl ctrl vctrl 1k" \
     "vbias_cs cs 0 0.9" "rcs cs vcs 10k" \
+    "vbias_cmp cmp_source 0 2.85" "rcmp cmp_source i_cmp 400k" \
     "vreset reset 0 pwl(0 2.4 50n 2.4 60n 0)" "rreset reset rst 1k" \
+    "vrelease release 0 pwl(0 0 50n 0 60n 2.4)" "rrelease release por_n 1k" \
     "xring vreg 0 vctrl vcs rst outp outn ring" \
-    "xwp outp 0 cparasitic c=20f" "xwn outn 0 cparasitic c=20f" \
+    "xconverter vreg vdd_core 0 i_cmp outp outn por_n clk converter" \
+    "xwp outp 0 cparasitic c=15f" "xwn outn 0 cparasitic c=15f" \
     "xwvctrl vctrl 0 cparasitic c=25f" "xwvcs vcs 0 cparasitic c=25f" \
+    "xwcmp i_cmp 0 cparasitic c=10f" "xwclk clk 0 cparasitic c=10f" \
+    "xload clk 0 cap_cmim w=11.5u l=11.5u" \
     ".control" "save outp outn" "set wr_singlescale" "set wr_vecnames"
 foreach temperature $ring_temperatures {
     set rail [dict get $core $temperature v_vreg]
@@ -268,6 +302,7 @@ foreach temperature $ring_temperatures {
         lappend lines "option temp=$temperature" "alter vrail dc=$rail" \
             "alter vbias_ctrl dc=[format %.6f [expr {$rail - [swing_at $code $temperature]}]]" \
             "alter vbias_cs dc=[format %.6f $gate($temperature,$code)]" \
+            "alter vbias_cmp dc=[format %.6f [expr {0.85 + 400e3 * $icmp($temperature)}]]" \
             "tran 2n 4.5u" \
             "wrdata $name.txt v(outp) v(outn)" "rusage time" "destroy"
     }
@@ -285,6 +320,7 @@ foreach temperature $ring_temperatures {
         set falls [clock::crossings $times $ring 0.0 fall]
         lappend frequencies [expr {1e6 * [lindex [clock::frequency_duty $rises $falls 60e-9 2 4] 0]}]
         lappend swings [swing_at $code $temperature]
+        set ring_frequency($temperature,$code) [lindex $frequencies end]
     }
     lassign [model::ring_fit $swings $frequencies] ring_vt($temperature) gain
     set ring_gain($temperature) [expr {$gain * ($vsg($temperature) - $ring_vt($temperature)) ** 2 / $icp($temperature)}]
@@ -375,12 +411,8 @@ foreach tpc $tpc_offsets replica $replica_offsets {
 close $channel
 file copy -force [file join $root model bunsen_clock.sv] [file join $folder bunsen_clock.sv]
 set channel [open [file join $folder records.sv] w]
-puts $channel {`timescale 1ns/1ps
-module records;
-    reg [5:0] trim = 6'd32;
-    wire clk;
-    bunsen_clock_model dut (.trim(trim), .clk(clk));
-
+puts -nonewline $channel [model_bench_head records]
+puts $channel {
     integer file, count, samples, sample, index, code, fields;
     real temperatures [0:63];
     real supply, reference, tpc, replica;
@@ -410,10 +442,8 @@ module records;
                     $display("f %0d %0g %0d %.9e", sample, temperatures[index], code, dut.frequency_hz(code));
             end
         end
-        $display("done");
-        $finish;
-    end
-endmodule}
+}
+puts -nonewline $channel [model_bench_tail]
 close $channel
 exec iverilog -g2012 -o records.vvp records.sv bunsen_clock.sv
 set text [exec vvp -n records.vvp]
@@ -453,6 +483,61 @@ puts [format "model_offset_sigma_replica_mv = %.4f" [expr {1e3 * $sigma_replica}
 puts [format "model_temp_error_offsets_mean_pct = %.4f" $mean]
 puts [format "model_temp_error_offsets_sigma_pct = %.4f" $sigma]
 puts [format "model_temp_error_offsets_max_pct = %.4f" [tcl::mathfunc::max {*}$errors]]
+
+# the fit and the committed file that the logic bench reads, each through the model at every
+# code over the grid at the corner's supply, at the trim point and at the ring sweep's points
+set committed [file join $root tests cases model_$corner.txt]
+if {![file readable $committed]} {
+    error "no committed parameters $committed for corner $corner"
+}
+file copy -force $committed [file join $folder committed_parameters.txt]
+set channel [open [file join $folder points.txt] w]
+foreach temperature [lsort -real -unique [concat $grid $ring_temperatures]] {
+    for {set code 0} {$code < 64} {incr code} {
+        puts $channel "$supply $temperature $code"
+    }
+}
+if {$supply != 3.3} {
+    for {set code 0} {$code < 64} {incr code} {
+        puts $channel "3.3 $reference $code"
+    }
+}
+close $channel
+set channel [open [file join $folder points.sv] w]
+puts -nonewline $channel [model_bench_head points]
+puts $channel {
+    reg [8*256-1:0] parameters, list;
+    integer file, fields, code;
+    real supply, temperature;
+
+    initial begin
+        if (!$value$plusargs("parameters=%s", parameters) || !$value$plusargs("points=%s", list))
+            $fatal(1, "no +parameters or +points given");
+        dut.load_parameters(parameters);
+        file = $fopen(list, "r");
+        if (file == 0)
+            $fatal(1, "no point list %0s", list);
+        fields = $fscanf(file, "%f %f %d", supply, temperature, code);
+        while (fields == 3) begin
+            dut.supply = supply;
+            dut.temperature = temperature;
+            $display("point %0g %0g %0d %.9e", supply, temperature, code, dut.frequency_hz(code));
+            fields = $fscanf(file, "%f %f %d", supply, temperature, code);
+        end
+}
+puts -nonewline $channel [model_bench_tail]
+close $channel
+exec iverilog -g2012 -o points.vvp points.sv bunsen_clock.sv
+set fitted [model::read_points [exec vvp -n points.vvp +parameters=model_parameters.txt +points=points.txt]]
+set stored [model::read_points [exec vvp -n points.vvp +parameters=committed_parameters.txt +points=points.txt]]
+puts [format "committed_freq_diff_pct = %.4f" [model::worst_difference_pct [model::pair_points $fitted $stored]]]
+set pairs {}
+foreach temperature $ring_temperatures {
+    foreach code $ring_codes {
+        lappend pairs [list [model::point_frequency $fitted $supply $temperature $code] $ring_frequency($temperature,$code)]
+    }
+}
+puts [format "fit_scatter_pct = %.4f" [model::worst_difference_pct $pairs]]
 if {!$transistors} {
     exit 0
 }

@@ -24,14 +24,30 @@ foreach ramp {1us 1ms} {
     } else {
         set settle [clock::settle_time $times $rail $reference $final 0.01]
     }
-    set por_fall [clock::last_fall $times [dict get $table v_por] [expr {$final / 2.0}]]
-    # a por that was never high gave the ring no reset
-    set por_reset [expr {$por_fall ne ""}]
-    if {!$por_reset} {
-        set por_fall $reference
-    }
     puts [format "vreg_final_v = %.4f" $final]
     puts [format "settle_us = %.4f" [expr {1e6 * $settle}]]
+    set por [dict get $table v_por]
+    set por_fall [clock::last_fall $times $por [expr {$final / 2.0}]]
+    if {$por_fall eq ""} {
+        error "$ramp ramp: por never rose, so the ring had no reset"
+    }
+    if {[lindex $por end] >= $final / 2.0} {
+        error "$ramp ramp: por never released"
+    }
     puts [format "por_us = %.4f" [expr {1e6 * max(0.0, $por_fall - $reference)}]]
-    puts "por_reset = $por_reset"
+
+    # on the slow ramp, the supply at which por releases against the one from which the
+    # regulator holds vreg within 1 % of its final value
+    if {$ramp eq "1ms"} {
+        set supply [dict get $table v_vdd]
+        set held [lindex [clock::crossings $times $rail [expr {0.99 * $final}] rise] 0]
+        if {$held eq ""} {
+            error "$ramp ramp: vreg never came within 1 % of its final value"
+        }
+        set release_vdd [clock::value_at $times $supply $por_fall]
+        set held_vdd [clock::value_at $times $supply $held]
+        puts [format "por_release_vdd_v = %.4f" $release_vdd]
+        puts [format "rail_held_vdd_v = %.4f" $held_vdd]
+        puts [format "por_headroom_v = %.4f" [expr {$release_vdd - $held_vdd}]]
+    }
 }

@@ -28,7 +28,8 @@ rcodeb0 code_b0 vreg 10k
 * i_cp and i_bias sinks, pmos v_sg over rppd as in the regulator
 xrref vreg ref 0 rppd w=1u l=810u
 xmref1 gate ref vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmref2 mirror gate ref ref sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmref2a mirror gate ref ref sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmref2b mirror gate ref ref sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmdiode mirror mirror 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmloop gate mirror 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmcp i_cp mirror 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u

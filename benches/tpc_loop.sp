@@ -4,8 +4,11 @@ tpc loop stability, broken at sink / sink_fb
 .include ../spice/tpc_string.spice
 .include ../spice/replica_bias.spice
 
-vdd vdd 0 {vdd}
-vreg vreg 0 2.4
+* supplies
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vrail rail 0 2.4
+rrail rail vreg 1
 
 * trim code 32, vreg-level drivers
 rcode5 code5 vreg 10k
@@ -24,7 +27,8 @@ rcodeb0 code_b0 vreg 10k
 * regulator-like current source, pmos v_sg over rppd, nmos mirror outputs
 xrref vreg ref vss rppd w=1u l=810u
 xmref1 gate ref vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmref2 mirror gate ref ref sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmref2a mirror gate ref ref sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmref2b mirror gate ref ref sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmdiode mirror mirror 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmloop gate mirror 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmcp i_cp mirror 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -63,7 +67,7 @@ vinject sink_fb sink dc 0 ac 1
 op
 let sink_v = v(sink)
 let vcomp_v = v(xcore.vcomp)
-let core_ua = -i(vdd) * 1e6
+let core_ua = -i(vsupply) * 1e6
 echo "sink_gate_v = $&sink_v"
 echo "vcomp_v = $&vcomp_v"
 echo "core_ua = $&core_ua"

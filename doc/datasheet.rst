@@ -11,14 +11,14 @@ Block diagram
                           +-----------+  vreg 2.4 V
     vdd 3.0-3.6 V ------->| regulator |----------+------------------------+------------------+
                           +-----------+          |                        |                  |
-                            i_cp, i_bias | i_cmp, por                     |                  |
+                            i_cp, i_bias | i_cmp, por, por_n              |                  |
                                          v                                v                  v
     trim[5:0] --> level_up x6 --> +-------------------------------+ vctrl  +------+  outp  +-----------+
     (vdd_core)    code, code_b    | bias_core: tpc_bias + replica |------->| ring |------->| converter |--> clk
                                   +-------------------------------+  vcs   +------+  outn  +-----------+    (vdd_core)
-                                                              rst <- por           por ----^ (clk held low)
+                                                              rst <- por         por_n ----^ (clk held low)
 
-The regulator contains a beta-multiplier reference with its start-up circuit, an error amplifier and a PMOS pass device, and it asserts por until vreg is above 0.951 of its regulated level. While por is asserted the ring is held in a full-swing reset state and clk is held low. The six level shifters take the trim code from vdd_core up to vreg. bias_core contains the TPC bias, the replica bias of the delay stage and the trim string with its tap tree. The converter turns the differential ring output into clk at vdd_core.
+The regulator contains a beta-multiplier reference with its start-up circuit, an error amplifier and a PMOS pass device, and its brown-out reset asserts por while vreg is out of its window or vdd lacks the headroom that the amplifiers on vdd need. por releases once vreg is above 0.951 of its regulated level and vdd above 1.348 times the reference (2.69 V at tt), and asserts again below 0.901 and 1.308 times the reference. While por is asserted the ring is held in a full-swing reset state and clk is held low. The six level shifters take the trim code from vdd_core up to vreg. bias_core contains the TPC bias, the replica bias of the delay stage and the trim string with its tap tree. The converter turns the differential ring output into clk at vdd_core.
 
 Ports
 -----
@@ -457,8 +457,8 @@ Limitations
 
 The following cases have not been run, and they stand with the other open items in signoff/pending:
 
-- a supply ramp of 1 ms on the whole circuit (on that ramp the regulator bench of run S releases por before vdd reaches 3.0 V, schematic, and design review R3-1 puts the release near 2.4 V to 2.5 V)
-- a dip of vdd to 1 V followed by a new ramp
-- vdd between 2.3 V and 3.0 V, where the clock runs on while the amplifiers lose headroom
+- a supply ramp of 1 ms on the whole circuit (the regulator bench runs it, and por releases there 0.18 V to 0.26 V above the vdd from which the regulator holds vreg)
+- dips of vdd below 1.0 V, where por_n holds clk low with the rail but por itself is not shown to hold the ring
+- vdd between the brown-out level (1.308 times the reference, 2.61 V at tt) and 3.0 V, where the clock runs while the bias core's amplifiers are not checked
 - the trim sweep at the crossings of process against passives, where ss transistors with bcs passives at 125 C need 21.0 % of range below code 32 (``make crossings`` of commit 8ddc443, schematic)
 - the device rating check on the extracted core (``make rating`` on the schematic found no device above 3.3 V, doc/verification.rst)

@@ -182,3 +182,78 @@ The first circuit lost its clock on a legal supply step (vdd from 3.6 V to 3.0 V
      - costs margin
      - The window is a setting of the reg_start post script, not a row. It is set from the rail measured at the crossings, with its reason beside it.
      - reg_start at the crossings
+
+Second review of the signed-off circuit
+---------------------------------------
+
+After the whole specification was signed off, the circuit was reviewed again where the sign-off corners do not look: dips of vdd, mismatch at the process extremes, the ratio of the rsil and rhigh sheets, and the model's inputs. S-2 and S-3 (trim reach at the process extremes and the sheets' ratio) and S-7 (run time) are handled apart from this table; signoff/pending lists S-2 and S-3. Figures below are schematic runs of the regulator, ring, converter and level shifters with the extracted bias_core, ``signoff sim signoff/bunsen_clock.toml BENCH --corner C``, unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S-1
+     - From 3.3 V, vdd falls to 1.0 V in 1 us, stays 10 us and returns in 1 us. por never asserted at tt, slow or fast, clk ran on at 0.25 MHz to 1 MHz with vreg near 0.95 V, and the first periods after the return were up to 408 % long. The rail-bad pull-down and the rail comparator's tail took their bias from the beta multiplier.
+     - blocks the main function
+     - A brown-out reset (review of the changed plan below): a headroom comparator on vdd beside the rail comparator, both reading good only on a high output, good pulled up by a copy of the core's current and pulled down by a 2 Mohm resistor, and clk gated by por_n. por asserted 1.5 us to 2.9 us after each dip began, clk was never high while por was asserted, no runt followed a return, and the clock was valid 4.5 us to 6.5 us after it. On the 1 ms ramp por released at 2.58 V to 2.82 V, 0.18 V to 0.26 V above the vdd from which the regulator holds vreg within 1 %.
+     - brownout at tt, slow and fast (rows brownout_*), reg_start at every corner (rows por_release_level, por_release_headroom)
+   * - S-4
+     - The model kept typed-in typical values for any parameter that a parameter file left out, and a made-up default string.
+     - wrong figure, silently
+     - Every parameter starts as not-a-number and must come from the file. A missing name, a file cut inside a value, text after a value or a second load stops the model with a message.
+     - tests/model.test (a partial, a truncated and a shortened file, each failing)
+   * - S-5
+     - The logic bench read parameter files fitted at an earlier commit, and nothing compared them with the model bench's own fit.
+     - wrong figure, silently
+     - model_fit puts the committed file of its corner and its own fit through the model's equations at every code and at -40 C to 125 C in a short Icarus run, and prints the largest frequency difference. ``make model-files`` writes the files from a run. In the run that refitted them the old files differed by at most 0.0084 % (slow) from the new fit.
+     - row model_files_current at every corner (at most 0.1 %, half of the fit's scatter)
+   * - S-6
+     - Start-up devices at l=40u and single fingers up to w=40u; the process sensor at w=4u against ring loads of w=1u; tpc_loop, reg_loop and reg_start without a source impedance; reg_loop's load 120 uA against about 70 uA; the model's ring sweep driven from sources and loaded with 20 fF; tools/layout_rules.py reading a missing layer as empty; reg_start printing por_us = 0 when por never rose.
+     - costs margin or hides a fault
+     - Wide devices are split into fingers of at most 10 um (the pass device, xmpb, the reference diodes, the converter's clk driver, the loop benches' reference). The loop and regulator benches feed vdd through 1 ohm, and reg_start carries the chip's 1 nF at vdd. reg_loop and reg_start load vreg with a kit resistor for the 65.7 uA that the ring, bias core and converter draw beside i_cp (70.6 uA in all, clock bench at tt). The ring sweep is loaded by the converter. The rule script fails on a missing measured layer. reg_start fails when por never rose or never fell. Not done: the two start-up pull-ups stay at l=40u, and the sensor keeps its w=4u device (signoff/pending, device_range and sensor_units, with the failed attempts in doc/failures.rst).
+     - reg_loop (67.2 deg to 71.6 deg), tpc_loop and replica_loop at every corner; tests/layout_rules.test; tests/clocklib.test
+
+Review of the brown-out reset
+-----------------------------
+
+The brown-out reset changes the por scheme, so the changed plan was reviewed as the first one was, by a reader who had only the specification and the plan. It worked the dips, the slow ramp, the crossings, the supply steps and mismatch through the plan with the kit's figures and short decks of its own. The plan as reviewed released por at 1.37 vref and asserted it below 1.33 vref, and filtered good with 2 Mohm against 0.75 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P-1
+     - At ss with bcs passives and 125 C vref is 2.197 V, so a release at 1.37 vref comes at 3.010 V (1 sigma 8.8 mV of offset and divider mismatch), and most parts would keep por asserted on a 3.0 V supply.
+     - blocks the main function
+     - The divider (34 rhigh units) releases at 1.348 vref and asserts below 1.308 vref. The release sits at 2.966 V at that crossing (regulator alone, 1 ms ramp), 34 mV under 3.0 V against 26 mV at 3 sigma, and the bad level stays above the vdd from which the regulator holds vreg at every sign-off corner.
+     - reg_start at every corner (rows por_release_level, por_release_headroom); the crossing was run once on the regulator alone
+   * - P-2
+     - As written, two inverters after the delay capacitor would give por the wrong sense.
+     - blocks the main function, as written
+     - The circuit has three inversions from the capacitor to por, as before; the plan's text was wrong.
+     - every start-up run
+   * - P-3
+     - The filter is not about 1 us: good is clamped near vreg plus a junction drop as vreg falls, and rhigh's spread moves the RC from 0.89 us to 2.18 us, so por would assert 2.9 us to 4.6 us after a dip to 1.0 V began.
+     - costs margin
+     - The capacitor is 0.36 pF, one nmos gate of 9 um by 9 um. por asserted 1.5 us (fast), 2.1 us (tt) and 2.9 us (slow) after the dip to 1.0 V began, while clk is gated by por_n before that.
+     - brownout (dip1_por_assert_us)
+   * - P-4
+     - Below about 0.8 V of vdd at slow por stays low, and if vdd_core stays up clk is held only by whatever state the converter keeps.
+     - costs margin
+     - The converter now takes por_n from the regulator as its enable, which falls with vreg, so clk is held low by the NAND on vdd_core whenever the rail is gone. Dips below 1.0 V are not run.
+     - signoff/pending (brown_out_deep)
+   * - P-5
+     - The release delay after a return is 2 us (fast) to 5.5 us (slow), not 3 us to 4 us, which leaves less of the 20 us for the core to restart.
+     - minor
+     - The brown-out bench measures the whole return. The clock was valid 4.5 us to 6.5 us after vdd was back.
+     - brownout (rows brownout_valid_deep, brownout_valid_headroom)

@@ -215,3 +215,36 @@ A looser tolerance with trapezoidal steps
 
 Mismatch draws moved by the vdd capacitor
    In the sign-off run of commit 4680cb9 the five mismatch samples of the trim bench landed on codes 30, 29, 24, 27 and 30 with errors after trim of 0.80 %, 0.66 %, 0.32 %, 0.59 % and 0.57 %, where the benches of 5d3ef0c on the same netlist gave codes 28, 24, 29, 26 and 29 and 0.69 %, 0.67 %, 0.97 %, 0.49 % and 1.12 % (``signoff sim signoff/bunsen_clock.toml trim --corner tt``). The 1 nF cap_cmim at vdd draws its own number from the kit's mismatch model, and it stood before the circuit in the decks, so every seed gave the circuit other draws. With the capacitor after the load, the same seeds landed on the earlier codes again, with errors of 0.68 %, 0.66 %, 0.96 %, 0.49 % and 1.14 %, each within 0.015 points of the earlier method's. The capacitor now follows the load in every deck.
+
+Brown-out reset
+---------------
+
+No reset in a dip to 1.0 V
+   With vdd falling from 3.3 V to 1.0 V in 1 us, held 10 us and back in 1 us, por never asserted at tt, slow or fast, and clk ran on at 0.25 MHz to 1 MHz with vreg near 0.95 V. The rail-bad pull-down of the good node and the rail comparator's tail took their bias from the beta multiplier, so below its floor nothing discharged good, which floated near vreg. The pull-down is now a 2 Mohm rhigh resistor, good's pull-up is a copy of the core's current, and a second comparator asserts por while vdd is short of headroom (doc/design_review.rst, S-1).
+
+Comparators that read good on a collapsed rail
+   In the first cut the two comparators drove pmos pull-ups of good directly, with a low output meaning good. At vdd = 1.0 V the beta multiplier still ran (bm_ngate at 0.62 V at tt) while the comparators' pmos mirrors on vreg (0.86 V) had lost their headroom, so the tails pulled both outputs to 0.12 V, the pull-ups conducted and good settled at 0.52 V against the resistor. por asserted only during the return (regulator alone, tt, slow and fast). The comparators now read good on a high output, which a collapsed mirror cannot give, each drives a pmos second stage against a long nmos on vreg, and good's pull-up is a 2 uA copy of the i_cmp mirror, which is off whenever the core is.
+
+clk high as por asserts
+   With the converter's enable made from por inside the converter, clk stayed high for 5.0 ns (tt), 13.9 ns (slow) and 2.0 ns (fast) after por passed half of vreg in a dip. On a rail of 0.95 V the enable inverter switches only once por is above the nmos threshold, about 0.75 V. A skewed enable inverter with a weaker por pull-up made it 11.0 ns at tt. The converter now takes por_n from the regulator as its enable, and por's own pull-up is weak (w=0.5u l=4u), so that por rises after clk has gone low. A pull-up of w=1u l=1u still left 3.7 ns at slow and 0.2 ns at fast, in the second dip, where vreg is at its full level.
+
+Stacked start-up pull-ups and the operating point
+   The start-up pull-ups xmsu2 and xmcs1 (w=0.5u l=40u) were drawn as four series units of l=10u to stay within the kit's validated length. In reg_loop the operating point then landed with the error amplifier off and vreg at 2.96 V to 3.56 V at tt, 27 C, slow, -40 C and fast, 27 C and -40 C, even with node sets of most of the regulator's nodes, while the single devices gave the right point at eight of the nine corners. Both pull-ups stay single devices of l=40u (signoff/pending, device_range).
+
+Loop break of the regulator bench
+   At slow, -40 C the operating point of reg_loop failed after gmin and source stepping, and the transient fallback, which the 1 MH break holds open, left the divider at 0 V and the pass device fully on. The bench now injects in series between vreg and the divider with a 0 V source, as replica_loop does, so the loop stays closed in the operating point and in any fallback.
+
+Operating point of the model bench's regulator decks
+   The model bench's regulator sweep and core deck failed their operating points at tt and slow after the change (gmin and source stepping failed and the transient fallback stopped). Node sets of the regulator's running point, taken from its operating point at tt, -40 C (model::regulator_nodesets), give the point at every corner.
+
+A source impedance on the 1 ms ramp
+   With vdd fed through 1 ohm in place of the ideal source, the 1 ms ramp of reg_start stopped with a time step too small at vdd at tt, -40 C, fast, -40 C and fast, 27 C, each time as vdd crossed the headroom comparator's threshold. The chip's 1 nF of decoupling at vdd behind the source left fast, -40 C stopping, a pivot threshold of 1e-2 moved the stop to fast, 27 C, 10 ohm in place of 1 ohm stopped too, and 0.6 pF on the comparator's divider tap stopped three runs of six. A pivot threshold of 1e-2 with steps of at most 25 ns, with the 1 nF kept, took all nine runs through, at about 47 s of analysis a run against 20 s to 60 s before.
+
+Converter tail reference in the ring sweep
+   At slow the model bench's regulator sweep stopped with source stepping failed (a singular matrix at an internal node of xreg.xml2, then a failed transient operating point) when i_cmp was loaded with the converter's own 4u/2u tail reference and the meter was placed in front of it. Either change alone converged, so the deck keeps its 2u/2u load with the meter.
+
+Process sensor in ring-load units
+   The process sensor (w=4u l=2u) and its mirror m228 were split into units of the ring loads' width (four and sixteen units of w=1u l=2u) and drawn again. The narrow units sit at another threshold: the sensor's v_sg fell from 1.0784 V to 1.0641 V at tt, vcomp rose by 16.6 mV, code 32 ran 4.65 % slower (1.9558 MHz against 2.0512 MHz, clock bench at tt), and code 32's drift over temperature rose from 44 ppm/K to 278 ppm/K, which put model_codes_drift at 4.36 % (tt) and 4.48 % (slow) against the 4 % limit. Re-centring the string's base for the new v_sg (1.064 V in spice/tpc_string.tcl) doubled the rsil part of the base, which the layout script could not place. The sensor keeps its w=4u device, and the split waits for the chain to be sized with it (signoff/pending, sensor_units).
+
+Contact spacing at the substrate ring
+   With the sensor split, the vreg row grew and `make layout` gave 12 Cnt.b errors at the corners of the substrate ring, because the side strips centre their contact rows on a 0.34 um pitch and their end row came within 0.17 um of the end strip's contacts. A side-strip height of 0.16 um plus whole pitches removed them. The split was taken back, and so was this change, since the drawn core is the signed-off one.

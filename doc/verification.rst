@@ -37,11 +37,14 @@ Benches
    * - line
      - Full circuit at code 32, vdd up to 3.6 V, then steps to 3.0 V and back with 1 us edges, then with 100 ns edges, 24 us in all, through 1 ohm.
      - period_excess_pct and period_shortfall_pct (longest and shortest clk period against the settled one), high_min_pct and low_min_pct (shortest high and low time as a share of the settled period), vreg's excursion, por_asserts after the release
+   * - brownout
+     - Tcl command bench. Full circuit at code 32, vdd rising from 0 V in 1 us through 1 ohm to the corner's supply, then a dip to 1.0 V from 14 us and a dip to the lowest level at which the regulator still holds vreg (2.55 V at tt, 2.65 V at slow, 2.51 V at fast) from 46 us, each 1 us down, 10 us held and 1 us back, with 20 us after each return, gear's 2 ns steps (82 us in all).
+     - dipN_por_asserted (por above half of vreg at some time in the dip), dipN_por_assert_us, dipN_rail_drop_pct (mean vreg over the second half of the hold against the 2 us before the dip), dipN_runts (clk pulses under 40 % of the settled period between the return and the valid clock), dipN_valid_us (from the end of the return to the first of four periods within 4 % of the period settled in that window), clk_high_in_por_ns (clk above half of vdd_core while por is above half of vreg, from the first dip on)
    * - reg_start
-     - Regulator with its real loads, 1 us and 1 ms ramps.
-     - settle_us (vreg within 1 %), por_us, both from vdd reaching 3.0 V and zero when the event comes first, vreg_final_v
+     - Regulator with its real loads, vdd through 1 ohm with 1 nF at the pin, 1 us and 1 ms ramps. vreg is loaded by the i_cp sensor and a kit resistor for the 65.7 uA that the ring, bias core and converter draw beside it (70.6 uA in all, clock bench at tt).
+     - settle_us (vreg within 1 %), por_us, both from vdd reaching 3.0 V and zero when the event comes first, vreg_final_v; on the 1 ms ramp por_release_vdd_v (vdd at por's last sample above half of vreg), rail_held_vdd_v (vdd where vreg first comes within 1 % of its final value) and por_headroom_v, their difference. A por that never rose or never fell fails the run.
    * - reg_loop, tpc_loop, replica_loop
-     - Each loop broken at its port pair, with the cells that load it, at -40, 27 and 125 C.
+     - Each loop broken at its port pair, with the cells that load it, at -40, 27 and 125 C, vdd through 1 ohm. reg_loop injects in series between vreg and its divider and loads vreg as reg_start does, and its operating point starts from node sets of the regulator's running point.
      - pm_deg, ugf_mhz, dc_gain_db and the amplifier's output against its range
    * - layout_rules
      - tools/layout_rules.py on build/layout/bias_core.gds (signoff/bias_core.toml, no corners).
@@ -51,7 +54,7 @@ Benches
      - error_pct, slope_code2_ppm_per_k, slope_code32_ppm_per_k, slope_code61_ppm_per_k, each frequency of both, and the records of model_fit
    * - model_fit
      - The model bench without the whole circuit.
-     - model_temp_error_codes_pct, model_temp_error_offsets_max_pct and their companions, the block figures
+     - model_temp_error_codes_pct, model_temp_error_offsets_max_pct and their companions, the block figures, committed_freq_diff_pct (the committed parameter file of the corner against this run's fit, through the model's equations at every code from -40 C to 125 C) and fit_scatter_pct (the fit against the ring points that it was fitted to)
    * - logic
      - Tcl command bench, no corners. trim_search in Icarus around the real-number model, with the model's tt, slow and fast parameter files at -40, 27 and 125 C, windows of 4096 and 64 reference periods, and amplifier offsets of 2 mV either way at tt (doc/trim_search.rst).
      - failures, code_error_steps (4096 periods), code_error_steps_short (64 periods)
@@ -764,9 +767,9 @@ The model bench takes every parameter from block sweeps at the corner's process 
    * - V_sg,s and V_sg,s - V_sg,228
      - The regulator, bias_core and the level shifters at code 32 with the ring held in reset, over temperature. V_sg,s - V_sg,228 is read across R_top, and V_sg,s is the swing at code 32 less the chain term, so that both amplifiers' own offsets are inside it.
    * - V_t and G
-     - The ring alone at codes 0, 32 and 63 and at -40, 26 and 125 C. vctrl comes from the chain, and vcs is the level at which a half cell of the ring pulls its low side down to vctrl, as the replica does. Periods 2 to 4 after the release, since the ring starts at its settled bias. sqrt(f V_sw) is fitted as a line in V_sw, whose zero is V_t.
+     - The ring at codes 0, 32 and 63 and at -40, 26 and 125 C, loaded by the converter with its clk into the clock bench's 200 fF, its i_cmp from a source through 400 kohm set to the regulator's own i_cmp at each temperature, and por_n released with the ring's reset. vctrl comes from the chain, and vcs is the level at which a half cell of the ring pulls its low side down to vctrl, as the replica does. Periods 2 to 4 after the release, since the ring starts at its settled bias. sqrt(f V_sw) is fitted as a line in V_sw, whose zero is V_t. With 20 fF on outp and outn in place of the converter the fit's frequencies moved by at most 0.021 % (model bench at the three corners on the working tree before the change).
 
-The temperature sweeps start at 26 C and run out to -40 C and 125 C in 11 K steps, each point from the one before. ngspice finds no DC point of the regulator with the core at every code, so the core is solved at code 32 alone, and the other codes follow from the chain's resistors, since the tap tree carries no DC current. Whether ngspice finds even that point from the bench's node sets depends on the solver and the corner (in the runs below KLU found it at slow and Sparse at tt and fast), so the bench repeats the sweep with the Sparse solver when KLU fails, and says so in a note. The bench writes model_parameters.txt in its run folder with a first line that names the commit, the folder and the corner. tests/cases/model_tt.txt, model_slow.txt and model_fast.txt are those files from the runs below.
+The temperature sweeps start at 26 C and run out to -40 C and 125 C in 11 K steps, each point from the one before. The regulator's operating point starts from node sets of its running point, and the core deck's from the regulator's own point at 26 C, because the por latch leaves gmin and source stepping without a point at some corners (doc/failures.rst). ngspice finds no DC point of the regulator with the core at every code, so the core is solved at code 32 alone, and the other codes follow from the chain's resistors, since the tap tree carries no DC current. Whether ngspice finds even that point from the bench's node sets depends on the solver and the corner (in the runs below KLU found it at slow and Sparse at tt and fast), so the bench repeats the sweep with the Sparse solver when KLU fails, and says so in a note. The bench writes model_parameters.txt in its run folder with a first line that names the commit, the folder and the corner. tests/cases/model_tt.txt, model_slow.txt and model_fast.txt are those files from the runs below.
 
 The bench then runs the model in Icarus over every code from -40 C to 125 C in 5 K steps at the corner's supply, and at 3.3 V and 27 C for the trim. It prints two records that no transistor bench can afford:
 

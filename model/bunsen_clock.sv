@@ -11,47 +11,49 @@ module bunsen_clock_model (
     real offset_tpc = 0.0;
     real offset_replica = 0.0;
 
-    // temperatures in C, supply in V, currents in A, resistances in ohm, times in s; the
-    // defaults are the tt fit rounded, and a parameter file that leaves a name out keeps its default
-    real temperature_ref = 27.0;
-    real supply_ref = 3.3;
+    // first-order lag of the bias loops after a code change, none when zero
+    real settle_tau = 0.0;
+
+    // every parameter below comes from the parameter file, and stays not a number until it is read;
+    // temperatures in C, supply in V, currents in A, resistances in ohm
+    localparam real UNSET = 0.0 / 0.0;
+    reg loaded = 1'b0;
+    real temperature_ref = UNSET;
+    real supply_ref = UNSET;
 
     // i_cp, a pmos v_sg over rppd, relative coefficients per K, K^2 and V
-    real icp = 4.93e-6;
-    real icp_tc1 = -1.08e-3;
-    real icp_tc2 = -2.4e-6;
-    real icp_line = 0.0;
+    real icp = UNSET;
+    real icp_tc1 = UNSET;
+    real icp_tc2 = UNSET;
+    real icp_line = UNSET;
 
     // sensor v_sg and its difference to m228, which sets i_fb across r_top
-    real vsg = 1.063;
-    real vsg_tc1 = -5.8e-4;
-    real vsg_tc2 = -2.3e-6;
-    real vdiff = 0.219;
-    real vdiff_tc1 = -2.5e-5;
-    real vdiff_tc2 = -1.0e-6;
+    real vsg = UNSET;
+    real vsg_tc1 = UNSET;
+    real vsg_tc2 = UNSET;
+    real vdiff = UNSET;
+    real vdiff_tc1 = UNSET;
+    real vdiff_tc2 = UNSET;
 
     // chain at the reference temperature, r_fix and the string as their rsil and rhigh parts,
     // the string's above each tap
-    real r_top = 44.0e3;
-    real r_fix = 10.6e3;
-    real r_fix_high = 0.0;
+    real r_top = UNSET;
+    real r_fix = UNSET;
+    real r_fix_high = UNSET;
     real string_high [0:63];
     real string_sil [0:63];
-    real rhigh_tc1 = -2.3e-3;
-    real rhigh_tc2 = 2.1e-6;
-    real rsil_tc1 = 3.1e-3;
-    real rsil_tc2 = 3.0e-7;
+    real rhigh_tc1 = UNSET;
+    real rhigh_tc2 = UNSET;
+    real rsil_tc1 = UNSET;
+    real rsil_tc2 = UNSET;
 
     // ring: the loads' threshold as the ring sees it, and the constant (W/L ratio over 2 N C0)
-    real ring_vt = 0.673;
-    real ring_vt_tc1 = -1.06e-3;
-    real ring_vt_tc2 = -1.7e-6;
-    real ring_gain = 2.63e11;
-    real ring_gain_tc1 = 1.2e-4;
-    real ring_gain_tc2 = 1.3e-6;
-
-    // first-order lag of the bias loops after a code change, none when zero
-    real settle_tau = 0.0;
+    real ring_vt = UNSET;
+    real ring_vt_tc1 = UNSET;
+    real ring_vt_tc2 = UNSET;
+    real ring_gain = UNSET;
+    real ring_gain_tc1 = UNSET;
+    real ring_gain_tc2 = UNSET;
 
     real settled_frequency;
     real edge_time;
@@ -115,40 +117,19 @@ module bunsen_clock_model (
         end
     endfunction
 
-    // default string: near-geometric steps of 0.84 % below code 32 and 0.74 % above,
-    // with an rsil share of 0.32 in every unit
-    function real proxy(input real swing);
-        proxy = (swing - ring_vt) ** 2 / swing;
-    endfunction
-
-    task default_string;
-        real target, low, high, middle, swing;
-        integer code, step;
-        begin
-            for (code = 0; code < 64; code = code + 1) begin
-                target = proxy(1.213) * (code < 32 ? 1.00844 : 1.00736) ** (code - 32);
-                low = ring_vt + 1.0e-3;
-                high = 3.0;
-                for (step = 0; step < 50; step = step + 1) begin
-                    middle = (low + high) / 2.0;
-                    if (proxy(middle) < target)
-                        low = middle;
-                    else
-                        high = middle;
-                end
-                swing = (low + high) / 2.0;
-                string_high[code] = 0.68 * ((swing - vsg) * r_top / vdiff - r_fix);
-                string_sil[code] = 0.32 * ((swing - vsg) * r_top / vdiff - r_fix);
-            end
-        end
-    endtask
-
+    // a line without its newline is the end of a file cut short, whose last value may have lost digits
     task load_parameters(input [8*256-1:0] path);
-        integer file, index, fields;
+        integer file, index, fields, code;
         reg [8*256-1:0] line;
-        reg [8*64-1:0] name;
+        reg [8*64-1:0] name, rest;
         real value;
         begin
+            if (loaded)
+                $fatal(1, "%0s: the model already holds a parameter file", path);
+            for (code = 0; code < 64; code = code + 1) begin
+                string_high[code] = UNSET;
+                string_sil[code] = UNSET;
+            end
             file = $fopen(path, "r");
             if (file == 0)
                 $fatal(1, "no parameter file %0s", path);
@@ -156,13 +137,17 @@ module bunsen_clock_model (
                 line = 0;
                 fields = $fgets(line, file);
                 name = 0;
-                fields = $sscanf(line, "%s %f", name, value);
+                if (fields > 0 && line[7:0] != "\n")
+                    $fatal(1, "%0s is cut short in line %0s", path, line);
+                fields = $sscanf(line, "%s %f %s", name, value, rest);
                 if (fields <= 0 || name[8*64-1:0] == 0 || line[8*256-1:0] == 0)
                     ;
                 else if (first_char(name) == "#")
                     ;
-                else if (fields != 2)
+                else if (fields == 1)
                     $fatal(1, "%0s: no value in line %0s", path, line);
+                else if (fields != 2)
+                    $fatal(1, "%0s: more than a name and a value in line %0s", path, line);
                 else if ($sscanf(name, "string_high_%d", index) == 1 && index >= 0 && index < 64)
                     string_high[index] = value;
                 else if ($sscanf(name, "string_sil_%d", index) == 1 && index >= 0 && index < 64)
@@ -171,6 +156,8 @@ module bunsen_clock_model (
                     set_parameter(name, value, path);
             end
             $fclose(file);
+            check_parameters(path);
+            loaded = 1'b1;
         end
     endtask
 
@@ -211,18 +198,58 @@ module bunsen_clock_model (
             "ring_gain": ring_gain = value;
             "ring_gain_tc1": ring_gain_tc1 = value;
             "ring_gain_tc2": ring_gain_tc2 = value;
-            "settle_tau": settle_tau = value;
             default: $fatal(1, "%0s: unknown parameter %0s", path, name);
         endcase
     endtask
 
-    initial default_string;
+    task require(input [8*64-1:0] name, input real value, input [8*256-1:0] path);
+        if (value != value)
+            $fatal(1, "%0s: no parameter %0s", path, name);
+    endtask
 
-    // half period from the present code at every edge
+    task check_parameters(input [8*256-1:0] path);
+        integer code;
+        begin
+            require("temperature_ref", temperature_ref, path);
+            require("supply_ref", supply_ref, path);
+            require("icp", icp, path);
+            require("icp_tc1", icp_tc1, path);
+            require("icp_tc2", icp_tc2, path);
+            require("icp_line", icp_line, path);
+            require("vsg", vsg, path);
+            require("vsg_tc1", vsg_tc1, path);
+            require("vsg_tc2", vsg_tc2, path);
+            require("vdiff", vdiff, path);
+            require("vdiff_tc1", vdiff_tc1, path);
+            require("vdiff_tc2", vdiff_tc2, path);
+            require("r_top", r_top, path);
+            require("r_fix", r_fix, path);
+            require("r_fix_high", r_fix_high, path);
+            require("rhigh_tc1", rhigh_tc1, path);
+            require("rhigh_tc2", rhigh_tc2, path);
+            require("rsil_tc1", rsil_tc1, path);
+            require("rsil_tc2", rsil_tc2, path);
+            require("ring_vt", ring_vt, path);
+            require("ring_vt_tc1", ring_vt_tc1, path);
+            require("ring_vt_tc2", ring_vt_tc2, path);
+            require("ring_gain", ring_gain, path);
+            require("ring_gain_tc1", ring_gain_tc1, path);
+            require("ring_gain_tc2", ring_gain_tc2, path);
+            for (code = 0; code < 64; code = code + 1) begin
+                if (string_high[code] != string_high[code])
+                    $fatal(1, "%0s: no parameter string_high_%0d", path, code);
+                if (string_sil[code] != string_sil[code])
+                    $fatal(1, "%0s: no parameter string_sil_%0d", path, code);
+            end
+        end
+    endtask
+
+    // half period from the present code at every edge, once the parameters are in
     initial begin
         clk = 1'b0;
         settled_frequency = 0.0;
         edge_time = 0.0;
+        wait (loaded);
         #0;
         settled_frequency = frequency_hz(trim);
         forever begin

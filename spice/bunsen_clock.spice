@@ -11,14 +11,14 @@
 .subckt bunsen_clock vdd vss vdd_core trim5 trim4 trim3 trim2 trim1 trim0 clk
 
 * loops closed here: vreg/vreg_fb, sink/sink_fb, vcs/vcs_fb
-xregulator vdd vss vreg vreg i_cp i_bias i_cmp por regulator
+xregulator vdd vss vreg vreg i_cp i_bias i_cmp por por_n regulator
 
 xcore vdd vreg vss i_cp i_bias code5 code4 code3 code2 code1 code0
 + code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 sink sink vctrl vcs vcs bias_core
 
 xring vreg vss vctrl vcs por outp outn ring
 
-xconverter vreg vdd_core vss i_cmp outp outn por clk converter
+xconverter vreg vdd_core vss i_cmp outp outn por_n clk converter
 
 * trim inputs up to vreg
 xshift5 vreg vdd_core vss trim5 code5 code_b5 level_up
@@ -33,6 +33,7 @@ xwire_vreg vreg vss cparasitic c=60f
 xwire_vctrl vctrl vss cparasitic c=25f
 xwire_vcs vcs vss cparasitic c=25f
 xwire_por por vss cparasitic c=15f
+xwire_por_n por_n vss cparasitic c=10f
 xwire_outp outp vss cparasitic c=15f
 xwire_outn outn vss cparasitic c=15f
 xwire_icp i_cp vss cparasitic c=10f

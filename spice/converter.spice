@@ -1,4 +1,4 @@
-.subckt converter vreg vdd_core vss i_cmp inp inn por clk
+.subckt converter vreg vdd_core vss i_cmp inp inn por_n clk
 
 * local rail
 * the comparator loads share it with the stages that they drive, so each mirror keeps one rail;
@@ -44,19 +44,16 @@ xm18 core sharp vdd_core vdd_core sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=
 xm19 core sharp vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xw6 core vss cparasitic c=3f
 
-* enable, low while por is asserted and whenever vreg is absent
-xm24 enable por vedge vedge sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm25 enable por vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw9 enable vss cparasitic c=3f
-
 * clk buffer into 200 fF
-* drive is a nand of core and enable, so clk stays low until the ring runs
+* drive is a nand of core and por_n, so clk stays low while por is asserted and until the ring runs;
+* por_n comes from the regulator on vreg, so it is low whenever vreg is absent too
 xm20 drive core vdd_core vdd_core sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm26 drive enable vdd_core vdd_core sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm21 drive enable stack vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm26 drive por_n vdd_core vdd_core sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm21 drive por_n stack vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm27 stack core vss vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xw10 stack vss cparasitic c=1f
-xm22 clk drive vdd_core vdd_core sg13_hv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xm22a clk drive vdd_core vdd_core sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm22b clk drive vdd_core vdd_core sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm23 clk drive vss vss sg13_hv_nmos w=8u l=0.6u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xw7 drive vss cparasitic c=3f
 xw8 clk vss cparasitic c=5f

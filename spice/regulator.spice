@@ -1,4 +1,4 @@
-.subckt regulator vdd vss vreg vreg_fb i_cp i_bias i_cmp por
+.subckt regulator vdd vss vreg vreg_fb i_cp i_bias i_cmp por por_n
 
 * beta multiplier
 * weak inversion near 2 uA a branch, l=4u on the mirrors for matching
@@ -32,8 +32,10 @@ xmsu4 bm_pgate su_gate vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.6
 * two gate-source drops against the ptat drop of xra, flat at tt
 xmp5 ref_ptop bm_pgate vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmp6 ref_top bm_pcas ref_ptop vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmr1 ref_top ref_top ref_mid vss sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmr2 ref_mid ref_mid ref_low vss sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmr1a ref_top ref_top ref_mid vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmr1b ref_top ref_top ref_mid vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmr2a ref_mid ref_mid ref_low vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmr2b ref_mid ref_mid ref_low vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xra1 ref_low ref_r1 vss rppd w=1u l=175u
 xra2 ref_r1 ref_r2 vss rppd w=1u l=175u
 xra3 ref_r2 ref_r3 vss rppd w=1u l=175u
@@ -70,7 +72,10 @@ xrz comp_mid vreg vss rppd w=1u l=80u
 
 * pass device and decoupling
 * 0.6 V dropout at 3.0 V with 200 uA and the ring's peaks
-xmpass vreg pass_gate vdd vdd sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmpass1 vreg pass_gate vdd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpass2 vreg pass_gate vdd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpass3 vreg pass_gate vdd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpass4 vreg pass_gate vdd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xcdec1 vreg vss cap_cmim w=70u l=70u
 xcdec2 vreg vss cap_cmim w=70u l=70u
 
@@ -93,7 +98,8 @@ xrcp3 cp_r2 cp_r3 vss rppd w=1u l=180u
 xrcp4 cp_r3 cp_gate vss rppd w=1u l=180u
 xmpa cp_drain cp_gate vreg vreg sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * wide so that cp_drain keeps 0.3 V for xmna at the slow corner
-xmpb cp_diode cp_drain cp_gate cp_gate sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmpb1 cp_diode cp_drain cp_gate cp_gate sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpb2 cp_diode cp_drain cp_gate cp_gate sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmna cp_drain cp_diode vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmnb cp_diode cp_diode vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmno i_cp cp_diode vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -118,26 +124,104 @@ xmco5 i_cmp cm_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u
 
 * rail-good threshold select
 * the lower tap while por is asserted gives 5 % of hysteresis; gates only, so the taps stay exact
-xmsg1 fb_good por_n2 rg_in vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsg1 fb_good por_n rg_in vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsg2 fb_good por rg_in vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsr1 fb_release por rg_in vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsr2 fb_release por_n2 rg_in vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsr2 fb_release por_n rg_in vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * rail-good comparator
-* the first stage only swings down to its tail near 1.1 V, so a pmos
-* second stage makes the logic level; it is held off whenever vreg is low
+* rg_out rises only while the rail's tap is above ref_top; when vreg leaves its mirror no
+* headroom the tail pulls rg_out low, which reads as bad too
 xmgtc rg_tail bm_ncas rg_ta vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmgt rg_ta bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmg1 rg_out rg_in rg_tail vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmg2 rg_diode ref_top rg_tail vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmg1 rg_out ref_top rg_tail vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmg2 rg_diode rg_in rg_tail vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmgl1 rg_diode rg_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmgl2 rg_out rg_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmgq good rg_out vreg vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgs good bm_ngate vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* rail-bad filter: xmgs pulls good down at about 0.13 uA, so the rail must stay bad for 1 to 2.5 us
-* before por asserts, while a good rail recharges xcgood at once and a train of dips never adds up;
-* a gate capacitor, because a mim capacitor here stopped the 1 ms ramp with a time step too small
-xcgood vss good vss vss sg13_hv_nmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* rail-bad stage
+* the first stage only swings down to its tail near 1.1 V, so a pmos makes the logic level;
+* its pull-down is a long nmos on vreg, weak enough that any low rg_out wins
+xmgr rail_bad rg_out vreg vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgra rail_bad vreg rb_mid vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmgrb rb_mid vreg vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* good pull-up
+* 2 uA copied from i_cmp's mirror, so only a live core can raise good, and only while neither
+* the rail nor the headroom reads bad
+xmgb1 good_top cm_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmgb2 good_top cm_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmgh good_mid head_bad good_top vreg sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmgq good rail_bad good_mid vreg sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bad-condition filter
+* 2 Mohm against 0.36 pF, so a fault must last about 0.5 us before por asserts; a resistor,
+* so that good falls whatever vdd does to the core's bias
+xrgd1 good gd1 vss rhigh w=1u l=105u
+xrgd2 gd1 gd2 vss rhigh w=1u l=105u
+xrgd3 gd2 gd3 vss rhigh w=1u l=105u
+xrgd4 gd3 gd4 vss rhigh w=1u l=105u
+xrgd5 gd4 gd5 vss rhigh w=1u l=105u
+xrgd6 gd5 gd6 vss rhigh w=1u l=105u
+xrgd7 gd6 gd7 vss rhigh w=1u l=105u
+xrgd8 gd7 gd8 vss rhigh w=1u l=105u
+xrgd9 gd8 gd9 vss rhigh w=1u l=105u
+xrgd10 gd9 gd10 vss rhigh w=1u l=105u
+xrgd11 gd10 gd11 vss rhigh w=1u l=105u
+xrgd12 gd11 gd12 vss rhigh w=1u l=105u
+xrgd13 gd12 gd13 vss rhigh w=1u l=105u
+xrgd14 gd13 vss vss rhigh w=1u l=105u
+* gate capacitors, because a mim capacitor here stopped the 1 ms ramp with a time step too small
+xcgood vss good vss vss sg13_hv_nmos w=9u l=9u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+
+* headroom comparator
+* a tap of vdd against ref_top: release above 1.348 vref, bad again below 1.308 vref, which
+* keeps the release under 3.0 V at ss with bcs passives, 125 C (vref 2.20 V), and the bad level above
+* the supply at which the regulator still holds vreg; xmhs shorts the bottom three units while por is asserted
+xrhv1 vdd hv1 vss rhigh w=1u l=24u
+xrhv2 hv1 hv2 vss rhigh w=1u l=24u
+xrhv3 hv2 hv3 vss rhigh w=1u l=24u
+xrhv4 hv3 hv4 vss rhigh w=1u l=24u
+xrhv5 hv4 hv5 vss rhigh w=1u l=24u
+xrhv6 hv5 hv6 vss rhigh w=1u l=24u
+xrhv7 hv6 hv7 vss rhigh w=1u l=24u
+xrhv8 hv7 hr_tap vss rhigh w=1u l=24u
+xrhv9 hr_tap hb1 vss rhigh w=1u l=24u
+xrhv10 hb1 hb2 vss rhigh w=1u l=24u
+xrhv11 hb2 hb3 vss rhigh w=1u l=24u
+xrhv12 hb3 hb4 vss rhigh w=1u l=24u
+xrhv13 hb4 hb5 vss rhigh w=1u l=24u
+xrhv14 hb5 hb6 vss rhigh w=1u l=24u
+xrhv15 hb6 hb7 vss rhigh w=1u l=24u
+xrhv16 hb7 hb8 vss rhigh w=1u l=24u
+xrhv17 hb8 hb9 vss rhigh w=1u l=24u
+xrhv18 hb9 hb10 vss rhigh w=1u l=24u
+xrhv19 hb10 hb11 vss rhigh w=1u l=24u
+xrhv20 hb11 hb12 vss rhigh w=1u l=24u
+xrhv21 hb12 hb13 vss rhigh w=1u l=24u
+xrhv22 hb13 hb14 vss rhigh w=1u l=24u
+xrhv23 hb14 hb15 vss rhigh w=1u l=24u
+xrhv24 hb15 hb16 vss rhigh w=1u l=24u
+xrhv25 hb16 hb17 vss rhigh w=1u l=24u
+xrhv26 hb17 hb18 vss rhigh w=1u l=24u
+xrhv27 hb18 hb19 vss rhigh w=1u l=24u
+xrhv28 hb19 hb20 vss rhigh w=1u l=24u
+xrhv29 hb20 hb21 vss rhigh w=1u l=24u
+xrhv30 hb21 hb22 vss rhigh w=1u l=24u
+xrhv31 hb22 hr_short vss rhigh w=1u l=24u
+xrhv32 hr_short hs1 vss rhigh w=1u l=24u
+xrhv33 hs1 hs2 vss rhigh w=1u l=24u
+xrhv34 hs2 vss vss rhigh w=1u l=24u
+xmhs hr_short por vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhtc hr_tail bm_ncas hr_ta vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmht hr_ta bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmh1 hr_out ref_top hr_tail vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh2 hr_diode hr_tap hr_tail vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmhl1 hr_diode hr_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhl2 hr_out hr_diode vreg vreg sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhb head_bad hr_out vreg vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhba head_bad vreg hb_mid vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmhbb hb_mid vreg vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmgn not_good good vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmgp not_good good vreg vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -149,10 +233,12 @@ xmdr delay not_good vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd
 xcdly delay vss cap_cmim w=16u l=16u
 xmv1n por_n1 delay vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmv1p por_n1 delay vreg vreg sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmv2n por_n2 por_n1 vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmv2p por_n2 por_n1 vreg vreg sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmv3n por por_n2 vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmv3p por por_n2 vreg vreg sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmv2n por_n por_n1 vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmv2p por_n por_n1 vreg vreg sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmv3n por por_n vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* a weak pull-up, so that por rises well after por_n has fallen; the converter takes por_n as
+* its enable, so clk is low before por reads as asserted, even on a rail of 0.9 V
+xmv3p por por_n vreg vreg sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire loads
 xw1 bm_pgate vss cparasitic c=5f
@@ -177,5 +263,12 @@ xw17 good vss cparasitic c=2f
 xw18 not_good vss cparasitic c=2f
 xw19 delay vss cparasitic c=2f
 xw20 por vss cparasitic c=5f
+xw29 por_n vss cparasitic c=3f
+xw23 hr_tap vss cparasitic c=3f
+xw24 hr_out vss cparasitic c=2f
+xw26 rail_bad vss cparasitic c=2f
+xw27 head_bad vss cparasitic c=2f
+xw25 good_mid vss cparasitic c=1f
+xw28 good_top vss cparasitic c=1f
 
 .ends

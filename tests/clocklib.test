@@ -368,12 +368,13 @@ test reg-start-post-dead-rail {a rail that never comes up reads as the whole run
         write_file [file join $folder reg_start_$ramp.txt] "time v(vdd) v(vreg) v(por)\n0 0 0 0\n1e-6 3.3 0.01 2.0\n20e-6 3.3 0.01 2.0\n25e-6 3.3 0.01 2.0\n"
     }
 } -body {
-    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=3.3 tclsh [file join $benches reg_start.tcl]]
+    # por never falls either, so the script fails after it has printed the rail's figures
+    set failed [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=3.3 tclsh [file join $benches reg_start.tcl]} output]
     regexp {settle_us = (\S+)} $output -> settle
-    expr {$settle > 20}
+    list $failed [expr {$settle > 20}] [string match "*por never released*" $output]
 } -cleanup {
     removeDirectory reg_start_case
-} -result 1
+} -result {1 1 1}
 
 test reg-start-post-known {a rail that settles 2 us after vdd reaches 3.0 V} -setup {
     set folder [makeDirectory reg_start_case]
@@ -389,6 +390,40 @@ test reg-start-post-known {a rail that settles 2 us after vdd reaches 3.0 V} -se
 } -cleanup {
     removeDirectory reg_start_case
 } -result {1 1}
+
+test reg-start-post-release-level {por's release and the rail's 1 % point on the 1 ms ramp} -setup {
+    set folder [makeDirectory reg_start_case]
+    write_file [file join $folder reg_start_1us.txt] "time v(vdd) v(vreg) v(por)\n0 0 0 2.4\n1e-6 3.3 2.4 2.4\n6e-6 3.3 2.4 0\n25e-6 3.3 2.4 0\n"
+    write_file [file join $folder reg_start_1ms.txt] "time v(vdd) v(vreg) v(por)\n0 0 0 0\n0.5e-3 1.65 1.6 1.6\n0.8e-3 2.64 2.4 2.4\n0.85e-3 2.805 2.4 2.4\n0.9e-3 2.97 2.4 0\n1e-3 3.3 2.4 0\n1.02e-3 3.3 2.4 0\n"
+} -body {
+    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=3.3 tclsh [file join $benches reg_start.tcl]]
+    regexp {por_release_vdd_v = (\S+)} $output -> release
+    regexp {rail_held_vdd_v = (\S+)} $output -> held
+    regexp {por_headroom_v = (\S+)} $output -> headroom
+    # vreg passes 2.376 V at 0.791 ms, where vdd is 2.61 V; por is last high at 0.85 ms
+    list [near $release 2.805 1e-3] [near $held [expr {3.3 * (0.5 + 0.3 * 0.776 / 0.8)}] 1e-3] [near $headroom 0.195 2e-3]
+} -cleanup {
+    removeDirectory reg_start_case
+} -result {1 1 1}
+
+test reg-start-post-no-por {a por that never rose fails the run} -setup {
+    set folder [makeDirectory reg_start_case]
+    foreach ramp {1us 1ms} {
+        write_file [file join $folder reg_start_$ramp.txt] "time v(vdd) v(vreg) v(por)\n0 0 0 0\n1e-6 3.3 2.4 0\n25e-6 3.3 2.4 0\n"
+    }
+} -body {
+    exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=3.3 tclsh [file join $benches reg_start.tcl]
+} -cleanup {
+    removeDirectory reg_start_case
+} -returnCodes error -match glob -result {*por never rose*}
+
+test value-at-known {linear between samples, exact on them} -body {
+    list [near [clock::value_at {0 1 3} {0 2 6} 2.0] 4.0 1e-12] [clock::value_at {0 1 3} {0 2 6} 1]
+} -result {1 2}
+
+test value-at-outside {a time outside the span fails} -body {
+    clock::value_at {0 1 3} {0 2 6} 3.5
+} -returnCodes error -match glob -result {*outside*}
 
 
 test analysis-seconds-reset {times add up across resets, and the last of each circuit counts} -body {
@@ -489,5 +524,66 @@ foreach {name file pattern} {missing no_such_file.txt {*no waveform file*} garbl
         removeDirectory startup_$name
     } -returnCodes error -match glob -result $pattern
 }
+
+
+# a brown-out record sampled every 5 ns: clk at 2 MHz from 0 V to 1.2 V with 1 ns edges, dips from
+# 10 us and 30 us, 1 us down, 4 us held, 1 us back; por is high from 11.5 us to 18 us and from
+# 31.5 us to 38 us, vreg falls from 2.4 V to 1.0 V between 11 us and 16 us, and clk is low from
+# each assertion to its release, then restarts with a whole high time; extras adds {from to} spans
+# of clk high
+proc dip_table {extras {asserted 1}} {
+    set columns {time {} v_clk {} v_xdut.por {} v_xdut.vreg {}}
+    for {set step 0} {$step <= 8800} {incr step} {
+        set time [expr {$step * 5e-9}]
+        set phase [expr {fmod($time + 1e-12, 500e-9)}]
+        set clk [expr {$phase < 250e-9 ? 1.2 : 0.0}]
+        set vreg [expr {$time >= 11e-6 && $time < 16e-6 ? 1.0 : 2.4}]
+        set por 0.0
+        foreach {from to} {11.5e-6 18e-6 31.5e-6 38e-6} {
+            if {$time >= $from - 1e-12 && $time < $to - 1e-12} {
+                set clk 0.0
+                if {$asserted} {
+                    set por $vreg
+                }
+            }
+        }
+        foreach span $extras {
+            if {$time >= [lindex $span 0] - 1e-12 && $time < [lindex $span 1] - 1e-12} {
+                set clk 1.2
+            }
+        }
+        dict lappend columns time $time
+        dict lappend columns v_clk $clk
+        dict lappend columns v_xdut.por $por
+        dict lappend columns v_xdut.vreg $vreg
+    }
+    return $columns
+}
+
+test dip-figures-known {assertion, rail drop, valid time and no runt in each of two dips} -body {
+    set figures [clock::dip_figures [dip_table {}] 1.2 {10e-6 30e-6} 1e-6 4e-6 8e-6]
+    lassign [dict get $figures dips] first second
+    # the clock restarts at 18 us, 2 us after the return, and its fourth good period ends at 20 us
+    list [dict get $first asserted] [near [dict get $first assert_after] 1.5e-6 6e-9] \
+        [near [dict get $first rail_drop_pct] [expr {100.0 * 1.4 / 2.4}] 0.5] \
+        [near [dict get $second rail_drop_pct] 0.0 1e-9] [dict get $first runts] [dict get $second runts] \
+        [near [dict get $first valid] 4e-6 6e-9] [near [dict get $second valid] 4e-6 6e-9] \
+        [near [dict get $figures high] 0.0 1e-12]
+} -result {1 1 1 1 0 0 1 1 1}
+
+test dip-figures-runt-and-high {a 50 ns pulse after the return is one runt, and both pulses under por count as high in reset} -body {
+    set figures [clock::dip_figures [dip_table {{17e-6 17.05e-6} {32e-6 32.1e-6}}] 1.2 {10e-6 30e-6} 1e-6 4e-6 8e-6]
+    lassign [dict get $figures dips] first second
+    list [dict get $first runts] [dict get $second runts] [near [dict get $figures high] 150e-9 11e-9]
+} -result {1 0 1}
+
+test dip-figures-no-reset {a dip in which por never rises reads as not asserted} -body {
+    set figures [clock::dip_figures [dip_table {} 0] 1.2 {10e-6 30e-6} 1e-6 4e-6 8e-6]
+    lmap found [dict get $figures dips] {dict get $found asserted}
+} -result {0 0}
+
+test dip-figures-short-run {a record that ends before the last window fails} -body {
+    clock::dip_figures [dip_table {}] 1.2 {10e-6 30e-6} 1e-6 4e-6 9e-6
+} -returnCodes error -match glob -result {*before the last window ends*}
 
 cleanupTests

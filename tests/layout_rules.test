@@ -78,4 +78,16 @@ test missing-cell {a cell name that the layout lacks must fail} -body {
     figures [file join $folder legal.gds] -rd cell=nokit_cell
 } -returnCodes error -match glob -result {*has no cell*}
 
+test missing-metal {a layout without metal3 below its top metal must fail and name the layer} -body {
+    figures [file join $folder no_metal3.gds]
+} -returnCodes error -match glob -result {*has no metal3 (30/0) below its top metal topmetal2*}
+
+test missing-activ {a layout without activ must fail and name the layer} -body {
+    figures [file join $folder no_activ.gds]
+} -returnCodes error -match glob -result {*has no activ (1/0)*}
+
+test stack-ends-lower {a block whose stack ends at topmetal1 needs no topmetal2} -body {
+    counts [file join $folder top_metal1.gds]
+} -result {0 0 0 0 0 0 0}
+
 cleanupTests

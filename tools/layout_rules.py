@@ -11,6 +11,7 @@ ACTIV = (1, 0)
 CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+FRONT = {"activ": ACTIV, "cont": CONT, "psd": PSD, "nwell": NWELL}
 METALS = {
     "metal1": (8, 0),
     "metal2": (10, 0),
@@ -19,6 +20,10 @@ METALS = {
     "metal5": (67, 0),
     "topmetal2": (134, 0),
 }
+
+# the metal stack bottom up, topmetal1 only to find a block's top metal
+STACK = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
+TOPMETAL1 = (126, 0)
 
 TIE_REACH_UM = 20.0
 
@@ -59,13 +64,29 @@ def load(path, cell_name):
     return layout, top
 
 
-def region(layout, top, pair):
+def shapes(layout, top, pair):
     index = layout.find_layer(*pair)
     if index is None:
         return db.Region()
     found = db.Region(top.begin_shapes_rec(index))
     found.merge()
     return found
+
+
+def measured_layers(layout, top, path):
+    # a layer read as empty would pass every rule on it, so a missing one stops the run; only the
+    # metals above the block's top metal may be missing, since a block that ends lower has none
+    found = {name: shapes(layout, top, pair) for name, pair in list(FRONT.items()) + list(METALS.items())}
+    found_top = dict(found, topmetal1=shapes(layout, top, TOPMETAL1))
+    highest = max([0] + [STACK.index(name) for name in STACK if not found_top[name].is_empty()])
+    above = set(STACK[highest + 1:])
+    for name, region in found.items():
+        if region.is_empty() and name not in above:
+            pair = FRONT.get(name) or METALS[name]
+            where = " below its top metal %s" % STACK[highest] if name in STACK[:highest] else ""
+            fail("cell %s of %s has no %s (%d/%d)%s, which the rules measure"
+                 % (top.name, path, name, pair[0], pair[1], where))
+    return found, above
 
 
 def circle(radius, points=64):
@@ -77,11 +98,11 @@ def circle(radius, points=64):
     return db.Polygon(vertices)
 
 
-def tie_distance(layout, top, dbu):
-    activ = region(layout, top, ACTIV)
-    psd = region(layout, top, PSD)
-    nwell = region(layout, top, NWELL)
-    contacts = region(layout, top, CONT)
+def tie_distance(found, dbu):
+    activ = found["activ"]
+    psd = found["psd"]
+    nwell = found["nwell"]
+    contacts = found["cont"]
 
     n_plus = (activ - psd) - nwell
     ties = ((activ & psd) - nwell).interacting(contacts)
@@ -110,10 +131,10 @@ def wide_part_length(edge, wide, dbu):
     return length * dbu
 
 
-def wide_spacing(layout, top, dbu, layers, wider_um, run_um, space_um):
+def wide_spacing(found, dbu, layers, wider_um, run_um, space_um):
     violations = []
     for name in layers:
-        metal = region(layout, top, METALS[name])
+        metal = found[name]
         if metal.is_empty():
             continue
         half = int(round(wider_um / dbu / 2.0)) + 1
@@ -135,19 +156,23 @@ def place(box, dbu):
     return "(%.3f, %.3f)" % (box.center().x * dbu, box.center().y * dbu)
 
 
-layout, top = load(globals().get("gds", ""), globals().get("cell", ""))
+path = globals().get("gds", "")
+layout, top = load(path, globals().get("cell", ""))
 dbu = layout.dbu
+found, above = measured_layers(layout, top, path)
 
-count, places = tie_distance(layout, top, dbu)
+count, places = tie_distance(found, dbu)
 for box in places[:10]:
     print("lu_b: n+ area at %s is more than %.0f um from a substrate tie" % (place(box, dbu), TIE_REACH_UM))
 print("lu_b_violations = %d" % count)
 
 total = 0
 for name, layers, wider_um, run_um, space_um in SPACING_RULES:
-    found = wide_spacing(layout, top, dbu, layers, wider_um, run_um, space_um)
-    for layer, box in found[:10]:
+    for layer in sorted(above.intersection(layers)):
+        print("%s: no %s above the top metal" % (name, layer))
+    violations = wide_spacing(found, dbu, layers, wider_um, run_um, space_um)
+    for layer, box in violations[:10]:
         print("%s: %s space under %.2f um at %s" % (name, layer, space_um, place(box, dbu)))
-    print("%s_violations = %d" % (name, len(found)))
-    total += len(found)
+    print("%s_violations = %d" % (name, len(violations)))
+    total += len(violations)
 print("wide_spacing_violations = %d" % total)

@@ -1,4 +1,5 @@
-# small sg13g2 layouts for tests/layout_rules.test, each breaking one rule once, and one breaking none
+# small sg13g2 layouts for tests/layout_rules.test, each breaking one rule once, one breaking none, and
+# some without a layer that the rules measure
 # klayout -b -r tests/cases/layout_rule_cases.py -rd out=FOLDER
 
 import os
@@ -10,9 +11,13 @@ CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 METAL1 = (8, 0)
+METAL2 = (10, 0)
 METAL3 = (30, 0)
 METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
 TOPMETAL2 = (134, 0)
+STACK = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 
 
 def box(cell, layout, pair, left, bottom, right, top):
@@ -29,6 +34,23 @@ def tie(cell, layout, x, y):
 def pair_of_lines(cell, layout, pair, x, width, space, run):
     box(cell, layout, pair, x, 0.0, x + width, run)
     box(cell, layout, pair, x + width + space, 0.0, x + 2 * width + space, run)
+
+
+def base(cell, layout, without=()):
+    # every layer that the rules measure, legal and far from the case, since a missing layer stops the script
+    def draw(pair, left, bottom, right, top):
+        if pair not in without:
+            box(cell, layout, pair, left, bottom, right, top)
+
+    draw(ACTIV, -300.0, 0.0, -298.0, 2.0)
+    draw(ACTIV, -295.0, 0.0, -294.0, 1.0)
+    draw(PSD, -295.2, -0.2, -293.8, 1.2)
+    draw(CONT, -294.58, 0.42, -294.42, 0.58)
+    draw(NWELL, -290.0, -1.0, -280.0, 9.0)
+    draw(ACTIV, -288.0, 1.0, -282.0, 3.0)
+    draw(PSD, -288.5, 0.5, -281.5, 3.5)
+    for k, pair in enumerate(STACK):
+        draw(pair, -270.0 + 3.0 * k, 0.0, -269.0 + 3.0 * k, 1.0)
 
 
 def legal(cell, layout):
@@ -56,6 +78,13 @@ def lu_b(cell, layout):
     box(cell, layout, PSD, 4.8, -0.2, 6.2, 1.2)
 
 
+# cases that lack a measured layer, and one whose stack ends at topmetal1 as the bias core's does
+PARTIAL = {
+    "no_metal3": [METAL3],
+    "no_activ": [ACTIV],
+    "top_metal1": [TOPMETAL2],
+}
+
 CASES = {
     "legal": legal,
     "lu_b": lu_b,
@@ -75,4 +104,11 @@ for name, draw in CASES.items():
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     draw(cell, layout)
+    base(cell, layout)
+    layout.write(os.path.join(folder, name + ".gds"))
+for name, without in PARTIAL.items():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    base(cell, layout, without)
     layout.write(os.path.join(folder, name + ".gds"))
