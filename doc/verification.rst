@@ -38,7 +38,7 @@ Benches
      - Full circuit at code 32, vdd up to 3.6 V, then steps to 3.0 V and back with 1 us edges, then with 100 ns edges, 24 us in all, through 1 ohm.
      - period_excess_pct and period_shortfall_pct (longest and shortest clk period against the settled one), high_min_pct and low_min_pct (shortest high and low time as a share of the settled period), vreg's excursion, por_asserts after the release
    * - brownout
-     - Tcl command bench. Full circuit at code 32, vdd rising from 0 V in 1 us through 1 ohm to the corner's supply, then a dip to 1.0 V from 14 us and a dip to the lowest level at which the regulator still holds vreg (2.55 V at tt, 2.65 V at slow, 2.51 V at fast) from 46 us, each 1 us down, 10 us held and 1 us back, with 20 us after each return, gear's 2 ns steps (82 us in all).
+     - Tcl command bench. Full circuit at code 32, vdd rising from 0 V in 1 us through 1 ohm to the corner's supply, then a dip to 1.0 V from 11 us and a dip to the lowest level at which the regulator still holds vreg (2.55 V at tt, 2.65 V at slow, 2.51 V at fast) from 35 us, each 1 us down, 10 us held and 1 us back, with 12 us after each return, gear's 2 ns steps (59 us in all). A clock that is not valid 12 us after a return fails the run.
      - dipN_por_asserted (por above half of vreg at some time in the dip), dipN_por_assert_us, dipN_rail_drop_pct (mean vreg over the second half of the hold against the 2 us before the dip), dipN_runts (clk pulses under 40 % of the settled period between the return and the valid clock), dipN_valid_us (from the end of the return to the first of four periods within 4 % of the period settled in that window), clk_high_in_por_ns (clk above half of vdd_core while por is above half of vreg, from the first dip on)
    * - reg_start
      - Regulator with its real loads, vdd through 1 ohm with 1 nF at the pin, 1 us and 1 ms ramps. vreg is loaded by the i_cp sensor and a kit resistor for the 65.7 uA that the ring, bias core and converter draw beside it (70.6 uA in all, clock bench at tt).
