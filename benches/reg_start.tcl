@@ -28,11 +28,13 @@ foreach ramp {1us 1ms} {
     puts [format "settle_us = %.4f" [expr {1e6 * $settle}]]
     set por [dict get $table v_por]
     set por_fall [clock::last_fall $times $por [expr {$final / 2.0}]]
-    if {$por_fall eq ""} {
-        error "$ramp ramp: por never rose, so the ring had no reset"
-    }
-    if {[lindex $por end] >= $final / 2.0} {
-        error "$ramp ramp: por never released"
+
+    # a por that never rose gave the ring no reset, and one that never fell never let it run;
+    # either reads as 0, which row reg_por fails, and leaves out the figures of the release
+    set cycled [expr {$por_fall ne "" && [lindex $por end] < $final / 2.0}]
+    puts "por_reset = $cycled"
+    if {!$cycled} {
+        continue
     }
     puts [format "por_us = %.4f" [expr {1e6 * max(0.0, $por_fall - $reference)}]]
 

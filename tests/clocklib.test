@@ -368,13 +368,13 @@ test reg-start-post-dead-rail {a rail that never comes up reads as the whole run
         write_file [file join $folder reg_start_$ramp.txt] "time v(vdd) v(vreg) v(por)\n0 0 0 0\n1e-6 3.3 0.01 2.0\n20e-6 3.3 0.01 2.0\n25e-6 3.3 0.01 2.0\n"
     }
 } -body {
-    # por never falls either, so the script fails after it has printed the rail's figures
-    set failed [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=3.3 tclsh [file join $benches reg_start.tcl]} output]
+    # por never falls either, so por_reset reads 0 and the release's figures are left out
+    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=3.3 tclsh [file join $benches reg_start.tcl]]
     regexp {settle_us = (\S+)} $output -> settle
-    list $failed [expr {$settle > 20}] [string match "*por never released*" $output]
+    list [expr {$settle > 20}] [regexp {por_reset = 0} $output] [regexp {por_release_vdd_v} $output]
 } -cleanup {
     removeDirectory reg_start_case
-} -result {1 1 1}
+} -result {1 1 0}
 
 test reg-start-post-known {a rail that settles 2 us after vdd reaches 3.0 V} -setup {
     set folder [makeDirectory reg_start_case]
@@ -406,16 +406,17 @@ test reg-start-post-release-level {por's release and the rail's 1 % point on the
     removeDirectory reg_start_case
 } -result {1 1 1}
 
-test reg-start-post-no-por {a por that never rose fails the run} -setup {
+test reg-start-post-no-por {a por that never rose reads as por_reset 0, with no release figures} -setup {
     set folder [makeDirectory reg_start_case]
     foreach ramp {1us 1ms} {
         write_file [file join $folder reg_start_$ramp.txt] "time v(vdd) v(vreg) v(por)\n0 0 0 0\n1e-6 3.3 2.4 0\n25e-6 3.3 2.4 0\n"
     }
 } -body {
-    exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=3.3 tclsh [file join $benches reg_start.tcl]
+    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=3.3 tclsh [file join $benches reg_start.tcl]]
+    list [regexp -all {por_reset = 0} $output] [regexp {por_us|por_release_vdd_v} $output]
 } -cleanup {
     removeDirectory reg_start_case
-} -returnCodes error -match glob -result {*por never rose*}
+} -result {2 0}
 
 test value-at-known {linear between samples, exact on them} -body {
     list [near [clock::value_at {0 1 3} {0 2 6} 2.0] 4.0 1e-12] [clock::value_at {0 1 3} {0 2 6} 1]
