@@ -391,6 +391,54 @@ The plot shows the startup bench at tt in run S (extracted core). vdd rises from
 
 vdd_core must come up first. If vdd rises first, the level shifters settle at random until vdd_core arrives, and the code changes while clk is running. In a start-up run at tt with vdd_core 5 us late (schematic, design review R3-10) the first high time of clk was 98 ns against a half period of 243 ns, and the periods were regular after that.
 
+Brown-out and power-on reset
+----------------------------
+
+por is asserted while vreg is outside its window (below 0.901 of its regulated level) or while vdd is below 1.308 times the reference, the level from which the regulator can no longer be trusted to hold vreg. It is released once vreg is above 0.951 of its level and vdd above 1.348 times the reference, after a delay of 3 us to 5 us. A fault must last about 0.5 us before por asserts. The pull-down of the rail-good node is a resistor, so por asserts however far the core's bias falls. clk is gated by por_n, which falls before por rises, so clk is low whenever por is asserted.
+
+.. list-table:: Brown-out and release (run B, extracted core; reg_start runs the regulator alone, schematic)
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - por asserted in the dip to 1.0 V and in the second dip
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - por asserted after each dip began (us)
+     - 2.13, 1.90
+     - 2.96, 2.17
+     - 1.53, 2.87
+   * - clk high while por is asserted (ns)
+     - 0.0
+     - 0.0
+     - 0.0
+   * - clk runts after each return
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - valid clock after each return (us)
+     - 5.53, 5.20
+     - 6.54, 6.36
+     - 4.80, 4.52
+   * - fall of the mean of vreg in the second dip (%)
+     - 0.055
+     - 0.085
+     - 0.243
+   * - vdd at por's release on a 1 ms ramp (V)
+     - 2.692 to 2.704
+     - 2.803 to 2.816
+     - 2.579 to 2.602
+   * - release above the vdd that holds vreg within 1 % (V)
+     - 0.203
+     - 0.223
+     - 0.176
+
+The first dip takes vdd from the corner's level to 1.0 V in 1 us, holds it 10 us and returns in 1 us. The second dip goes to the lowest level at which the regulator still holds vreg (2.55 V, 2.65 V and 2.51 V), where only the headroom comparator can assert por. The valid time runs from the end of the return to the first of four periods within 4 % of the settled period. The release level on the 1 ms ramp is given at -40 C, 27 C and 125 C. At ss with bcs passives and 125 C the release came at 2.966 V on the regulator alone (1 ms ramp), 34 mV below 3.0 V, against about 26 mV of comparator offset and divider mismatch at 3 sigma (doc/design_review.rst, P-1).
+
 Layout
 ------
 
@@ -447,6 +495,8 @@ Runs behind the figures
      - ``signoff sim records/records.toml model --corner tt,slow,fast -j 3`` of commit 439123e (``make records``, folder build/records/model), on the extracted core. The worst difference was 0.2032 % (tt), 0.1947 % (slow) and 0.2181 % (fast).
    * - L
      - ``signoff sim signoff/bunsen_clock.toml BENCH --corner tt`` of commit 7ffc8b0 for the logic, reset and flow benches. The logic bench runs trim_search around the model.
+   * - B
+     - The whole sign-off run of commit 7aeb09b, ``make check`` on a clean clone with an empty HOME on eight cores. signoff/bias_core.toml gave SIGNOFF PASS, and signoff/bunsen_clock.toml SIGNOFF FAIL on trim_step at slow (0.9037 %) and on an operating point of reg_loop at slow, -40 C. Its regulator carried the new dividers as five resistors, a change that was taken back after this run (doc/failures.rst); the brown-out figures come from it. bias_core is its extracted layout in every full-circuit bench, and the other blocks are schematics.
    * - C
      - The cosim bench of the whole sign-off run of commit 00f9d29 on 8 cores (clean clone, empty HOME), where both configurations gave SIGNOFF PASS: one d_cosim run of rtl/trim_search.sv with a 64-period window beside the whole circuit at slow, extracted core. The earlier runs with ``signoff sim`` landed on the same code (doc/verification.rst).
 

@@ -248,3 +248,12 @@ Process sensor in ring-load units
 
 Contact spacing at the substrate ring
    With the sensor split, the vreg row grew and `make layout` gave 12 Cnt.b errors at the corners of the substrate ring, because the side strips centre their contact rows on a 0.34 um pitch and their end row came within 0.17 um of the end strip's contacts. A side-strip height of 0.16 um plus whole pitches removed them. The split was taken back, and so was this change, since the drawn core is the signed-off one.
+
+A planted fault that gave no value
+   With reg_start failing its run when por never rose or never fell, the planted start-up fault (tests/faults/startup_kick_wrong_gate.patch) left por high at every corner, every run of reg_start ended with an error and gave no figure, and the fault check of the clean-clone run of commit 362164b failed, because no item of reg_startup went from pass to fail. The post script now prints por_reset = 0 in that case, which row reg_por fails, and keeps the rail's figures, so reg_startup reads the slow corner's rail of 1.90 V to 1.99 V with settle_us = 24.0 as before.
+
+Run time of the first brown-out version
+   The clean-clone run of commit 362164b held to two cores took 107 min 23 s and 207.2 min of user CPU, with 183 min of ngspice analysis against 119 min for commit cf917b7. The trim sweep took 67.5 min against 38.5 min, four of its six runs having stopped with trapezoidal 4 ns steps and been repeated, one of them again with 3 ns and then with gear's 2 ns, the trim bench 31.1 min against 25.1 min, the brown-out bench 14.6 min, reg_start 7.6 min against 1.9 min (steps of at most 25 ns on the 1 ms ramp), and its planted fault about as much again. The regulator had gained 48 rhigh units of r3_cmc in its new dividers, about a quarter more resistors in every whole-circuit run. The brown-out bench now runs 59 us in place of 82 us.
+
+Merged divider resistors
+   The regulator's new dividers were merged into five rhigh resistors of the same lengths, to take the whole-circuit runs back to the resistor count of commit cf917b7. In the clean-clone run of that version (commit 7aeb09b, eight cores) the trim sweep at slow read its largest step as 0.9037 % against the 0.9 % of trim_step (0.8782 % in the run of 362164b, whose first run at slow was a repeat with 3 ns steps, and 0.885 % for cf917b7), and reg_loop found no operating point at slow, -40 C. The cause was not found in the time, and the merge was taken back; reg_loop then gave its operating point at all nine corners and temperatures again.

@@ -42,7 +42,7 @@ Benches
      - dipN_por_asserted (por above half of vreg at some time in the dip), dipN_por_assert_us, dipN_rail_drop_pct (mean vreg over the second half of the hold against the 2 us before the dip), dipN_runts (clk pulses under 40 % of the settled period between the return and the valid clock), dipN_valid_us (from the end of the return to the first of four periods within 4 % of the period settled in that window), clk_high_in_por_ns (clk above half of vdd_core while por is above half of vreg, from the first dip on)
    * - reg_start
      - Regulator with its real loads, vdd through 1 ohm with 1 nF at the pin, 1 us and 1 ms ramps. vreg is loaded by the i_cp sensor and a kit resistor for the 65.7 uA that the ring, bias core and converter draw beside it (70.6 uA in all, clock bench at tt).
-     - settle_us (vreg within 1 %), por_us, both from vdd reaching 3.0 V and zero when the event comes first, vreg_final_v; on the 1 ms ramp por_release_vdd_v (vdd at por's last sample above half of vreg), rail_held_vdd_v (vdd where vreg first comes within 1 % of its final value) and por_headroom_v, their difference. A por that never rose or never fell fails the run.
+     - settle_us (vreg within 1 %), por_us, both from vdd reaching 3.0 V and zero when the event comes first, vreg_final_v; on the 1 ms ramp por_release_vdd_v (vdd at por's last sample above half of vreg), rail_held_vdd_v (vdd where vreg first comes within 1 % of its final value) and por_headroom_v, their difference. por_reset is 1 when por rose and fell again, and 0 otherwise, in which case the release's figures are left out.
    * - reg_loop, tpc_loop, replica_loop
      - Each loop broken at its port pair, with the cells that load it, at -40, 27 and 125 C, vdd through 1 ohm. reg_loop injects in series between vreg and its divider and loads vreg as reg_start does, and its operating point starts from node sets of the regulator's running point.
      - pm_deg, ugf_mhz, dc_gain_db and the amplifier's output against its range

@@ -157,19 +157,61 @@ xmgq good rail_bad good_mid vreg sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.6
 * bad-condition filter
 * 2 Mohm against 0.36 pF, so a fault must last about 0.5 us before por asserts; a resistor,
 * so that good falls whatever vdd does to the core's bias
-xrgd1 good gd_mid vss rhigh w=1u l=735u
-xrgd2 gd_mid vss vss rhigh w=1u l=735u
+xrgd1 good gd1 vss rhigh w=1u l=105u
+xrgd2 gd1 gd2 vss rhigh w=1u l=105u
+xrgd3 gd2 gd3 vss rhigh w=1u l=105u
+xrgd4 gd3 gd4 vss rhigh w=1u l=105u
+xrgd5 gd4 gd5 vss rhigh w=1u l=105u
+xrgd6 gd5 gd6 vss rhigh w=1u l=105u
+xrgd7 gd6 gd7 vss rhigh w=1u l=105u
+xrgd8 gd7 gd8 vss rhigh w=1u l=105u
+xrgd9 gd8 gd9 vss rhigh w=1u l=105u
+xrgd10 gd9 gd10 vss rhigh w=1u l=105u
+xrgd11 gd10 gd11 vss rhigh w=1u l=105u
+xrgd12 gd11 gd12 vss rhigh w=1u l=105u
+xrgd13 gd12 gd13 vss rhigh w=1u l=105u
+xrgd14 gd13 vss vss rhigh w=1u l=105u
 * gate capacitors, because a mim capacitor here stopped the 1 ms ramp with a time step too small
 xcgood vss good vss vss sg13_hv_nmos w=9u l=9u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
 * headroom comparator
 * a tap of vdd against ref_top: release above 1.348 vref, bad again below 1.308 vref, which
 * keeps the release under 3.0 V at ss with bcs passives, 125 C (vref 2.20 V), and the bad level above
-* the supply at which the regulator still holds vreg; lengths of 8, 23 and 3 units of 24 um, and
-* xmhs shorts the bottom part while por is asserted
-xrhv1 vdd hr_tap vss rhigh w=1u l=192u
-xrhv2 hr_tap hr_short vss rhigh w=1u l=552u
-xrhv3 hr_short vss vss rhigh w=1u l=72u
+* the supply at which the regulator still holds vreg; xmhs shorts the bottom three units while por is asserted
+xrhv1 vdd hv1 vss rhigh w=1u l=24u
+xrhv2 hv1 hv2 vss rhigh w=1u l=24u
+xrhv3 hv2 hv3 vss rhigh w=1u l=24u
+xrhv4 hv3 hv4 vss rhigh w=1u l=24u
+xrhv5 hv4 hv5 vss rhigh w=1u l=24u
+xrhv6 hv5 hv6 vss rhigh w=1u l=24u
+xrhv7 hv6 hv7 vss rhigh w=1u l=24u
+xrhv8 hv7 hr_tap vss rhigh w=1u l=24u
+xrhv9 hr_tap hb1 vss rhigh w=1u l=24u
+xrhv10 hb1 hb2 vss rhigh w=1u l=24u
+xrhv11 hb2 hb3 vss rhigh w=1u l=24u
+xrhv12 hb3 hb4 vss rhigh w=1u l=24u
+xrhv13 hb4 hb5 vss rhigh w=1u l=24u
+xrhv14 hb5 hb6 vss rhigh w=1u l=24u
+xrhv15 hb6 hb7 vss rhigh w=1u l=24u
+xrhv16 hb7 hb8 vss rhigh w=1u l=24u
+xrhv17 hb8 hb9 vss rhigh w=1u l=24u
+xrhv18 hb9 hb10 vss rhigh w=1u l=24u
+xrhv19 hb10 hb11 vss rhigh w=1u l=24u
+xrhv20 hb11 hb12 vss rhigh w=1u l=24u
+xrhv21 hb12 hb13 vss rhigh w=1u l=24u
+xrhv22 hb13 hb14 vss rhigh w=1u l=24u
+xrhv23 hb14 hb15 vss rhigh w=1u l=24u
+xrhv24 hb15 hb16 vss rhigh w=1u l=24u
+xrhv25 hb16 hb17 vss rhigh w=1u l=24u
+xrhv26 hb17 hb18 vss rhigh w=1u l=24u
+xrhv27 hb18 hb19 vss rhigh w=1u l=24u
+xrhv28 hb19 hb20 vss rhigh w=1u l=24u
+xrhv29 hb20 hb21 vss rhigh w=1u l=24u
+xrhv30 hb21 hb22 vss rhigh w=1u l=24u
+xrhv31 hb22 hr_short vss rhigh w=1u l=24u
+xrhv32 hr_short hs1 vss rhigh w=1u l=24u
+xrhv33 hs1 hs2 vss rhigh w=1u l=24u
+xrhv34 hs2 vss vss rhigh w=1u l=24u
 xmhs hr_short por vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmhtc hr_tail bm_ncas hr_ta vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmht hr_ta bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u

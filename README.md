@@ -49,7 +49,7 @@ signoff/bias_core.toml judges the drawn core as a configuration of kind analog. 
 
 ## Results
 
-Every figure below comes from the whole sign-off run of commit cf917b7: `.ci/run` (`make check`) on a clean clone with an empty HOME and CI=true, held to two cores with `taskset -c 0,1`, 2026-12-25. signoff/bias_core.toml and signoff/bunsen_clock.toml both gave SIGNOFF PASS, and `make check` exited 0. Since the run of commit 00f9d29 the benches that read only the ring's frequency (trimsweep, trim, model, supply, cosim) take trapezoidal steps of up to 4 ns, and the supply bench steps its levels within one run (doc/verification.rst, Integration of the frequency runs); their figures moved by up to 0.03 % in frequency and 0.03 points in range, step and error, and supply_change at slow from 0.0303 % to 0.0187 %, because the earlier six power-ups read code 63 before it had settled (doc/verification.rst, Methods compared with the earlier sign-off). The other rows gave the same figures as the runs of 00f9d29, 7bfd77d, 74ff015 and 439123e. The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
+Every figure below comes from the whole sign-off run of commit 362164b, the first version of the brown-out reset: `.ci/run` (`make check`) on a clean clone beside ../shared with an empty HOME and CI=true, held to two cores with `taskset -c 0,1`, 2026-12-26. signoff/bias_core.toml gave SIGNOFF PASS, and all 51 rows of signoff/bunsen_clock.toml were met, but its fault check failed: the planted start-up fault made reg_start end with an error instead of failing reg_startup (doc/failures.rst, A planted fault that gave no value). The final commit has the same circuit with three bench changes: reg_start prints por_reset (row reg_por) in place of that error, the brown-out bench runs 59 us in place of 82 us, and the model's parameter files are unchanged. A clean-clone run of commit 7aeb09b, which had those changes and the regulator's 48 new rhigh units merged into five resistors, on eight cores (27 min 27 s, 172.0 min of user CPU), caught the fault, met reg_por at every corner and temperature and gave the brown-out figures of doc/datasheet.rst, but read trim_step at slow as 0.9037 % against 0.9 % and found no operating point of reg_loop at slow, -40 C, so the merge was taken back; no run of the final commit as a whole was made. Since the brown-out reset went in, por releases later on a rising supply (at 2.58 V to 2.82 V), so the start-up time at tt is 5.08 us against 3.43 us before, and the regulator's new devices give every mismatch sample other draws, so the mismatch rows moved (temp_error_mismatch 0.64 % against 1.14 %, untrimmed_spread 1.43 % against 2.01 %). The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
 
 | Check or row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -57,48 +57,57 @@ Every figure below comes from the whole sign-off run of commit cf917b7: `.ci/run
 | lu_b and the five wide-metal spacing rows (tools/layout_rules.py) | 0 each | 0 each | | |
 | fault nmos_row_short_tie | caught | caught by lu_b | | |
 | tpc_pm on Magic's full netlist (deg) | at least 50 | 58.76 | 56.94 | 61.56 |
-| clock_typical, clock_corners: code 32 frequency (MHz) | 1.52 to 2.66 | 2.0512 | 1.6922 | 2.5195 |
-| untrimmed_spread: sigma/mean, 20 samples (reported) | none | 2.01 % | | |
+| clock_typical, clock_corners: code 32 frequency (MHz) | 1.52 to 2.66 | 2.0513 | 1.6923 | 2.5196 |
+| untrimmed_spread: sigma/mean, 20 samples (reported) | none | 1.43 % | | |
 | freq_trimmed: trimmed frequency at 3.3 V, 27 C (MHz) | 1.99 to 2.01 | 2.0022 | | |
-| temp_error: error after trim, -40 to 125 C (%) | at most 4 (stretch 2) | 0.57 | 0.39 | 1.66 |
-| temp_error_mismatch: worst of 5 samples (%) | at most 4 | 1.14 (samples from 0.49) | | |
-| temp_error_untrimmed: code 32 from its 27 C value (%, reported) | none | 0.47 | 0.58 | 0.44 |
-| trim_down: range below code 32 (%) | at least 20 | 22.71 | 23.90 | 20.56 |
-| trim_up: range above code 32 (%) | at least 20 | 25.13 | 26.67 | 22.25 |
-| trim_monotonic: smallest step (%) | above 0 | 0.712 | 0.743 | 0.640 |
-| trim_step: largest step (%) | at most 0.9 | 0.832 | 0.885 | 0.739 |
-| supply_change: 3.0 to 3.6 V, codes 0 and 63 (%) | at most 0.5 | 0.0097 | 0.0187 | 0.0093 |
-| duty (%) | 45 to 55 | 49.88 | 49.75 | 50.00 |
-| duty_mismatch: 10 samples (%) | 45 to 55 | 49.06 to 50.39 | | |
-| supply_current at 3.3 V, 27 C (uA) | at most 300 (stretch 150) | 123.2 | | |
-| startup: valid clock after vdd reaches 3.0 V (us) | at most 20 | 3.43 | 5.35 | 2.46 |
-| reg_startup: worst of both ramps (us) | at most 10 | 1.61 | 1.81 | 1.33 |
-| reg_pm (deg) | at least 50 | 73.9 | 76.3 | 71.5 |
+| temp_error: error after trim, -40 to 125 C (%) | at most 4 (stretch 2) | 0.57 | 0.39 | 1.67 |
+| temp_error_mismatch: worst of 5 samples (%) | at most 4 | 0.64 (samples from 0.20) | | |
+| temp_error_untrimmed: code 32 from its 27 C value (%, reported) | none | 0.46 | 0.57 | 0.44 |
+| trim_down: range below code 32 (%) | at least 20 | 22.72 | 23.90 | 20.54 |
+| trim_up: range above code 32 (%) | at least 20 | 25.12 | 26.70 | 22.27 |
+| trim_monotonic: smallest step (%) | above 0 | 0.710 | 0.743 | 0.642 |
+| trim_step: largest step (%) | at most 0.9 | 0.827 | 0.878 | 0.735 |
+| supply_change: 3.0 to 3.6 V, codes 0 and 63 (%) | at most 0.5 | 0.0175 | 0.0192 | 0.0114 |
+| duty (%) | 45 to 55 | 49.88 | 49.80 | 50.01 |
+| duty_mismatch: 10 samples (%) | 45 to 55 | 49.17 to 50.42 | | |
+| supply_current at 3.3 V, 27 C (uA) | at most 300 (stretch 150) | 128.9 | | |
+| startup: valid clock after vdd reaches 3.0 V (us) | at most 20 | 5.08 | 6.29 | 4.33 |
+| reg_startup: worst of both ramps (us) | at most 10 | 1.68 | 1.93 | 1.39 |
+| reg_pm (deg) | at least 50 | 68.4 | 70.0 | 67.2 |
 | tpc_pm, lumped netlist (deg) | at least 50 | 55.1 | 53.2 | 58.0 |
 | replica_pm (deg) | at least 50 | 86.2 | 86.6 | 85.7 |
 | tpc_op_sink: chain sink gate (V) | 0.6 to 1.2 | 0.869 to 0.920 over the corners | | |
 | replica_op_error: vctrl against vcomp (mV) | -10 to 10 | 0.04 to 0.13 over the corners | | |
-| replica_op_headroom (V) | at least 0.2 | 0.947 to 1.134 over the corners | | |
-| reg_rail: vreg after both ramps (V) | 2.12 to 2.75 | 2.402 to 2.412 | 2.501 to 2.513 | 2.304 to 2.325 |
-| line_period: longest period over the settled one (%) | at most 5 | 3.41 | 3.93 | 2.74 |
-| line_shortfall: shortest period under the settled one (%) | at most 5 | 2.63 | 4.77 | 2.72 |
-| line_high, line_low: shortest high and low time (% of the period) | at least 40 | 48.7, 48.2 | 47.1, 46.8 | 49.0, 47.9 |
+| replica_op_headroom (V) | at least 0.2 | 0.947 to 1.133 over the corners | | |
+| reg_rail: vreg after both ramps (V) | 2.12 to 2.75 | 2.403 to 2.413 | 2.501 to 2.514 | 2.304 to 2.325 |
+| reg_por: por rose and fell on both ramps (run of 7aeb09b) | 1 | 1 | 1 | 1 |
+| por_release_level: vdd at por's release, 1 ms ramp (V) | at most 3.0 | 2.691 to 2.703 | 2.803 to 2.816 | 2.579 to 2.601 |
+| por_release_headroom: release above the vdd that holds vreg within 1 % (V) | at least 0.1 | 0.203 | 0.223 | 0.175 |
+| line_period: longest period over the settled one (%) | at most 5 | 3.27 | 4.21 | 2.75 |
+| line_shortfall: shortest period under the settled one (%) | at most 5 | 3.19 | 3.56 | 2.71 |
+| line_high, line_low: shortest high and low time (% of the period) | at least 40 | 48.4, 47.6 | 48.0, 47.5 | 49.0, 48.0 |
 | line_por: por assertions through the steps | 0 | 0 | 0 | 0 |
-| rail_ripple: vreg ripple over the distance to the threshold | at most 0.5 | 0.236 | 0.263 | 0.202 |
+| brownout_por_deep, brownout_por_headroom: por asserted in the dip to 1.0 V and in the second dip | 1 each | 1, 1 | 1, 1 | 1, 1 |
+| brownout_rail_held: fall of vreg's mean in the second dip (%) | at most 1 | 0.014 | -0.046 | 0.239 |
+| brownout_reset_low: clk high while por is asserted (ns) | 0 | 0.0 | 0.0 | 0.0 |
+| brownout_runts_deep, brownout_runts_headroom | 0 | 0, 0 | 0, 0 | 0, 0 |
+| brownout_valid_deep, brownout_valid_headroom: valid clock after each return (us) | at most 20 | 5.52, 5.19 | 6.52, 6.35 | 4.79, 4.52 |
+| rail_ripple: vreg ripple over the distance to the threshold | at most 0.5 | 0.227 | 0.252 | 0.194 |
 | startup_runts, startup_reset_low | 0 | 0, 0 | 0, 0 | 0, 0 |
-| model_codes_drift: model, worst drift over -40 to 125 C with any of the 64 codes trimmed at 27 C (%) | at most 4 | 2.14 | 2.30 | 1.92 |
-| model_offsets_error: model, worst error after trim, 100 fixed-seed offset pairs (%) | at most 4 | 0.97 | 0.76 | 2.14 |
+| model_codes_drift: model, worst drift over -40 to 125 C with any of the 64 codes trimmed at 27 C (%) | at most 4 | 2.10 | 2.30 | 1.94 |
+| model_offsets_error: model, worst error after trim, 100 fixed-seed offset pairs (%) | at most 4 | 1.00 | 0.75 | 2.14 |
+| model_files_current: committed parameter files against the run's own fit (%) | at most 0.1 | 0.0000 | 0.0000 | 0.0000 |
 | fault rfix_wrong_material | caught | caught by model_codes_drift | | |
-| trim_logic: search around the model against the best code (steps) | at most 1 | 1 | | |
+| trim_logic: search around the model against the best code (steps) | at most 1 | 0 | | |
 | logic_bench: failures | 0 | 0 | | |
 | logic_reset: unknown outputs after reset | 0 | 0 | | |
 | flow_setup, flow_hold: worst slack at slow and fast with a 5 % derate (ns) | at least 0 | 347.62, 0.185 | | |
 | flow_route: violations after detailed routing | 0 | 0 | | |
-| fault logic_keep_above, fault startup_kick_wrong_gate | caught | caught | | |
-| model_agreement: model against the transistors (%) | at most 1 | 0.229 | 0.183 | 0.221 |
-| trim_cosim: d_cosim search at slow, landed code against the best code (steps) | at most 4 | | 1 (55 against 54) | |
+| fault logic_keep_above, fault startup_kick_wrong_gate | caught | caught, failed (caught in the run of 7aeb09b, above) | | |
+| model_agreement: model against the transistors (%) | at most 1 | 0.216 | 0.188 | 0.229 |
+| trim_cosim: d_cosim search at slow, landed code against the best code (steps) | at most 4 | | 0 | |
 
-The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The shortest period at slow, 4.77 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The model bench runs the whole circuit once a temperature with codes 2, 32 and 61 in turn, and the cosimulation's tester reference sets no breakpoints (doc/deviations.rst), which brought both benches into the sign-off run.
+The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The longest period at slow, 4.21 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The model bench runs the whole circuit once a temperature with codes 2, 32 and 61 in turn, and the cosimulation's tester reference sets no breakpoints (doc/deviations.rst), which brought both benches into the sign-off run.
 
 ### Trim logic
 
@@ -123,27 +132,24 @@ The cosim bench runs the trim search in d_cosim against the whole circuit at slo
 
 ### CPU
 
-The clean-clone run of commit cf917b7 held to two cores (`HOME` empty, `CI=true`, `taskset -c 0,1 bash .ci/run` in a clone beside ../shared, timed with bash's `time`) took 69 min 31 s of wall time and 136.0 min of user CPU, against 116 min 23 s and 228.9 min for commit 5d3ef0c in the same conditions. The sign-off runs' children took 135.5 min of user CPU (the shell's `times` in `make check`). CPU of each bench on the two cores, the ngspice analysis time of its runs summed over corners and samples (`make runtime` in that run, which counts a stopped run and its repeat as two runs), beside the figures of 5d3ef0c:
+The two-core clean-clone run of commit 362164b (`HOME` empty, `CI=true`, `taskset -c 0,1 bash .ci/run` in a clone beside ../shared, timed with bash's `time`) took 107 min 23 s of wall time and 207.2 min of user CPU, against 69 min 31 s and 136.0 min for commit cf917b7 in the same conditions, so it missed the budget of 90 minutes (signoff/pending, runtime). CPU of each bench on the two cores, the ngspice analysis time of its runs summed over corners and samples (`make runtime` in that run, which counts a stopped run and its repeat as two runs), beside the figures of cf917b7:
 
-| Bench | Runs in cf917b7 | CPU on two cores, cf917b7 (min) | CPU on two cores, 5d3ef0c (min) | What changed |
-|---|---|---|---|---|
-| trimsweep | 3 corners, 2 stepped runs each, both runs at tt repeated at 3 ns | 38.5 | 77.9 | trapezoidal 4 ns steps, two runs of 32 codes in place of four of 16 |
-| trim | 3 corners and 5 samples, 26 sessions, 4 runs repeated with gear's 2 ns | 25.1 | 49.6 | trapezoidal 4 ns steps |
-| cosim | 1, slow | 18.9 | 30.9 | trapezoidal 4 ns steps, the run ends 0.3 us after done |
-| clock | 3 corners and 20 samples | 12.4 | 14.2 | none |
-| model | 3 corners, 3 stepped runs and the block sweeps each, 1 repeat at 3 ns (fast) | 8.8 | 19.9 | trapezoidal 4 ns steps |
-| supply | 3 corners, 1 stepped run each | 4.3 | 13.0 | one stepped run of the six levels and codes, trapezoidal 4 ns steps |
-| line | 3 corners | 4.6 | | none |
-| startup | 3 corners | 2.5 | | none |
-| reg_start | 9, two ramps each | 1.9 | | none |
-| model_fit | 3 corners, 5 or 6 sweeps each | 1.8 | 5.1 | none |
-| reg_loop, tpc_loop, replica_loop | 9 each | 0.4 | | none |
-| line, startup, reg_start and the loops together | | 9.4 | 9.6 | |
-| all ngspice runs | | 119.1 | 220.2 | |
+| Bench | CPU, 362164b (min) | CPU, cf917b7 (min) | Why it changed |
+|---|---|---|---|
+| trimsweep | 67.5 | 38.5 | four of six runs stopped with trapezoidal 4 ns steps and were repeated (two at tt, one each at slow and fast), one of them twice; every whole-circuit run carried 48 more rhigh resistors |
+| trim | 31.1 | 25.1 | the same resistors |
+| cosim | 20.6 | 18.9 | the same resistors |
+| clock | 15.1 | 12.4 | the same resistors |
+| brownout | 14.6 | none | new: three runs of 82 us at gear's 2 ns |
+| model | 10.1 | 8.8 | the ring sweep loaded by the converter, two runs repeated at fast |
+| reg_start | 7.6 | 1.9 | 1 ohm and 1 nF at vdd, steps of at most 25 ns on the 1 ms ramp |
+| line | 5.3 | 4.6 | the same resistors |
+| supply | 5.0 | 4.3 | the same resistors |
+| startup | 3.1 | 2.5 | the same resistors |
+| model_fit | 2.3 | 1.8 | the ring sweep loaded by the converter |
+| all ngspice runs | 182.9 | 119.1 | |
 
-The analysis time of the planted faults' runs is not in `make runtime`, which reads the clean runs' folders; the flow (OpenROAD), the logic and reset benches (Icarus), the build, the tests and the layout checks of bias_core.toml make up the rest of the CPU. The longest single run is the cosimulation, 1131 s of analysis in that run and 1016 s alone on one core of an otherwise loaded machine (`signoff sim signoff/bunsen_clock.toml cosim --corner slow`, commit fef0a0e, whose first attempt took reltol=1e-3); each trim sweep run took 309 s to 424 s (the two at tt as repeats with 3 ns steps, after 87 s and more in their stopped first attempts). No run was timed on 8 cores for this version. The commits after cf917b7 change only the documents and signoff/pending, and the clean-clone run was not repeated on them. The earlier clean-clone run of commit 4680cb9, whose vdd capacitor stood before the circuit, took 74 min 34 s and 145.8 min in the same conditions, with eight stopped runs against seven here.
-
-On one core the whole circuit costs about 2.1 s to 2.4 s of CPU a simulated microsecond with trapezoidal steps of up to 4 ns (trim sweep runs of 150.5 us and 155 us), against 3.6 s to 4.9 s with gear's 2 ns, four fifths of it in loading the matrix, mostly the models of its 350 PSP transistors and about 170 r3_cmc resistors (the clock deck at tt, `rusage all`). The clock, line, start-up and regulator benches time clk or the rail and keep gear's 2 ns. In that run seven runs stopped with a time step too small and were repeated as doc/verification.rst describes: both trim sweep runs at tt and one model run at fast with trapezoidal 3 ns steps, and four trim runs at -40 C (stopped between 3.9 us and 8.9 us, at or after the release, at tt, slow, fast and in sample 5) with gear's 2 ns.
+Commit 108ad4c shortened the brown-out bench to 59 us a run (about 200 s of analysis a corner in the run of 7aeb09b against 266 s to 321 s). The run of 7aeb09b on eight cores took 27 min 27 s of wall time and 172.0 min of user CPU; its regulator carried five resistors in place of the 48 new rhigh units, a change that was taken back. No two-core run of the final commit was made, so whether it meets the budget of 90 minutes is not shown; from the run of 362164b less the shorter brown-out runs it is expected near 105 minutes. The analysis time of the planted faults' runs is not in `make runtime`; the startup_kick_wrong_gate fault runs reg_start at every corner again.
 
 ## Use
 
