@@ -49,7 +49,7 @@ signoff/bias_core.toml judges the drawn core as a configuration of kind analog. 
 
 ## Results
 
-Every figure below comes from the whole sign-off run of commit 362164b, the first version of the brown-out reset: `.ci/run` (`make check`) on a clean clone beside ../shared with an empty HOME and CI=true, held to two cores with `taskset -c 0,1`, 2026-12-26. signoff/bias_core.toml gave SIGNOFF PASS, and all 51 rows of signoff/bunsen_clock.toml were met, but its fault check failed: the planted start-up fault made reg_start end with an error instead of failing reg_startup (doc/failures.rst, A planted fault that gave no value). The final commit has the same circuit with three bench changes: reg_start prints por_reset (row reg_por) in place of that error, the brown-out bench runs 59 us in place of 82 us, and the model's parameter files are unchanged. A clean-clone run of commit 7aeb09b, which had those changes and the regulator's 48 new rhigh units merged into five resistors, on eight cores (27 min 27 s, 172.0 min of user CPU), caught the fault, met reg_por at every corner and temperature and gave the brown-out figures of doc/datasheet.rst, but read trim_step at slow as 0.9037 % against 0.9 % and found no operating point of reg_loop at slow, -40 C, so the merge was taken back; no run of the final commit as a whole was made. Since the brown-out reset went in, por releases later on a rising supply (at 2.58 V to 2.82 V), so the start-up time at tt is 5.08 us against 3.43 us before, and the regulator's new devices give every mismatch sample other draws, so the mismatch rows moved (temp_error_mismatch 0.64 % against 1.14 %, untrimmed_spread 1.43 % against 2.01 %). The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
+Every figure below comes from the whole sign-off run of commit 362164b, the first version of the brown-out reset: `.ci/run` (`make check`) on a clean clone beside ../shared with an empty HOME and CI=true, held to two cores with `taskset -c 0,1`, 2026-12-26. signoff/bias_core.toml gave SIGNOFF PASS, and all 51 rows of signoff/bunsen_clock.toml were met, but its fault check failed: the planted start-up fault made reg_start end with an error instead of failing reg_startup (doc/failures.rst, A planted fault that gave no value). The final commit has the same circuit with three bench changes: reg_start prints por_reset (row reg_por) in place of that error, the brown-out bench runs 59 us in place of 82 us, and the model's parameter files are unchanged. A clean-clone run of commit 7aeb09b, which had those changes and the regulator's 48 new rhigh units merged into five resistors, on eight cores (27 min 27 s, 172.0 min of user CPU), caught the fault, met reg_por at every corner and temperature and gave the brown-out figures of doc/datasheet.rst, but read trim_step at slow as 0.9037 % against 0.9 % and found no operating point of reg_loop at slow, -40 C, so the merge was taken back. On the final tree, `signoff sim` runs of reg_loop, reg_start and the brown-out bench at tt, slow and fast met their rows, and the trim sweep at slow read trim_step as 0.8782 % (its first run stopped with 4 ns steps and was repeated with 3 ns); no run of the final commit as a whole was made. Since the brown-out reset went in, por releases later on a rising supply (at 2.58 V to 2.82 V), so the start-up time at tt is 5.08 us against 3.43 us before, and the regulator's new devices give every mismatch sample other draws, so the mismatch rows moved (temp_error_mismatch 0.64 % against 1.14 %, untrimmed_spread 1.43 % against 2.01 %). The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
 
 | Check or row | Limit | tt | slow | fast |
 |---|---|---|---|---|
