@@ -788,7 +788,7 @@ proc clock::run_frequency {table span} {
 # code change kicks the frequency by up to 4.4 % in its first period at slow (codes 30 to 33),
 # and the kick falls about threefold a period, to 0.06 % at 2.0 us and 0.012 % at 2.6 us
 proc clock::sweep_timing {} {
-    dict create start 6.5e-6 slot 4.5e-6 settle 2.7e-6 parts 2 codes_per_part 32
+    dict create start 6.5e-6 slot 4.5e-6 settle 2.7e-6
 }
 
 # pwl of one trim bit, held at the first code through power-up, then one code a slot
@@ -852,17 +852,52 @@ proc clock::stepped_deck {root title codes timing table {options {}} {step 2n} {
     return $lines
 }
 
+# time at which a run stopped with a time step too small, from its log
+proc clock::stop_time {text} {
+    if {![regexp -nocase {timestep too small; time = ([-+0-9.eE]+)} $text -> time]
+            || ![string is double -strict $time]} {
+        error "no stop time in the log"
+    }
+    return $time
+}
+
+# slots of a stepped run of count slots that ended before the stop time
+proc clock::complete_slots {stop start slot count} {
+    if {$slot <= 0} {
+        error "slot of $slot s"
+    }
+    set done [expr {int(floor(($stop - $start) / $slot))}]
+    expr {max(0, min($count, $done))}
+}
+
 # one stepped run in the folder, which must be the working folder, with vdd at the corner's
 # level or at one of supplies a slot; returns the frequency of each slot in MHz. A run that
-# stops with a time step too small is repeated with the next attempt of clock::ring_integration,
-# and fails if the last one stops too.
+# stops with a time step too small keeps the slots that ended before the stop, and the rest
+# runs again from power-up one code early with that slot dropped, as the trim sweep's later
+# parts start. The same integration takes up to three such runs, so that neighbouring codes
+# keep it; a run that stops before a new slot, or a third stop, moves on to the next attempt of
+# clock::ring_integration, and a stop in the last one fails.
 proc clock::stepped_run {root folder name codes timing {options {}} {supplies {}}} {
     dict with timing {}
-    set end [expr {$start + [llength $codes] * $slot}]
     set attempts [clock::ring_integration]
-    foreach settings $attempts {
-        set lines [clock::stepped_deck $root "stepped run $name" $codes $timing $name.txt \
-            [string trim "$options [dict get $settings options]"] [dict get $settings step] $supplies]
+    set frequencies {}
+    set first 0
+    set skip 0
+    set attempt 0
+    set tries 0
+    set stops 0
+    while 1 {
+        set settings [lindex $attempts $attempt]
+        set run_codes [lrange $codes [expr {$first - $skip}] end]
+        set run_supplies {}
+        if {[llength $supplies]} {
+            set run_supplies [lrange $supplies [expr {$first - $skip}] end]
+        }
+        set count [llength $run_codes]
+        set end [expr {$start + $count * $slot}]
+        set lines [clock::stepped_deck $root "stepped run $name" $run_codes $timing $name.txt \
+            [string trim "$options [dict get $settings options]"] [dict get $settings step] $run_supplies]
+
         # ngspice exits with an error once a stopped run reaches wrdata, so its log decides
         if {[catch {clock::run_deck $folder $name $lines} text]} {
             set failure $text
@@ -873,31 +908,57 @@ proc clock::stepped_run {root folder name codes timing {options {}} {supplies {}
                 error $failure
             }
         }
+
         # a stopped run's later errors follow from the stop
-        set stopped [regexp -nocase {timestep too small} $text]
-        if {!$stopped} {
+        if {![regexp -nocase {timestep too small} $text]} {
             foreach line [split $text "\n"] {
                 if {[regexp -nocase {^\s*(error\M|fatal)} $line]} {
                     error "ngspice in $name: [string trim $line]; see [file join $folder $name.log]"
                 }
             }
             set table [clock::read_table [file join $folder $name.txt]]
-            if {[lindex [dict get $table time] end] >= $end * 0.9999} {
-                break
+            set stop [lindex [dict get $table time] end]
+            if {$stop >= $end * 0.9999} {
+                if {[catch {clock::sweep_part $table $skip [expr {$count - $skip}] $timing} values]} {
+                    error "$name: $values"
+                }
+                return [concat $frequencies $values]
             }
+        } else {
+            set stop [clock::stop_time $text]
         }
-        if {$settings eq [lindex $attempts end]} {
-            error "$name: the run stopped with every integration; see [file join $folder $name.log]"
+
+        # keep the slots that ended before the stop; wrdata wrote the table up to it, and a
+        # table that the stop left unreadable runs again from the same code
+        set done [expr {[clock::complete_slots $stop $start $slot $count] - $skip}]
+        if {$done > 0 && [catch {
+            clock::sweep_part [clock::read_table [file join $folder $name.txt]] $skip $done $timing
+        } values]} {
+            puts "note: $name: the slots before the stop gave no frequency ($values)"
+            set done 0
         }
-        set next [lindex $attempts [expr {[lsearch -exact $attempts $settings] + 1}]]
-        puts "note: retry $name: stopped with [dict get $settings options] and [dict get $settings step] steps,\
-            repeated with [dict get $next options] and [dict get $next step] steps"
-        file rename -force [file join $folder $name.log] [file join $folder $name.stopped_[dict get $settings step].log]
+        if {$done > 0} {
+            lappend frequencies {*}$values
+            incr first $done
+            set skip 1
+        }
+
+        incr stops
+        incr tries
+        set step [dict get $settings step]
+        file rename -force [file join $folder $name.log] [file join $folder $name.stopped${stops}_$step.log]
+        if {$done <= 0 || $tries >= 3} {
+            incr attempt
+            set tries 0
+        }
+        if {$attempt >= [llength $attempts]} {
+            error "$name: the run stopped with every integration; see [file join $folder $name.stopped${stops}_$step.log]"
+        }
+        set next [lindex $attempts $attempt]
+        puts "note: retry $name: stopped at [format %.2f [expr {$stop * 1e6}]] us with [dict get $settings options]\
+            and $step steps after [expr {max(0, $done)}] new codes; codes from [lindex $codes $first] run again with\
+            [dict get $next options] and [dict get $next step] steps"
     }
-    if {[catch {clock::sweep_part $table 0 [llength $codes] $timing} frequencies]} {
-        error "$name: $frequencies"
-    }
-    return $frequencies
 }
 
 # frequency in each slot of a stepped run from the slot after skip, count slots; timing as

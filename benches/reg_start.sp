@@ -20,8 +20,8 @@ xcpor por 0 cap_cmim w=5u l=5u
 xcpor_n por_n 0 cap_cmim w=5u l=5u
 
 * with vdd behind its source the 1 ms ramp stopped with a time step too small at vdd as the
-* headroom comparator flipped (tt and fast); a pivot threshold of 1e-2 and steps of at most 25 ns
-* take every corner through
+* headroom comparator flipped (tt and fast); a pivot threshold of 1e-2 and steps of at most 50 ns
+* take every corner through, where 100 ns stopped at por's release
 .option method=gear reltol=1e-4 klu pivrel=1e-2
 
 .control
@@ -34,7 +34,7 @@ rusage time
 destroy
 alterparam ramp=1m
 reset
-tran 100n 1.02m 0 25n
+tran 100n 1.02m 0 50n
 wrdata reg_start_1ms.txt v(vdd) v(vreg) v(por)
 rusage time
 .endc

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# trim sweep of all 64 codes in two stepped runs of 32, each from its own power-up, one after the other
+# trim sweep of all 64 codes in one stepped run from power-up
 source [file join [file dirname [info script]] clocklib.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -8,20 +8,21 @@ set folder $env(SIGNOFF_DIR)
 set timing [clock::sweep_timing]
 dict with timing {}
 
-# the ring still drifts by about 0.02 % at fast a few periods after its release, so every
-# run but the first starts one code early and drops that code's slot; each run is repeated
-# once with gear's 2 ns steps if it stops (clock::stepped_run)
+# a run that stops keeps its finished slots and runs the rest again (clock::stepped_run)
 cd $folder
-set frequencies {}
-for {set part 0} {$part < $parts} {incr part} {
-    set skip [expr {$part > 0}]
-    set codes {}
-    for {set code [expr {$part * $codes_per_part - $skip}]} {$code < ($part + 1) * $codes_per_part} {incr code} {
-        lappend codes $code
-    }
-    set values [clock::stepped_run $root $folder part$part $codes $timing]
-    lappend frequencies {*}[lrange $values $skip end]
+set codes {}
+for {set code 0} {$code < 64} {incr code} {
+    lappend codes $code
 }
+set frequencies [clock::stepped_run $root $folder sweep $codes $timing]
+
+# every code's frequency for the datasheet's plot
+set channel [open [file join $folder sweep_codes.txt] w]
+puts $channel "code frequency_mhz"
+foreach code $codes frequency $frequencies {
+    puts $channel [format "%d %.6f" $code $frequency]
+}
+close $channel
 
 dict for {name value} [clock::sweep_figures $frequencies] {
     puts [format "%s = %.4f" $name $value]

@@ -257,3 +257,9 @@ Run time of the first brown-out version
 
 Merged divider resistors
    The regulator's new dividers were merged into five rhigh resistors of the same lengths, to take the whole-circuit runs back to the resistor count of commit cf917b7. In the clean-clone run of that version (commit 7aeb09b, eight cores) the trim sweep at slow read its largest step as 0.9037 % against the 0.9 % of trim_step (0.8782 % in the run of 362164b, whose first run at slow was a repeat with 3 ns steps, and 0.885 % for cf917b7), and reg_loop found no operating point at slow, -40 C. The cause was not found in the time, and the merge was taken back; reg_loop then gave its operating point at all nine corners and temperatures again.
+
+Larger steps on the 1 ms ramp
+   Steps of at most 100 ns in place of 25 ns on reg_start's 1 ms ramp stopped with a time step too small at vdd in two runs of nine (tt, 27 C at 812 us and fast, -40 C at 714 us, both as por released), with warnings that the internal nodes of several rhigh resistors had passed the model's vmax and a singular matrix at one of them. rshunt=1e12 stopped three runs, and 0.2 ohm in series with the 1 nF at vdd stopped two. Steps of at most 50 ns took all nine runs through, and the nine of the planted start-up fault, with every printed figure the same as with 25 ns, in 22 s to 25 s of analysis against 43 s to 49 s.
+
+Stopped runs repeated from power-up
+   In the run of 362164b a stopped trim sweep run was repeated from power-up with the next integration, so a stop 117 us into a run of 150 us cost the whole run again, and at fast one run cost three. A stepped run now keeps the slots that ended before its stop and runs only the codes after it again, one code early with that slot dropped, and the trim sweep is one run of 64 codes. At slow it stopped at 100.96 us and 168.18 us and took 855 s in three pieces.

@@ -89,18 +89,34 @@ proc plot::trim_corner {folder} {
     dict create code $code trimmed $trimmed untrimmed $untrimmed
 }
 
-# frequency at every code from the parts of one corner's trim sweep
-proc plot::sweep_corner {folder} {
-    set timing [clock::sweep_timing]
-    dict with timing {}
-    set frequencies {}
-    for {set part 0} {$part < $parts} {incr part} {
-        set path [file join $folder part$part.txt]
-        if {[catch {clock::sweep_part [clock::read_table $path] [expr {$part > 0}] $codes_per_part} values]} {
-            error "[file tail $path]: $values"
-        }
-        lappend frequencies {*}$values
+# the trim sweep's table: a header, then codes 0 to 63 in order, each with its frequency in MHz
+proc plot::read_sweep {path} {
+    if {![file readable $path]} {
+        error "no sweep table $path"
     }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[lindex $lines 0] ne "code frequency_mhz"} {
+        error "[file tail $path] has no header line"
+    }
+    set frequencies {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 2 || [lindex $line 0] ne [llength $frequencies]
+                || ![string is double -strict [lindex $line 1]] || [lindex $line 1] <= 0} {
+            error "[file tail $path]: line '$line' is not code [llength $frequencies] with a frequency"
+        }
+        lappend frequencies [lindex $line 1]
+    }
+    if {[llength $frequencies] != 64} {
+        error "[file tail $path] holds [llength $frequencies] codes, not 64"
+    }
+    return $frequencies
+}
+
+# frequency at every code from the table of one corner's trim sweep
+proc plot::sweep_corner {folder} {
+    set frequencies [plot::read_sweep [file join $folder sweep_codes.txt]]
     set log [file join $folder command.log]
     set printed [plot::figures $log]
     dict for {name value} [clock::sweep_figures $frequencies] {

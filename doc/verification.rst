@@ -23,7 +23,7 @@ Benches
      - Tcl command bench. Code 32 at 3.3 V and 27 C and the string's steps give a first code, and neighbours are run until the code is the last one at or below 2.008 MHz. Then the trimmed code runs at -40, -7, 27, 60, 93 and 125 C and code 32 at -40, 27 and 125 C at the corner's supply, all in one ngspice session (the trimmed code alone in a mismatch sample, since only temp_error_mismatch reads the samples). Code 32 drifts almost linearly, and in the run of commit 74ff015 its worst error from six temperatures was at -40 C at every corner, the same figure as from the three, each run ending 5.4 us after its release (7.0 us below code 16), periods 5 to 7. Every run takes trapezoidal steps of up to 4 ns; a run that stops with a time step too small is repeated once with gear's 2 ns steps and reltol=2.5e-4, with a note in the bench's output, and the bench fails if the repeat stops too.
      - freq_mhz, code, temp_error_pct, untrimmed_error_pct
    * - trimsweep
-     - Tcl command bench. Two stepped transients, codes 0 to 31 and 31 to 63, each from its own power-up, one after the other, 4.5 us a code, counted from 2.7 us after each code change. The second run starts one code early and drops that slot. Every window must hold two or more rising and two or more falling edges. Trapezoidal steps of up to 4 ns (below, Integration of the frequency runs).
+     - Tcl command bench. One stepped transient of codes 0 to 63 from power-up, 4.5 us a code, counted from 2.7 us after each code change. Every window must hold two or more rising and two or more falling edges. Trapezoidal steps of up to 4 ns (below, Integration of the frequency runs). The frequency of every code is written to sweep_codes.txt for the datasheet's plot.
      - down_pct, up_pct, step_min_pct, step_max_pct
    * - cosim
      - Tcl command bench, slow corner only. rtl/trim_search.sv, compiled by Icarus with a 64-period window, runs in d_cosim beside the whole circuit in one transient that ends 0.3 us after done rises (about 262 us), with trapezoidal steps of up to 4 ns. The tester's 2 MHz reference (tanh of a sine, so that its edges set no breakpoints), reset and start come through 1 kohm with 5 ns edges, clk reaches the logic through an adc_bridge at half of vdd_core, and the trim outputs drive the pins through dac_bridges with 5 ns edges and 1 kohm.
@@ -41,7 +41,7 @@ Benches
      - Tcl command bench. Full circuit at code 32, vdd rising from 0 V in 1 us through 1 ohm to the corner's supply, then a dip to 1.0 V from 11 us and a dip to the lowest level at which the regulator still holds vreg (2.55 V at tt, 2.65 V at slow, 2.51 V at fast) from 35 us, each 1 us down, 10 us held and 1 us back, with 12 us after each return, gear's 2 ns steps (59 us in all). A clock that is not valid 12 us after a return fails the run.
      - dipN_por_asserted (por above half of vreg at some time in the dip), dipN_por_assert_us, dipN_rail_drop_pct (mean vreg over the second half of the hold against the 2 us before the dip), dipN_runts (clk pulses under 40 % of the settled period between the return and the valid clock), dipN_valid_us (from the end of the return to the first of four periods within 4 % of the period settled in that window), clk_high_in_por_ns (clk above half of vdd_core while por is above half of vreg, from the first dip on)
    * - reg_start
-     - Regulator with its real loads, vdd through 1 ohm with 1 nF at the pin, 1 us and 1 ms ramps. vreg is loaded by the i_cp sensor and a kit resistor for the 65.7 uA that the ring, bias core and converter draw beside it (70.6 uA in all, clock bench at tt).
+     - Regulator with its real loads, vdd through 1 ohm with 1 nF at the pin, 1 us and 1 ms ramps, gear's integration with reltol=1e-4, KLU and a pivot threshold of 1e-2, steps of at most 5 ns on the 1 us ramp and 50 ns on the 1 ms ramp. vreg is loaded by the i_cp sensor and a kit resistor for the 65.7 uA that the ring, bias core and converter draw beside it (70.6 uA in all, clock bench at tt).
      - settle_us (vreg within 1 %), por_us, both from vdd reaching 3.0 V and zero when the event comes first, vreg_final_v; on the 1 ms ramp por_release_vdd_v (vdd at por's last sample above half of vreg), rail_held_vdd_v (vdd where vreg first comes within 1 % of its final value) and por_headroom_v, their difference. por_reset is 1 when por rose and fell again, and 0 otherwise, in which case the release's figures are left out.
    * - reg_loop, tpc_loop, replica_loop
      - Each loop broken at its port pair, with the cells that load it, at -40, 27 and 125 C, vdd through 1 ohm. reg_loop injects in series between vreg and its divider and loads vreg as reg_start does, and its operating point starts from node sets of the regulator's running point.
@@ -208,6 +208,8 @@ The benches that read only the ring's frequency (trimsweep, trim, model, supply 
 Trapezoidal steps of 4 ns read the frequency closer to the reference than gear's 2 ns at every corner, in 1.8 to 1.9 times fewer iterations. The default relative tolerance (reltol=1e-3) takes about 10 % fewer again and stays within 0.03 % of the reference, but with it three of the four trim sweep runs at tt stopped with a time step too small, with and without the pivot threshold, so the benches keep the deck's reltol=5e-4 (doc/failures.rst). The duty cycle on clk is another matter: clk's edges last a few nanoseconds and fall between trapezoidal points, and with 4 ns the duty of the same runs came out 49.817 %, 49.592 % and 49.903 % against 49.871 %, 49.771 % and 50.001 % with gear's 2 ns (49.866 % and 49.757 % with 1 ns at tt and slow), so the benches that time clk keep gear.
 
 A trapezoidal run stops now and then with a time step too small at vdd, which the 1 ohm source and the pin's own capacitance make a mode of picoseconds that the trapezoidal rule does not damp (doc/failures.rst, Trapezoidal steps that stop at vdd). The frequency runs therefore carry 1 nF of cap_cmim at vdd, the chip's decoupling behind the 1 ohm source, and take a pivot threshold of 1e-2, which took one run through a stop that the capacitor alone did not prevent. A run that still stops is repeated with trapezoidal steps of 3 ns and reltol=5e-4, then with gear's 2 ns and reltol=2.5e-4 (clock::ring_integration; the trim bench's short runs go straight to the last), each repeat noted in the bench's output; the bench fails if the last stops too.
+
+A stepped run (trimsweep, supply, model) that stops keeps the slots that ended before the stop, since wrdata writes the table up to it, and the remaining codes run again from power-up, one code early with that slot dropped, as a later part of the trim sweep used to start (clock::stepped_run). The same integration takes up to three such runs, so that neighbouring codes are read with the same steps; a run that stops before it finishes a new slot, or a third stop, moves on to the next integration. A stop is deterministic for a given netlist: the trim sweep at slow stopped at 100.96 us in the run of 362164b and again in the run below. The one-run sweep at slow (``signoff sim signoff/bunsen_clock.toml trimsweep --corner slow``, the tree before the commit that brought the resumed runs, with them added) stopped at 100.96 us after 20 codes and at 168.18 us after 34 more, and took 855 s of analysis in three pieces, against 1003 s for the two runs of 32 codes and one repeat in the run of 362164b. Its figures were down_pct 23.9012 %, up_pct 26.6856 %, step_min_pct 0.7318 % and step_max_pct 0.8933 % (codes 30 to 31), against 23.8972 %, 26.6983 %, 0.7429 % and 0.8782 % there, where codes 0 to 31 came from a repeat with 3 ns steps, and 23.9112 %, 26.6809 %, 0.7326 % and 0.9037 % in the run of 7aeb09b (merged divider resistors, two runs with 4 ns steps and no stop). The slow corner's largest step moves by a few hundredths of a point with the path of time points, against a margin of 0.007 points under the 0.9 % of trim_step.
 
 Methods compared with the earlier sign-off
 ------------------------------------------
@@ -640,6 +642,73 @@ cosim
      - +0
 
 Every figure is within the bounds: the same codes were tried in the same order and the search landed on the same code at both corners (30 at tt, 55 at slow, one step above the best code by the trim rule, 29 and 54), the frequencies at the codes tried move by -0.001 % to +0.032 %, step_pct by +0.0028 and -0.0079 points, and done came at the same time (260.557 us and 260.558 us). The run ends at about 260.9 us instead of 270 us. The method is taken.
+
+reg_start
+   Steps of at most 50 ns in place of 25 ns on the 1 ms ramp, at every corner and temperature of its rows (``signoff sim signoff/bunsen_clock.toml reg_start --corner tt,slow,fast --at temp=-40,27,125``, the earlier method in a copy of commit 32bd842). Every figure that the bench prints came out the same to its last digit with both steps, and so did the planted start-up fault's, which reg_startup fails at all nine (settle_us up to 158.9 us, por_reset 0). The table gives the figures of the rows on the 1 ms ramp and the analysis time of that ramp. 100 ns stopped at por's release (doc/failures.rst). The method is taken.
+
+.. list-table:: reg_start, 1 ms ramp, 25 ns and 50 ns steps
+   :header-rows: 1
+
+   * - Corner
+     - por_release_vdd_v
+     - por_headroom_v
+     - largest settle_us
+     - analysis, 25 ns (s)
+     - analysis, 50 ns (s)
+   * - tt, -40 C
+     - 2.6986
+     - 0.2405
+     - 1.6828
+     - 48.6
+     - 22.3
+   * - tt, 27 C
+     - 2.6913
+     - 0.2261
+     - 1.5362
+     - 44.9
+     - 22.5
+   * - tt, 125 C
+     - 2.7034
+     - 0.2030
+     - 0.7963
+     - 47.0
+     - 22.6
+   * - slow, -40 C
+     - 2.8157
+     - 0.2577
+     - 1.9252
+     - 47.3
+     - 23.2
+   * - slow, 27 C
+     - 2.8031
+     - 0.2436
+     - 1.7211
+     - 46.7
+     - 23.5
+   * - slow, 125 C
+     - 2.8048
+     - 0.2228
+     - 1.0856
+     - 46.8
+     - 23.2
+   * - fast, -40 C
+     - 2.5805
+     - 0.2212
+     - 1.3868
+     - 43.5
+     - 25.1
+   * - fast, 27 C
+     - 2.5789
+     - 0.2059
+     - 1.2959
+     - 44.4
+     - 24.3
+   * - fast, 125 C
+     - 2.6013
+     - 0.1753
+     - 0.6230
+     - 43.2
+     - 24.2
 
 Trim rule
 ---------
