@@ -362,6 +362,7 @@ proc model::commit_parameters {source target corner generator} {
 proc model::regulator_points {} {
     return {bm_nbot1 0.33 bm_nbot2 0.34 bm_ncas 1.13 bm_ngate 0.75 bm_pcas 1.88 bm_src 0.066
         su_gate 0.014 cm_diode 1.49 cp_diode 0.85 cp_drain 0.66 cp_gate 1.46 cp_start 0.012
+        su_stack1 2.35 su_stack2 2.14 su_stack3 1.88 cp_stack1 2.25 cp_stack2 2.06 cp_stack3 1.81
         ea_tail 1.01 fb 2.0 ref_top 2.0 ref_mid 1.07 ref_low 0.31 vref 2.0 rg_out 2.4
         rg_diode 1.39 rg_tail 1.18 rail_bad 0 hr_out 2.4 hr_diode 1.39 hr_tail 1.36 head_bad 0 good 2.35
         good_mid 2.35 good_top 2.36 not_good 0 delay 2.4 por_n1 0}

@@ -16,10 +16,16 @@ vinject vreg_fb vreg dc 0 ac 1
 + v(xreg.bm_nbot1)=0.33 v(xreg.bm_nbot2)=0.34 v(xreg.bm_ncas)=1.13 v(xreg.bm_ngate)=0.75 v(xreg.bm_pcas)=1.88
 + v(xreg.bm_src)=0.066 v(xreg.su_gate)=0.014 v(xreg.cm_diode)=1.49 v(xreg.cp_diode)=0.85 v(xreg.cp_drain)=0.66
 + v(xreg.cp_gate)=1.46 v(xreg.cp_start)=0.012
++ v(xreg.su_stack1)=2.35 v(xreg.su_stack2)=2.14 v(xreg.su_stack3)=1.88
++ v(xreg.cp_stack1)=2.25 v(xreg.cp_stack2)=2.06 v(xreg.cp_stack3)=1.81
 + v(xreg.ea_tail)=1.01 v(xreg.fb)=2.0 v(xreg.ref_top)=2.0 v(xreg.ref_mid)=1.07 v(xreg.ref_low)=0.31 v(xreg.vref)=2.0
 + v(xreg.rg_out)=2.4 v(xreg.rg_diode)=1.39 v(xreg.rg_tail)=1.18 v(xreg.rail_bad)=0 v(xreg.hr_out)=2.4
 + v(xreg.hr_diode)=1.39 v(xreg.hr_tail)=1.36 v(xreg.head_bad)=0 v(xreg.good)=2.35 v(xreg.good_mid)=2.35
 + v(xreg.good_top)=2.36 v(xreg.not_good)=0 v(xreg.delay)=2.4 v(xreg.por_n1)=0
+
+* klu's default pivot threshold left the op at slow, -40 C to the transient fallback after gmin
+* and source stepping failed on singular matrices; 1e-2 finds it by gmin stepping
+.option pivrel=1e-2
 
 * real load
 * the ring, bias core and converter draw 70.6 uA from vreg at tt in the clock bench; the sensor

@@ -23,7 +23,12 @@ xcbm bm_ngate vss cap_cmim w=10u l=10u
 * start-up
 * the pull-up never depends on vreg, so a high vreg cannot hold the core off
 xmsu1 su_mid su_mid vdd vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmsu2 su_gate vss su_mid su_mid sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* four l=10u units in series on one bulk, so the pull-up is 40 um long within the kit's validated
+* 10 um; about 0.65 uA at tt
+xmsu2a su_stack1 vss su_mid su_mid sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsu2b su_stack2 vss su_stack1 su_mid sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsu2c su_stack3 vss su_stack2 su_mid sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsu2d su_gate vss su_stack3 su_mid sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmsu3a su_gate bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmsu3b su_gate bm_ngate vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmsu4 bm_pgate su_gate vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -106,7 +111,11 @@ xmno i_cp cp_diode vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd
 xccp cp_drain vss cap_cmim w=10u l=10u
 
 * i_cp start-up
-xmcs1 cp_start vss vreg vreg sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* a stack like xmsu2a to xmsu2d, about 0.55 uA at tt
+xmcs1a cp_stack1 vss vreg vreg sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmcs1b cp_stack2 vss cp_stack1 vreg sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmcs1c cp_stack3 vss cp_stack2 vreg sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmcs1d cp_start vss cp_stack3 vreg sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmcs2 cp_start cp_diode vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmcs3 cp_drain cp_start vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
