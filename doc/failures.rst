@@ -229,7 +229,7 @@ clk high as por asserts
    With the converter's enable made from por inside the converter, clk stayed high for 5.0 ns (tt), 13.9 ns (slow) and 2.0 ns (fast) after por passed half of vreg in a dip. On a rail of 0.95 V the enable inverter switches only once por is above the nmos threshold, about 0.75 V. A skewed enable inverter with a weaker por pull-up made it 11.0 ns at tt. The converter now takes por_n from the regulator as its enable, and por's own pull-up is weak (w=0.5u l=4u), so that por rises after clk has gone low. A pull-up of w=1u l=1u still left 3.7 ns at slow and 0.2 ns at fast, in the second dip, where vreg is at its full level.
 
 Stacked start-up pull-ups and the operating point
-   The start-up pull-ups xmsu2 and xmcs1 (w=0.5u l=40u) were drawn as four series units of l=10u to stay within the kit's validated length. In reg_loop the operating point then landed with the error amplifier off and vreg at 2.96 V to 3.56 V at tt, 27 C, slow, -40 C and fast, 27 C and -40 C, even with node sets of most of the regulator's nodes, while the single devices gave the right point at eight of the nine corners. Both pull-ups stay single devices of l=40u (signoff/pending, device_range).
+   The start-up pull-ups xmsu2 and xmcs1 (w=0.5u l=40u) were first drawn as four series units of l=10u before reg_loop injected in series, and the operating point then landed with the error amplifier off and vreg at 2.96 V to 3.56 V at tt, 27 C, slow, -40 C and fast, 27 C and -40 C. With the series injection the same stacks gave the right point in all nine runs, but at slow, -40 C only through the transient fallback, after gmin and source stepping failed on singular matrices at rhigh nodes (fb_good, cp_r1, gd9). Without node sets on the stacks' inner nodes three runs of nine found no point, and other node-set values moved the fallback to other corners. Node sets of the six inner nodes at their tt, -40 C values and a pivot threshold of 1e-2 in reg_loop give every point by Newton or gmin stepping. A single l=10u device with 1.5 Mohm of rhigh in series matched the current at tt, 27 C, but rhigh's temperature coefficient turned its slope around (0.57 uA at -40 C and 0.74 uA at 125 C against 0.75 uA and 0.57 uA), and its operating point failed at slow, -40 C. The stacks carry the single devices' currents within 3 % at every corner, and reg_start, startup and the brown-out bench at tt give the same figures as before.
 
 Loop break of the regulator bench
    At slow, -40 C the operating point of reg_loop failed after gmin and source stepping, and the transient fallback, which the 1 MH break holds open, left the divider at 0 V and the pass device fully on. The bench now injects in series between vreg and the divider with a 0 V source, as replica_loop does, so the loop stays closed in the operating point and in any fallback.

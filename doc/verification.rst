@@ -1085,7 +1085,7 @@ Device rating
 
 tools/rating.tcl flattens the whole circuit from the top and reads every node voltage of tools/rating.sp, a run of the top at 3.6 V (codes 0 and 63, por released, clk running) that begins with the 1 us start-up ramp and ends with the line bench's 100 ns steps inside 3.0 V to 3.6 V. Every pair of terminals of every device (gate, drain, source and bulk of each MOS, both ends of each resistor and capacitor) is held under the 3.3 V rating in the steady window after the release, and every transient peak above 3.3 V is listed with its device. ``make rating`` runs it through tools/rating.toml, outside CI, because it writes about 180 MB of tables a code and corner. tests/rating.test checks it on a device over and under the limit, a missing node and a garbled table.
 
-On the schematic of the changed circuit (``make rating``, run folders build/repair/rating_ttF and rating_sfG) none of the 561 devices passes 3.3 V. The largest steady voltage is 2.875 V at tt, 2.755 V at slow and 3.048 V at fast, and the largest transient 3.175 V, 3.219 V and 3.048 V, each across the gate and source of the regulator's start-up device xmsu2. The rating check has not been run on the extracted core.
+On the schematic of the changed circuit (``make rating``, run folders build/repair/rating_ttF and rating_sfG) none of the 561 devices passes 3.3 V. The largest steady voltage is 2.875 V at tt, 2.755 V at slow and 3.048 V at fast, and the largest transient 3.175 V, 3.219 V and 3.048 V, each across the gate and source of the regulator's start-up device xmsu2, which has since become four series units (xmsu2a to xmsu2d) with their gates at vss as before. The rating check has not been run on the extracted core, nor again since that change.
 
 Not yet run
 -----------
