@@ -142,7 +142,10 @@ lappend lines "vsupply supply 0 $supply" "rsupply supply vdd 1" \
     "xreg vdd 0 vreg vreg i_cp i_bias i_cmp por por_n regulator" \
     ".nodeset v(por)=0 v(por_n)=2.4 [join [model::regulator_nodesets xreg]]" \
     "vmeter sensor i_cp 0" \
-    "xlcp sensor sensor vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u" \
+    "xlcp1 sensor sensor vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u" \
+    "xlcp2 sensor sensor vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u" \
+    "xlcp3 sensor sensor vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u" \
+    "xlcp4 sensor sensor vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u" \
     "xlbias1 i_bias i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u" \
     "xlbias2 i_bias i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u" \
     "vcmp i_cmp cmp 0" \

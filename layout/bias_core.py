@@ -222,7 +222,11 @@ rows = {}
 # placement plan
 plan("vdd", "xmdummy1", "xmtpc1", "xmrep1", "xmref1", "xmtpc2", "xmdummy3", "xmdummy4", "xmtpc3", "xmref2", "xmrep2",
      "xmtpc4", "xmdummy2")
-plan("vreg", "xtpc.xm228a", "xtpc.xm228b", "xtpc.xmsense", "xtpc.xm228c", "xtpc.xm228d", "xreplica.xm3", "xreplica.xm4")
+# sensor units spread through m228, two mirror units at each end
+SENSOR_ROW = [f"xtpc.xm228_{i}" for i in (1, 2)] + ["xtpc.xmsense1"] + [f"xtpc.xm228_{i}" for i in (3, 4, 5, 6)] \
+    + ["xtpc.xmsense2"] + [f"xtpc.xm228_{i}" for i in (7, 8, 9, 10)] + ["xtpc.xmsense3"] \
+    + [f"xtpc.xm228_{i}" for i in (11, 12, 13, 14)] + ["xtpc.xmsense4"] + [f"xtpc.xm228_{i}" for i in (15, 16)]
+plan("vreg", *SENSOR_ROW, "xreplica.xm3", "xreplica.xm4")
 plan("quad_high", "xtpc.xmin1", "xtpc.xmin2", "xreplica.xm5", "xreplica.xm6")
 plan("quad_low", "xtpc.xmin1", "xtpc.xmin2", "xreplica.xm5", "xreplica.xm6")
 plan("nmos", *[f"xtpc.xmload{i}" for i in range(1, 9)], *[f"xtpc.xmsink{i}" for i in range(1, 6)],
@@ -240,8 +244,7 @@ for path, (model, _, _) in devices.items():
 
 rows["vdd"] = transistor_row("vdd", [[(path,) for path in ["xmdummy1", "xmtpc1", "xmrep1", "xmref1", "xmtpc2", "xmdummy3", "xmdummy4",
                                                         "xmtpc3", "xmref2", "xmrep2", "xmtpc4", "xmdummy2"]]], "pmos", ["vdd"])
-rows["vreg"] = transistor_row("vreg", [[("xtpc.xm228a",), ("xtpc.xm228b",), ("xtpc.xmsense",), ("xtpc.xm228c",), ("xtpc.xm228d",),
-                                        ("xreplica.xm3",), ("xreplica.xm4",)]], "pmos", ["vreg"])
+rows["vreg"] = transistor_row("vreg", [[(path,) for path in SENSOR_ROW + ["xreplica.xm3", "xreplica.xm4"]]], "pmos", ["vreg"])
 # input pairs split in halves and cross-coupled over two rows
 rows["quad_high"] = transistor_row("quad_high", [[("xtpc.xmin1", "4u"), ("xtpc.xmin2", "4u")],
                                                  [("xreplica.xm5", "5u"), ("xreplica.xm6", "5u")]], "pmos", ["ota_tpc", "ota_replica"])
@@ -285,7 +288,8 @@ def link(row, upper, lower, x):
 
 def string_units():
     names = ["rbase"] + [f"r{k}" for k in range(1, 64)]
-    return [(f"xtpc.xstring.x{name}h", f"xtpc.xstring.x{name}s") for name in names]
+    pieces = [(f"xtpc.xstring.x{name}h", f"xtpc.xstring.x{name}s") for name in names]
+    return [tuple(path for path in unit if path in devices) for unit in pieces]
 
 
 def unit_height(unit):
@@ -343,15 +347,19 @@ def array_row():
             continue
         lane = x + 4.3
         previous = None
-        for high, low in column:
-            high_top, high_bottom, a1, a2, y = resistor(row, high, x, y)
-            low_top, low_bottom, b1, b2, y = resistor(row, low, x, y)
-            link(row, high_bottom, low_top, x)
+        for unit in column:
+            pieces = []
+            for path in unit:
+                *heads, y = resistor(row, path, x, y)
+                pieces.append(heads)
+            for upper, lower in zip(pieces, pieces[1:]):
+                link(row, upper[1], lower[0], x)
+            first_top, _, a1, a2 = pieces[0]
             if previous:
-                link(row, previous, high_top, x)
-            head_pin(row, high_top, a1, a2, lane, "down")
+                link(row, previous, first_top, x)
+            head_pin(row, first_top, a1, a2, lane, "down")
             lane -= SPACE
-            previous = low_bottom
+            _, previous, b1, b2 = pieces[-1]
         head_pin(row, previous, b1, b2, x + 0.25, "down")
     width = len(layout) * COLUMN
     capacitors(row, width + 2.0, height)

@@ -1,14 +1,29 @@
 .subckt tpc_bias vdd vreg vss i_cp i_ota code5 code4 code3 code2 code1 code0
 + code_b5 code_b4 code_b3 code_b2 code_b1 code_b0 vcomp sink sink_fb
 
-* process sensor, same length and type as the ring loads
-xmsense i_cp i_cp vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* process sensor, four units of the ring loads' own size so that it sits at their threshold
+xmsense1 i_cp i_cp vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsense2 i_cp i_cp vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsense3 i_cp i_cp vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsense4 i_cp i_cp vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* m228, four sensor units, so its v_sg sits about 0.22 V below the sensor
-xm228a top top vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm228b top top vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm228c top top vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm228d top top vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* m228, sixteen units, so its v_sg sits about 0.22 V below the sensor
+xm228_1 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_2 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_3 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_4 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_5 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_6 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_7 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_8 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_9 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_10 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_11 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_12 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_13 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_14 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_15 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm228_16 top top vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * r_top, 44 kohm rhigh at the string width so trim steps are ratios of like parts
 xrtop1 top rt1 vss rhigh w=4u l=15.74u
@@ -20,21 +35,21 @@ xrtop6 rt5 rt6 vss rhigh w=4u l=15.74u
 xrtop7 rt6 rt7 vss rhigh w=4u l=15.74u
 xrtop8 rt7 sense vss rhigh w=4u l=15.74u
 
-* r_fix, 10.6 kohm rsil, c of 0.14 at tt
-xrfix1 sense rf1 vss rsil w=0.5u l=97.1u
-xrfix2 rf1 rf2 vss rsil w=0.5u l=97.1u
-xrfix3 rf2 rf3 vss rsil w=0.5u l=97.1u
-xrfix4 rf3 rf4 vss rsil w=0.5u l=97.1u
-xrfix5 rf4 rf5 vss rsil w=0.5u l=97.1u
-xrfix6 rf5 rf6 vss rsil w=0.5u l=97.1u
-xrfix7 rf6 rf7 vss rsil w=0.5u l=97.1u
-xrfix8 rf7 string vss rsil w=0.5u l=97.1u
+* r_fix, 9.7 kohm rsil, c of 0.13 at tt, its rsil alone against r_top holds code 32 flat
+xrfix1 sense rf1 vss rsil w=0.5u l=88.73u
+xrfix2 rf1 rf2 vss rsil w=0.5u l=88.73u
+xrfix3 rf2 rf3 vss rsil w=0.5u l=88.73u
+xrfix4 rf3 rf4 vss rsil w=0.5u l=88.73u
+xrfix5 rf4 rf5 vss rsil w=0.5u l=88.73u
+xrfix6 rf5 rf6 vss rsil w=0.5u l=88.73u
+xrfix7 rf6 rf7 vss rsil w=0.5u l=88.73u
+xrfix8 rf7 string vss rsil w=0.5u l=88.73u
 
 * array end dummies
 xrdummy1 vss vss vss rhigh w=4u l=15.74u
 xrdummy2 vss vss vss rhigh w=4u l=15.74u
-xrdummy3 vss vss vss rsil w=0.5u l=97.1u
-xrdummy4 vss vss vss rsil w=0.5u l=97.1u
+xrdummy3 vss vss vss rsil w=0.5u l=88.73u
+xrdummy4 vss vss vss rsil w=0.5u l=88.73u
 
 * graded string and tap tree
 xstring string bottom vss code5 code4 code3 code2 code1 code0
