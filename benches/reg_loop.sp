@@ -26,10 +26,7 @@ vinject vreg_fb vreg dc 0 ac 1
 * carries 4.9 uA of it as i_cp, so xrload takes the other 65.7 uA
 xrload vreg 0 0 rppd w=1u l=142u
 xcload vreg 0 cap_cmim w=45u l=45u
-xlcp1 i_cp i_cp vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlcp2 i_cp i_cp vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlcp3 i_cp i_cp vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlcp4 i_cp i_cp vreg vreg sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlcp i_cp i_cp vreg vreg sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlbias i_bias i_bias vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlcmp i_cmp i_cmp 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
