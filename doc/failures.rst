@@ -244,10 +244,10 @@ Converter tail reference in the ring sweep
    At slow the model bench's regulator sweep stopped with source stepping failed (a singular matrix at an internal node of xreg.xml2, then a failed transient operating point) when i_cmp was loaded with the converter's own 4u/2u tail reference and the meter was placed in front of it. Either change alone converged, so the deck keeps its 2u/2u load with the meter.
 
 Process sensor in ring-load units
-   The process sensor (w=4u l=2u) and its mirror m228 were split into units of the ring loads' width (four and sixteen units of w=1u l=2u) and drawn again. The narrow units sit at another threshold: the sensor's v_sg fell from 1.0784 V to 1.0641 V at tt, vcomp rose by 16.6 mV, code 32 ran 4.65 % slower (1.9558 MHz against 2.0512 MHz, clock bench at tt), and code 32's drift over temperature rose from 44 ppm/K to 278 ppm/K, which put model_codes_drift at 4.36 % (tt) and 4.48 % (slow) against the 4 % limit. Re-centring the string's base for the new v_sg (1.064 V in spice/tpc_string.tcl) doubled the rsil part of the base, which the layout script could not place. The sensor keeps its w=4u device, and the split waits for the chain to be sized with it (signoff/pending, sensor_units).
+   The process sensor (w=4u l=2u) and its mirror m228 were split into units of the ring loads' size (four and sixteen units of w=1u l=2u). The narrow units sit at another threshold. The sensor's v_sg fell from 1.0784 V to 1.0641 V at tt and the chain's difference voltage by 1.5 % (0.21899 V to 0.21576 V, model_fit at tt), code 32 ran 4.65 % slower (1.9558 MHz against 2.0512 MHz, clock bench at tt), and code 32's drift rose from 44 ppm/K to 278 ppm/K, which put model_codes_drift at 4.36 % (tt) and 4.48 % (slow) against the 4 % limit. Re-centring the string's base for the new v_sg alone doubled the rsil part of the base, which the layout script could not place, so the split was first taken back. With the string generated for the new operating point, the swing at every tap is fixed, and only the rsil in the chain's fixed part (r_fix and the string's base) sets the slope. The model's equations with the fit of the split core put the best amount near 9.8 kohm at tt, against 11.56 kohm before. r_fix is now 9.7 kohm of rsil and the base 6.8 kohm of rhigh alone (vsg 1.064 V and ifb 5.14 uA in spice/tpc_string.tcl). model_codes_drift is then 1.55 % (tt), 1.62 % (slow) and 1.86 % (fast), code 32's slope 38.6 ppm/K at tt, code 32 runs at 2.0461 MHz at tt, and trim_step at slow reads 0.8777 % (signoff sim runs of each bench on the sensor's branch, before the start-up pull-ups were merged).
 
 Contact spacing at the substrate ring
-   With the sensor split, the vreg row grew and `make layout` gave 12 Cnt.b errors at the corners of the substrate ring, because the side strips centre their contact rows on a 0.34 um pitch and their end row came within 0.17 um of the end strip's contacts. A side-strip height of 0.16 um plus whole pitches removed them. The split was taken back, and so was this change, since the drawn core is the signed-off one.
+   With the sensor split, the vreg row grew and `make layout` gave 12 Cnt.b errors at the corners of the substrate ring, because the side strips centre their contact rows on a 0.34 um pitch and their end row came within 0.17 um of the end strip's contacts. A side-strip height of 0.16 um plus whole pitches removed them. That change was taken back with the first split, and the sensor's units as drawn now gave no Cnt.b error without it.
 
 A planted fault that gave no value
    With reg_start failing its run when por never rose or never fell, the planted start-up fault (tests/faults/startup_kick_wrong_gate.patch) left por high at every corner, every run of reg_start ended with an error and gave no figure, and the fault check of the clean-clone run of commit 362164b failed, because no item of reg_startup went from pass to fail. The post script now prints por_reset = 0 in that case, which row reg_por fails, and keeps the rail's figures, so reg_startup reads the slow corner's rail of 1.90 V to 1.99 V with settle_us = 24.0 as before.
@@ -263,3 +263,6 @@ Larger steps on the 1 ms ramp
 
 Stopped runs repeated from power-up
    In the run of 362164b a stopped trim sweep run was repeated from power-up with the next integration, so a stop 117 us into a run of 150 us cost the whole run again, and at fast one run cost three. A stepped run now keeps the slots that ended before its stop and runs only the codes after it again, one code early with that slot dropped, and the trim sweep is one run of 64 codes. At slow it stopped at 100.96 us and 168.18 us and took 855 s in three pieces.
+
+Sensor load of the regulator benches in four units
+   With the i_cp load of reg_loop and reg_start drawn as four w=1u l=2u units like the sensor, reg_loop found no operating point at fast, -40 C (the transient operating point stopped with a time step too small), where the bench with its single w=4u load gave 69.5 deg. The regulator benches keep the w=4u load, because the load's shape moves i_cp by 0.02 % (4.9271 uA against 4.9283 uA, model_fit at tt). The model bench's i_cp sweep uses the four units.

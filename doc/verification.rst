@@ -937,7 +937,7 @@ Planted faults
 
 tests/faults/startup_kick_wrong_gate.patch connects the regulator's start-up kick to the NMOS mirror gate instead of the PMOS one, a slip in one node name. The regulator then starts late, and reg_startup fails (24 us at tt and slow, against 10 us). signoff applies the patch to a copy and runs that row alone.
 
-tests/faults/rfix_wrong_material.patch draws R_fix in rhigh at its nominal 10.6 kohm instead of rsil, a slip in the material of one resistor group. R_fix then no longer carries the rsil coefficient against R_top, and the model's drift over the 64 codes rises from about 2 % to 7.7 % (tt), 7.4 % (slow) and 7.9 % (fast), so model_codes_drift fails against its 4 % (the core's point needed the Sparse repeat at slow and fast). Its build draws and extracts the core again from the patched schematic (``make layout``), and signoff runs model_fit alone at the three corners. In ``signoff run signoff/bunsen_clock.toml --only faults -j 1`` both faults were caught: startup_kick_wrong_gate in 144 s and rfix_wrong_material in 222 s after its 7 s build. The run then began to run the rows on a clean copy, one at a time, and was stopped there, so that step was not timed.
+tests/faults/rfix_wrong_material.patch draws R_fix in rhigh at its nominal resistance instead of rsil, a slip in the material of one resistor group. R_fix then no longer carries the rsil coefficient against R_top, and the model's drift over the 64 codes rises from about 2 % to 7.7 % (tt), 7.4 % (slow) and 7.9 % (fast) with the 10.6 kohm R_fix of the w=4u sensor, so model_codes_drift fails against its 4 % (the core's point needed the Sparse repeat at slow and fast). Its build draws and extracts the core again from the patched schematic (``make layout``), and signoff runs model_fit alone at the three corners. In ``signoff run signoff/bunsen_clock.toml --only faults -j 1`` both faults were caught: startup_kick_wrong_gate in 144 s and rfix_wrong_material in 222 s after its 7 s build. The run then began to run the rows on a clean copy, one at a time, and was stopped there, so that step was not timed.
 
 tests/faults/logic_keep_above.patch turns over the compare of trim_search, so that a trial bit is kept while the count is above the threshold. logic_bench then fails (doc/trim_search.rst).
 
