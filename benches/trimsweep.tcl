@@ -20,7 +20,7 @@ set frequencies [clock::stepped_run $root $folder sweep $codes $timing]
 set channel [open [file join $folder sweep_codes.txt] w]
 puts $channel "code frequency_mhz"
 foreach code $codes frequency $frequencies {
-    puts $channel [format "%d %.6f" $code $frequency]
+    puts $channel [format "%d %.10g" $code $frequency]
 }
 close $channel
 

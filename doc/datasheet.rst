@@ -127,148 +127,148 @@ The figures come from the runs listed under "Runs behind the figures". In run S 
      - Source
    * - Frequency before trim
      - code 32
-     - 1.6922
-     - 2.0512
-     - 2.5195
+     - 1.6974
+     - 2.0461
+     - 2.4854
      - MHz
      - S, clock, extracted core
    * - Spread before trim under mismatch (sigma over mean)
      - code 32, tt, 20 samples
      -
-     - 2.01
+     - 2.72
      -
      - %
      - S, clock, extracted core
    * - Drift before trim
      - code 32, -40 C to 125 C, from its 27 C value
-     - 0.44
-     - 0.46
-     - 0.60
+     - 0.70
+     - 0.72
+     - 0.73
      - %
      - S, trim, extracted core
    * - Frequency after trim
      - 3.3 V, 27 C
-     - 1.9945
-     - 2.0016
-     - 2.0016
+     - 1.9946
+     - 1.9971
+     - 2.0001
      - MHz
      - S, trim, extracted core
    * - Trimmed code
      - 3.3 V, 27 C
-     - 2
+     - 4
      - 29
-     - 54
+     - 53
      -
      - S, trim, extracted core
    * - Error from 2.00 MHz after trim
      - -40 C to 125 C
-     - 0.41
-     - 0.55
-     - 1.67
+     - 0.94
+     - 0.94
+     - 1.53
      - %
      - S, trim, extracted core
    * - Error after trim under mismatch
      - tt, 5 samples
-     - 0.49
+     - 0.47
      -
-     - 1.12
+     - 1.22
      - %
      - S, trim, extracted core
    * - Frequency at code 0
      -
-     - 1.2883
-     - 1.5856
-     - 2.0020
+     - 1.2957
+     - 1.5819
+     - 1.9681
      - MHz
      - S, trimsweep, extracted core
    * - Frequency at code 63
      -
-     - 2.1442
-     - 2.5666
-     - 3.0807
+     - 2.1465
+     - 2.5604
+     - 3.0471
      - MHz
      - S, trimsweep, extracted core
    * - Trim range below code 32
      -
-     - 20.54
-     - 22.70
-     - 23.88
+     - 20.82
+     - 22.71
+     - 23.68
      - %
      - S, trimsweep, extracted core
    * - Trim range above code 32
      -
-     - 22.27
-     - 25.12
-     - 26.68
+     - 22.58
+     - 25.10
+     - 26.43
      - %
      - S, trimsweep, extracted core
    * - Trim step
      - any two adjacent codes
-     - 0.641
-     - 0.716 to 0.824
-     - 0.876
+     - 0.648
+     - 0.711 to 0.825
+     - 0.872
      - %
      - S, trimsweep, extracted core
    * - Frequency change with vdd
      - 3.0 V to 3.6 V, codes 0 and 63
-     - 0.0062
-     - 0.0143
-     - 0.0303
+     - 0.0064
+     - 0.0113
+     - 0.0430
      - %
      - S, supply, extracted core
    * - Duty cycle
      - code 32
-     - 49.75
-     - 49.88
-     - 50.00
+     - 49.77
+     - 49.89
+     - 50.02
      - %
      - S, clock, extracted core
    * - Duty cycle under mismatch
      - code 32, tt, 10 samples
-     - 49.06
+     - 49.49
      -
-     - 50.39
+     - 50.30
      - %
      - S, clock, extracted core
    * - Supply current
      - code 32, 200 fF on clk
-     - 111.4
-     - 123.2
-     - 142.9
+     - 115.4
+     - 128.7
+     - 151.5
      - uA
      - S, clock, extracted core
    * - Start-up time to a valid clock
      - 10 us ramp, from vdd at 3.0 V
-     - 2.46
-     - 3.43
-     - 5.35
+     - 4.35
+     - 5.08
+     - 6.28
      - us
      - S, startup, extracted core
    * - Regulated rail, vreg
      - after 1 us and 1 ms ramps, -40 C, 27 C, 125 C
      - 2.304
-     - 2.402 to 2.412
-     - 2.513
+     - 2.403 to 2.413
+     - 2.514
      - V
      - S, reg_start, schematic
    * - Longest period through a supply step
      - 3.6 V to 3.0 V and back, 1 us and 100 ns edges, over the settled period
-     - 2.74
-     - 3.41
-     - 3.93
+     - 2.56
+     - 3.11
+     - 4.59
      - %
      - S, line, extracted core
    * - Shortest period through a supply step
      - as above, under the settled period
-     - 2.63
-     - 2.63
-     - 4.77
+     - 2.36
+     - 3.14
+     - 4.03
      - %
      - S, line, extracted core
    * - Shortest high or low time through a supply step
      - as above, share of the settled period
-     - 46.8
-     - 48.2
+     - 47.1
+     - 47.8
      -
      - %
      - S, line, extracted core
@@ -283,7 +283,7 @@ Frequency over temperature
 .. image:: temperature.png
    :alt: frequency against temperature at code 32 and at the trimmed code, tt, slow and fast
 
-The upper plot shows code 32 and the lower plot the trimmed code of each corner, from -40 C to 125 C at the supply of the corner (run S, trim bench, extracted core). The dashed lines mark 2.00 MHz plus and minus 4 %. The error after trim grows as the trimmed code falls, from 0.41 % at code 54 (slow) to 1.67 % at code 2 (fast), because the correction of the string is weaker at low codes.
+The upper plot shows code 32 and the lower plot the trimmed code of each corner, from -40 C to 125 C at the supply of the corner (run S, trim bench, extracted core). The dashed lines mark 2.00 MHz plus and minus 4 %. The error after trim is 0.94 % at code 29 (tt) and at code 53 (slow), and 1.53 % at code 4 (fast), where the correction of the string is weaker.
 
 Trimmed frequency at each temperature (MHz, run S, trim, extracted core):
 
@@ -300,28 +300,28 @@ Trimmed frequency at each temperature (MHz, run S, trim, extracted core):
      - 125 C
    * - tt
      - 29
-     - 1.99064
-     - 1.99541
-     - 2.00156
-     - 2.00735
-     - 2.01108
-     - 2.01052
+     - 1.98116
+     - 1.98977
+     - 1.99706
+     - 2.00161
+     - 2.00254
+     - 1.99853
    * - slow
-     - 54
-     - 1.99939
-     - 1.99904
-     - 1.99961
-     - 1.99969
-     - 1.99769
-     - 1.99172
+     - 53
+     - 1.98847
+     - 1.99223
+     - 1.99449
+     - 1.99419
+     - 1.99012
+     - 1.98119
    * - fast
-     - 2
-     - 1.96661
-     - 1.97958
-     - 1.99453
-     - 2.00912
-     - 2.02192
-     - 2.03038
+     - 4
+     - 1.96935
+     - 1.98523
+     - 2.00010
+     - 2.01250
+     - 2.02127
+     - 2.02525
 
 Trim
 ----
@@ -331,7 +331,7 @@ The trim is made once, in production test at 3.3 V and 27 C. The rule is to take
 .. image:: trim_curve.png
    :alt: frequency against trim code at tt, slow and fast
 
-The trim curve above comes from the trimsweep bench of run S (extracted core). Every code is held for 4.5 us and its frequency is read over the last 1.8 us of that slot. The frequency rises with every code (the smallest step is 0.641 %), which the successive approximation below relies on.
+The trim curve above comes from the trimsweep bench of run P, whose figures are those of run S (extracted core). Every code is held for 4.5 us and its frequency is read over the last 1.8 us of that slot. The frequency rises with every code (the smallest step is 0.648 %), which the successive approximation below relies on.
 
 Trim search
 ~~~~~~~~~~~
@@ -353,22 +353,22 @@ The tester drives the following sequence:
      - Value
      - Source
    * - Distance from the best code, 4096-period window
-     - 1 step
-     - logic bench, run L, model at tt, slow and fast
+     - 0 steps
+     - logic bench, run S, model at tt, slow and fast
    * - Distance from the best code, 64-period window
-     - 1 step
-     - logic bench, run L, model
+     - 2 steps
+     - logic bench, run S, model
    * - Landed code against the best code, 64-period window, slow
-     - 55 against 54
-     - cosim bench, run C, extracted core
+     - 54 against 54
+     - cosim bench, run S, extracted core
    * - Setup slack, slow and fast Liberty corners
      - 347.62 ns, 349.00 ns
-     - flow, run L, routed block
+     - flow, run S, routed block
    * - Hold slack, slow and fast Liberty corners
      - 0.456 ns, 0.185 ns
-     - flow, run L, routed block
+     - flow, run S, routed block
 
-The one step at 4096 periods comes from a tt case of run L with -2 mV on the replica amplifier (model), where code 30 runs at 2.0081 MHz, within one count of the threshold. With a 64-period window one count is 1.56 % of the frequency, so that window serves only the cosimulation.
+With the 4096-period window the search landed on the best code in every case of run S. Run L, on the model of an earlier core, found one case a step off, a tt case with -2 mV on the replica amplifier where code 30 ran at 2.0081 MHz, within one count of the threshold. With a 64-period window one count is 1.56 % of the frequency, and the search landed up to two codes off (fast, 27 C: code 6 against 4), so that window serves only the cosimulation.
 
 Tester logs
 ~~~~~~~~~~~
@@ -387,7 +387,7 @@ Start-up
 .. image:: startup.png
    :alt: vdd, vreg, por and clk during a 10 us supply ramp at tt
 
-The plot shows the startup bench at tt in run S (extracted core). vdd rises from 0 V to 3.3 V in 10 us. The regulator brings vreg up to 2.4 V, por is released once vreg is good and the bias loops have settled, and the ring starts from its reset state with no short pulse on clk. The dashed lines mark vdd at 3.0 V and the valid clock 3.43 us later.
+The plot shows the startup bench at tt in run S (extracted core). vdd rises from 0 V to 3.3 V in 10 us. The regulator brings vreg up to 2.4 V, por is released once vreg is good and the bias loops have settled, and the ring starts from its reset state with no short pulse on clk. The dashed lines mark vdd at 3.0 V and the valid clock 5.08 us later.
 
 vdd_core must come up first. If vdd rises first, the level shifters settle at random until vdd_core arrives, and the code changes while clk is running. In a start-up run at tt with vdd_core 5 us late (schematic, design review R3-10) the first high time of clk was 98 ns against a half period of 243 ns, and the periods were regular after that.
 
@@ -396,7 +396,7 @@ Brown-out and power-on reset
 
 por is asserted while vreg is outside its window (below 0.901 of its regulated level) or while vdd is below 1.308 times the reference, the level from which the regulator can no longer be trusted to hold vreg. It is released once vreg is above 0.951 of its level and vdd above 1.348 times the reference, after a delay of 3 us to 5 us. A fault must last about 0.5 us before por asserts. The pull-down of the rail-good node is a resistor, so por asserts however far the core's bias falls. clk is gated by por_n, which falls before por rises, so clk is low whenever por is asserted.
 
-.. list-table:: Brown-out and release (run B, extracted core; reg_start runs the regulator alone, schematic)
+.. list-table:: Brown-out and release (run S, extracted core; reg_start runs the regulator alone, schematic)
    :header-rows: 1
    :widths: 46 18 18 18
 
@@ -409,9 +409,9 @@ por is asserted while vreg is outside its window (below 0.901 of its regulated l
      - 1, 1
      - 1, 1
    * - por asserted after each dip began (us)
-     - 2.13, 1.90
-     - 2.96, 2.17
-     - 1.53, 2.87
+     - 2.10, 1.88
+     - 2.91, 2.15
+     - 1.51, 2.78
    * - clk high while por is asserted (ns)
      - 0.0
      - 0.0
@@ -422,20 +422,20 @@ por is asserted while vreg is outside its window (below 0.901 of its regulated l
      - 0, 0
    * - valid clock after each return (us)
      - 5.53, 5.20
-     - 6.54, 6.36
-     - 4.80, 4.52
+     - 6.52, 6.34
+     - 4.82, 4.54
    * - fall of the mean of vreg in the second dip (%)
      - 0.055
-     - 0.085
-     - 0.243
+     - 0.091
+     - 0.236
    * - vdd at por's release on a 1 ms ramp (V)
-     - 2.692 to 2.704
+     - 2.691 to 2.703
      - 2.803 to 2.816
-     - 2.579 to 2.602
+     - 2.579 to 2.601
    * - release above the vdd that holds vreg within 1 % (V)
      - 0.203
      - 0.223
-     - 0.176
+     - 0.175
 
 The first dip takes vdd from the corner's level to 1.0 V in 1 us, holds it 10 us and returns in 1 us. The second dip goes to the lowest level at which the regulator still holds vreg (2.55 V, 2.65 V and 2.51 V), where only the headroom comparator can assert por. The valid time runs from the end of the return to the first of four periods within 4 % of the settled period. The release level on the 1 ms ramp is given at -40 C, 27 C and 125 C. At ss with bcs passives and 125 C the release came at 2.966 V on the regulator alone (1 ms ramp), 34 mV below 3.0 V, against about 26 mV of comparator offset and divider mismatch at 3 sigma (doc/design_review.rst, P-1).
 
@@ -445,12 +445,12 @@ Layout
 .. image:: layout.png
    :alt: layout of bias_core
 
-bias_core is drawn and measures 263.8 um by 231.4 um. The rhigh and rsil parts of the chain share one resistor array with dummy columns at both ends, and the MIM capacitors of the TPC compensation and of vcs (13.5 pF) sit beside it. The regulator, ring, converter and level shifters exist as schematics only, so no area is stated for the whole macro. The picture is rendered from build/layout/bias_core.gds by layout/picture.py.
+bias_core is drawn and measures 263.8 um by 226.0 um (run S). The rhigh and rsil parts of the chain share one resistor array with dummy columns at both ends, and the MIM capacitors of the TPC compensation and of vcs (13.5 pF) sit beside it. The regulator, ring, converter and level shifters exist as schematics only, so no area is stated for the whole macro. The picture is rendered from build/layout/bias_core.gds by layout/picture.py.
 
 Model
 -----
 
-model/bunsen_clock.sv is a real-number model of the clock for Icarus, with parameters taken from block sweeps at the same corner. The figures below come from the model bench of run T, which compares the model with the whole circuit at -40 C, 27 C and 125 C and codes 2, 32 and 61, one transient a temperature with the codes in turn. Runs M and R, which ran each point from its own power-up, gave a worst difference of 0.203 %, 0.195 % and 0.218 % and the same model figures (doc/verification.rst).
+model/bunsen_clock.sv is a real-number model of the clock for Icarus, with parameters taken from block sweeps at the same corner. The figures below come from the model bench of run S, which compares the model with the whole circuit at -40 C, 27 C and 125 C and codes 2, 32 and 61, one transient a temperature with the codes in turn. Run R, which ran each point from its own power-up on an earlier core, gave a worst difference of 0.203 %, 0.195 % and 0.218 % (doc/verification.rst).
 
 .. list-table::
    :header-rows: 1
@@ -461,20 +461,21 @@ model/bunsen_clock.sv is a real-number model of the clock for Icarus, with param
      - fast
      - Source
    * - Worst difference from the transistors (%)
-     - 0.228
-     - 0.196
-     - 0.220
-     - run T, model against the extracted core
+     - 0.218
+     - 0.198
+     - 0.247
+     - run S, model against the extracted core
    * - Worst drift from 27 C with any of the 64 codes trimmed (%)
-     - 2.14
-     - 2.30
-     - 1.92
-     - run M, model
+     - 1.55
+     - 1.62
+     - 1.86
+     - run S, model_fit, model
    * - Worst error after trim over 100 pairs of amplifier offsets (%)
-     - 0.97
-     - 0.76
-     - 2.14
-     - run M, model
+     - 1.36
+     - 1.06
+     - 1.94
+     - run S, model_fit, model
+
 
 Runs behind the figures
 -----------------------
@@ -486,21 +487,15 @@ Runs behind the figures
    * - Run
      - Description
    * - S
-     - The whole sign-off run of commit 74ff015, ``make check`` on a clean clone with an empty HOME, held to two cores. signoff/bunsen_clock.toml gave SIGNOFF OPEN and signoff/bias_core.toml SIGNOFF PASS. bias_core is its extracted layout in every full-circuit bench, with couplings under 1 fF taken to vss, and the other blocks are schematics.
-   * - M
-     - ``signoff sim signoff/bunsen_clock.toml model``, one corner a run, at commits 10727dd (tt, fast) and 2d09eb5 (slow), on the extracted core.
-   * - T
-     - The whole sign-off run of commit 7bfd77d, ``make check`` on a clean clone with an empty HOME, held to two cores. signoff/bunsen_clock.toml gave SIGNOFF OPEN, open only on trim_cosim, and signoff/bias_core.toml SIGNOFF PASS. The figures of this datasheet that run S also holds (the electrical table and the trimmed frequencies at each temperature) came out the same to the digits shown, and the model bench ran inside the sign-off run.
+     - The whole sign-off run of commit 507f6f6, ``make check`` on a clean clone with an empty HOME, held to two cores (94 min 54 s). signoff/bunsen_clock.toml and signoff/bias_core.toml both gave SIGNOFF PASS. bias_core is its extracted layout in every full-circuit bench, with couplings under 1 fF taken to vss, and the other blocks are schematics.
+   * - P
+     - ``signoff sim signoff/bunsen_clock.toml trimsweep --corner tt,slow,fast`` of commit 507f6f6 with the trim sweep's table of every code written at full precision, for the trim curve. Its printed figures are the same as those of run S to the last digit, since the runs and their stops repeat exactly.
    * - R
-     - ``signoff sim records/records.toml model --corner tt,slow,fast -j 3`` of commit 439123e (``make records``, folder build/records/model), on the extracted core. The worst difference was 0.2032 % (tt), 0.1947 % (slow) and 0.2181 % (fast).
+     - ``signoff sim records/records.toml model --corner tt,slow,fast -j 3`` of commit 439123e (``make records``, folder build/records/model), on the extracted core of that commit. The worst difference was 0.2032 % (tt), 0.1947 % (slow) and 0.2181 % (fast).
    * - L
-     - ``signoff sim signoff/bunsen_clock.toml BENCH --corner tt`` of commit 7ffc8b0 for the logic, reset and flow benches. The logic bench runs trim_search around the model.
-   * - B
-     - The whole sign-off run of commit 7aeb09b, ``make check`` on a clean clone with an empty HOME on eight cores. signoff/bias_core.toml gave SIGNOFF PASS, and signoff/bunsen_clock.toml SIGNOFF FAIL on trim_step at slow (0.9037 %) and on an operating point of reg_loop at slow, -40 C. Its regulator carried the new dividers as five resistors, a change that was taken back after this run (doc/failures.rst); the brown-out figures come from it. bias_core is its extracted layout in every full-circuit bench, and the other blocks are schematics.
-   * - C
-     - The cosim bench of the whole sign-off run of commit 00f9d29 on 8 cores (clean clone, empty HOME), where both configurations gave SIGNOFF PASS: one d_cosim run of rtl/trim_search.sv with a 64-period window beside the whole circuit at slow, extracted core. The earlier runs with ``signoff sim`` landed on the same code (doc/verification.rst).
+     - ``signoff sim signoff/bunsen_clock.toml BENCH --corner tt`` of commit 7ffc8b0 for the logic bench, on the model of that commit.
 
-The plots are generated by doc/plots.tcl from the waveforms of run S (``make datasheet RUN=FOLDER``, where FOLDER is the bunsen_clock folder of a sign-off run). The script measures every frequency again with the procedures of the benches and stops unless it rounds to the figure that the bench printed.
+The plots are generated by doc/plots.tcl from run S (``make datasheet RUN=FOLDER``, where FOLDER is the bunsen_clock folder of a sign-off run), with the trim sweep's folders of run P in place of its own. The script measures every frequency of the trim and start-up benches again from the waveforms with the procedures of the benches, reads the trim sweep's frequencies from its table, and stops unless each rounds to the figure that the bench printed.
 
 Limitations
 -----------

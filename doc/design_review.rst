@@ -216,7 +216,7 @@ After the whole specification was signed off, the circuit was reviewed again whe
      - Start-up devices at l=40u and single fingers up to w=40u; the process sensor at w=4u against ring loads of w=1u; tpc_loop, reg_loop and reg_start without a source impedance; reg_loop's load 120 uA against about 70 uA; the model's ring sweep driven from sources and loaded with 20 fF; tools/layout_rules.py reading a missing layer as empty; reg_start printing por_us = 0 when por never rose.
      - costs margin or hides a fault
      - Wide devices are split into fingers of at most 10 um (the pass device, xmpb, the reference diodes, the converter's clk driver, the loop benches' reference). The loop and regulator benches feed vdd through 1 ohm, and reg_start carries the chip's 1 nF at vdd. reg_loop and reg_start load vreg with a kit resistor for the 65.7 uA that the ring, bias core and converter draw beside i_cp (70.6 uA in all, clock bench at tt). The ring sweep is loaded by the converter. The rule script fails on a missing measured layer. reg_start prints por_reset = 0 when por never rose or never fell, which row reg_por fails. The start-up pull-ups xmsu2 and xmcs1 are four series units of l=10u each on one bulk, which carry the single devices' currents within 3 % at every corner, with node sets of their inner nodes in reg_loop and the model bench and a pivot threshold of 1e-2 in reg_loop. The process sensor and m228 are four and sixteen units of the ring loads' size, with r_fix shortened to 9.7 kohm of rsil and the string's base drawn in rhigh alone, which brings code 32's drift back to 38.6 ppm/K at tt, and bias_core is drawn again by its script, DRC clean and LVS matched.
-     - reg_loop (67.2 deg to 71.6 deg), tpc_loop and replica_loop at every corner; row reg_por; tests/layout_rules.test; tests/clocklib.test
+     - reg_loop (67.2 deg to 71.6 deg), tpc_loop and replica_loop at every corner; row reg_por; tests/layout_rules.test; tests/clocklib.test; signoff/bias_core.toml (DRC, LVS) and model_codes_drift for the sensor's units
 
 Review of the brown-out reset
 -----------------------------

@@ -266,3 +266,9 @@ Stopped runs repeated from power-up
 
 Sensor load of the regulator benches in four units
    With the i_cp load of reg_loop and reg_start drawn as four w=1u l=2u units like the sensor, reg_loop found no operating point at fast, -40 C (the transient operating point stopped with a time step too small), where the bench with its single w=4u load gave 69.5 deg. The regulator benches keep the w=4u load, because the load's shape moves i_cp by 0.02 % (4.9271 uA against 4.9283 uA, model_fit at tt). The model bench's i_cp sweep uses the four units.
+
+Run time after the resumed runs
+   The clean-clone run of commit 507f6f6 held to two cores took 94 min 54 s and 186.0 min of user CPU, against 107 min 23 s for 362164b, and so still missed the 90 minutes. Its ngspice analysis came to 141 min against 183 min: the trim sweep took 46.3 min against 67.5 min (tt and fast stopped once each and ran only the codes after the stop again), reg_start 4.6 min against 7.6 min and the brown-out bench 10.8 min against 14.6 min, while the sensor's units and the start-up stacks added 21 transistors to every whole-circuit run (cosim 24.1 min against 20.6 min). The bias core's configuration and the tests took about 5.5 minutes before the rows, and the planted faults 4.6 minutes after them (signoff/pending, runtime).
+
+A sweep table rounded below the printed figures
+   The trim sweep's table of every code held its frequencies to 1 Hz (six decimals in MHz), and doc/plots.tcl, which checks the figures that it computes from the table against those that the bench printed, read up_pct at tt as 25.104149 % against the printed 25.1042 % and stopped. The table now holds ten significant digits, and the datasheet's trim curve comes from a repeat of the trim sweep with it, whose printed figures are those of the sign-off run.

@@ -209,7 +209,7 @@ Trapezoidal steps of 4 ns read the frequency closer to the reference than gear's
 
 A trapezoidal run stops now and then with a time step too small at vdd, which the 1 ohm source and the pin's own capacitance make a mode of picoseconds that the trapezoidal rule does not damp (doc/failures.rst, Trapezoidal steps that stop at vdd). The frequency runs therefore carry 1 nF of cap_cmim at vdd, the chip's decoupling behind the 1 ohm source, and take a pivot threshold of 1e-2, which took one run through a stop that the capacitor alone did not prevent. A run that still stops is repeated with trapezoidal steps of 3 ns and reltol=5e-4, then with gear's 2 ns and reltol=2.5e-4 (clock::ring_integration; the trim bench's short runs go straight to the last), each repeat noted in the bench's output; the bench fails if the last stops too.
 
-A stepped run (trimsweep, supply, model) that stops keeps the slots that ended before the stop, since wrdata writes the table up to it, and the remaining codes run again from power-up, one code early with that slot dropped, as a later part of the trim sweep used to start (clock::stepped_run). The same integration takes up to three such runs, so that neighbouring codes are read with the same steps; a run that stops before it finishes a new slot, or a third stop, moves on to the next integration. A stop is deterministic for a given netlist: the trim sweep at slow stopped at 100.96 us in the run of 362164b and again in the run below. The one-run sweep at slow (``signoff sim signoff/bunsen_clock.toml trimsweep --corner slow``, the tree before the commit that brought the resumed runs, with them added) stopped at 100.96 us after 20 codes and at 168.18 us after 34 more, and took 855 s of analysis in three pieces, against 1003 s for the two runs of 32 codes and one repeat in the run of 362164b. Its figures were down_pct 23.9012 %, up_pct 26.6856 %, step_min_pct 0.7318 % and step_max_pct 0.8933 % (codes 30 to 31), against 23.8972 %, 26.6983 %, 0.7429 % and 0.8782 % there, where codes 0 to 31 came from a repeat with 3 ns steps, and 23.9112 %, 26.6809 %, 0.7326 % and 0.9037 % in the run of 7aeb09b (merged divider resistors, two runs with 4 ns steps and no stop). The slow corner's largest step moves by a few hundredths of a point with the path of time points, against a margin of 0.007 points under the 0.9 % of trim_step.
+A stepped run (trimsweep, supply, model) that stops keeps the slots that ended before the stop, since wrdata writes the table up to it, and the remaining codes run again from power-up, one code early with that slot dropped, as a later part of the trim sweep used to start (clock::stepped_run). The same integration takes up to three such runs, so that neighbouring codes are read with the same steps; a run that stops before it finishes a new slot, or a third stop, moves on to the next integration. A stop is deterministic for a given netlist: the trim sweep at slow stopped at 100.96 us in the run of 362164b and again in the run below. The one-run sweep at slow (``signoff sim signoff/bunsen_clock.toml trimsweep --corner slow``, the tree before the commit that brought the resumed runs, with them added) stopped at 100.96 us after 20 codes and at 168.18 us after 34 more, and took 855 s of analysis in three pieces, against 1003 s for the two runs of 32 codes and one repeat in the run of 362164b. Its figures were down_pct 23.9012 %, up_pct 26.6856 %, step_min_pct 0.7318 % and step_max_pct 0.8933 % (codes 30 to 31), against 23.8972 %, 26.6983 %, 0.7429 % and 0.8782 % there, where codes 0 to 31 came from a repeat with 3 ns steps, and 23.9112 %, 26.6809 %, 0.7326 % and 0.9037 % in the run of 7aeb09b (merged divider resistors, two runs with 4 ns steps and no stop). The slow corner's largest step moves by a few hundredths of a point with the path of time points, against a margin of 0.007 points under the 0.9 % of trim_step. With the sensor's units and the start-up stacks in (the clean-clone run of 507f6f6), the sweep at slow ran through without a stop and read 0.8721 %, and those at tt and fast stopped once each, at 258.68 us and 238.41 us, and ran only the codes after the stop again; a repeat of the three gave the same stops and the same printed figures.
 
 Methods compared with the earlier sign-off
 ------------------------------------------

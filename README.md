@@ -21,7 +21,7 @@ The regulator, ring, converter and level shifters exist as schematics. bias_core
 | Block | File | Contents |
 |---|---|---|
 | regulator | spice/regulator.spice | beta-multiplier reference with start-up, NMOS-input error amplifier, PMOS pass device, brown-out reset (por asserted while vreg is below 0.901 of its regulated level or vdd below 1.308 vref, released above 0.951 and 1.348 vref, with a 0.5 us filter and a 3 us to 5 us delay, and por_n for the converter), I_cp as a PMOS V_sg over rppd |
-| tpc_bias | spice/tpc_bias.spice, spice/tpc_string.spice | process sensor, PMOS-input OTA driving the chain's NMOS sink, chain of M228, R_top (rhigh), R_fix (rsil) and the graded string, binary tap tree |
+| tpc_bias | spice/tpc_bias.spice, spice/tpc_string.spice | process sensor in four units of the ring loads' size, PMOS-input OTA driving the chain's NMOS sink, chain of M228, R_top (rhigh), R_fix (rsil) and the graded string, binary tap tree |
 | replica_bias | spice/replica_bias.spice | half-cell replica of the delay stage, PMOS-input OTA, vctrl driver |
 | bias_core | spice/bias_core.spice | tpc_bias, replica_bias and the mirror that splits i_bias |
 | ring | spice/ring.spice | three differential stages with cap_cmim loads, dummies, buffer, reset to a full-swing state |
@@ -43,71 +43,71 @@ trim_search (rtl/trim_search.sv) sets the trim code in production test. It count
 
 ## Layout
 
-bias_core is drawn by layout/bias_core.py, a KLayout script that reads the schematic and places the kit's PCells. `make layout` (part of `make build`) writes build/layout/bias_core.gds, which is never committed, and `klayout -b -r layout/picture.py` renders it as doc/layout.png. The core measures 263.8 um by 231.4 um (60,886 um2 in LVS). Rows of transistors are stacked with routing channels between them: the tail mirror with dummies at both ends, the sensor interdigitated with M228, the two OTA input pairs split in halves and cross-coupled over two rows, the NMOS loads, sinks and replica devices, and two rows of tap-tree switches. The rhigh and rsil parts of R_top, R_fix and the graded string share one array with shorted dummy columns at both ends, and the MIM capacitors of the TPC compensation and of vcs (13.5 pF in three parts, one in the free corner beside the tap tree) sit beside it. A substrate ring and a tie strip under every NMOS row hold every N+ area within 20 um of a tie, and every port is labelled on Metal3 in the top cell.
+bias_core is drawn by layout/bias_core.py, a KLayout script that reads the schematic and places the kit's PCells. `make layout` (part of `make build`) writes build/layout/bias_core.gds, which is never committed, and `klayout -b -r layout/picture.py` renders it as doc/layout.png. The core measures 263.8 um by 226.0 um (59,620 um2 in LVS, sign-off run of 507f6f6). Rows of transistors are stacked with routing channels between them: the tail mirror with dummies at both ends, the sensor's four units spread through the sixteen of M228, the two OTA input pairs split in halves and cross-coupled over two rows, the NMOS loads, sinks and replica devices, and two rows of tap-tree switches. The rhigh and rsil parts of R_top, R_fix and the graded string share one array with shorted dummy columns at both ends, and the MIM capacitors of the TPC compensation and of vcs (13.5 pF in three parts, one in the free corner beside the tap tree) sit beside it. A substrate ring and a tie strip under every NMOS row hold every N+ area within 20 um of a tie, and every port is labelled on Metal3 in the top cell.
 
 signoff/bias_core.toml judges the drawn core as a configuration of kind analog. It runs the kit's DRC deck, LVS against the schematic, the TPC loop's phase margin on the extracted core at tt, slow and fast, and tools/layout_rules.py for LU.b and the wide-metal spacing rules. signoff/bunsen_clock.toml simulates the extracted core in place of its schematic. It takes Magic's netlist with every coupling under 1 fF moved to vss at both of its nets (layout/lump.tcl, run by `make layout`), because the full netlist made the full-circuit benches about 9 times slower.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of commit 362164b, the first version of the brown-out reset: `.ci/run` (`make check`) on a clean clone beside ../shared with an empty HOME and CI=true, held to two cores with `taskset -c 0,1`, 2026-12-26. signoff/bias_core.toml gave SIGNOFF PASS, and all 51 rows of signoff/bunsen_clock.toml were met, but its fault check failed: the planted start-up fault made reg_start end with an error instead of failing reg_startup (doc/failures.rst, A planted fault that gave no value). The final commit has the same circuit with three bench changes: reg_start prints por_reset (row reg_por) in place of that error, the brown-out bench runs 59 us in place of 82 us, and the model's parameter files are unchanged. A clean-clone run of commit 7aeb09b, which had those changes and the regulator's 48 new rhigh units merged into five resistors, on eight cores (27 min 27 s, 172.0 min of user CPU), caught the fault, met reg_por at every corner and temperature and gave the brown-out figures of doc/datasheet.rst, but read trim_step at slow as 0.9037 % against 0.9 % and found no operating point of reg_loop at slow, -40 C, so the merge was taken back. On the final tree, `signoff sim` runs of reg_loop, reg_start and the brown-out bench at tt, slow and fast met their rows, and the trim sweep at slow read trim_step as 0.8782 % (its first run stopped with 4 ns steps and was repeated with 3 ns); no run of the final commit as a whole was made. Since the brown-out reset went in, por releases later on a rising supply (at 2.58 V to 2.82 V), so the start-up time at tt is 5.08 us against 3.43 us before, and the regulator's new devices give every mismatch sample other draws, so the mismatch rows moved (temp_error_mismatch 0.64 % against 1.14 %, untrimmed_spread 1.43 % against 2.01 %). The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
+Every figure below comes from the whole sign-off run of commit 507f6f6: `.ci/run` (`make check`) on a clean clone beside ../shared with an empty HOME and CI=true, held to two cores with `taskset -c 0,1`, 2026-12-26. It exited 0: signoff/bias_core.toml and signoff/bunsen_clock.toml both gave SIGNOFF PASS, with all 52 rows and all three planted faults of bunsen_clock.toml. It took 94 min 54 s, over the budget of 90 minutes (CPU, below). In that commit the start-up pull-ups of the regulator are four series units of l=10u each, and the process sensor and m228 are four and sixteen units of the ring loads' size, with r_fix at 9.7 kohm of rsil and the string's base in rhigh alone (doc/failures.rst). The sensor's units moved code 32 to 2.0461 MHz at tt (2.0513 MHz before), the error after trim at tt and slow to 0.94 % (0.57 % and 0.39 % before), and the spread of code 32 under mismatch to 2.72 % (1.43 % before), and the longest period through a supply step at slow to 4.59 % against 5 % (4.21 % before). The regulator, ring, converter and level shifters are schematics, and bias_core is its extracted layout in every bench (Magic's netlist with couplings under 1 fF taken to vss in bunsen_clock.toml, Magic's full netlist in bias_core.toml). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Mismatch samples are drawn at tt, and loop rows give the worst of -40, 27 and 125 C.
 
 | Check or row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | drc (kit deck), lvs, bias_core | clean, match | clean, match | | |
 | lu_b and the five wide-metal spacing rows (tools/layout_rules.py) | 0 each | 0 each | | |
 | fault nmos_row_short_tie | caught | caught by lu_b | | |
-| tpc_pm on Magic's full netlist (deg) | at least 50 | 58.76 | 56.94 | 61.56 |
-| clock_typical, clock_corners: code 32 frequency (MHz) | 1.52 to 2.66 | 2.0513 | 1.6923 | 2.5196 |
-| untrimmed_spread: sigma/mean, 20 samples (reported) | none | 1.43 % | | |
-| freq_trimmed: trimmed frequency at 3.3 V, 27 C (MHz) | 1.99 to 2.01 | 2.0022 | | |
-| temp_error: error after trim, -40 to 125 C (%) | at most 4 (stretch 2) | 0.57 | 0.39 | 1.67 |
-| temp_error_mismatch: worst of 5 samples (%) | at most 4 | 0.64 (samples from 0.20) | | |
-| temp_error_untrimmed: code 32 from its 27 C value (%, reported) | none | 0.46 | 0.57 | 0.44 |
-| trim_down: range below code 32 (%) | at least 20 | 22.72 | 23.90 | 20.54 |
-| trim_up: range above code 32 (%) | at least 20 | 25.12 | 26.70 | 22.27 |
-| trim_monotonic: smallest step (%) | above 0 | 0.710 | 0.743 | 0.642 |
-| trim_step: largest step (%) | at most 0.9 | 0.827 | 0.878 | 0.735 |
-| supply_change: 3.0 to 3.6 V, codes 0 and 63 (%) | at most 0.5 | 0.0175 | 0.0192 | 0.0114 |
-| duty (%) | 45 to 55 | 49.88 | 49.80 | 50.01 |
-| duty_mismatch: 10 samples (%) | 45 to 55 | 49.17 to 50.42 | | |
-| supply_current at 3.3 V, 27 C (uA) | at most 300 (stretch 150) | 128.9 | | |
-| startup: valid clock after vdd reaches 3.0 V (us) | at most 20 | 5.08 | 6.29 | 4.33 |
-| reg_startup: worst of both ramps (us) | at most 10 | 1.68 | 1.93 | 1.39 |
-| reg_pm (deg) | at least 50 | 68.4 | 70.0 | 67.2 |
-| tpc_pm, lumped netlist (deg) | at least 50 | 55.1 | 53.2 | 58.0 |
-| replica_pm (deg) | at least 50 | 86.2 | 86.6 | 85.7 |
-| tpc_op_sink: chain sink gate (V) | 0.6 to 1.2 | 0.869 to 0.920 over the corners | | |
-| replica_op_error: vctrl against vcomp (mV) | -10 to 10 | 0.04 to 0.13 over the corners | | |
-| replica_op_headroom (V) | at least 0.2 | 0.947 to 1.133 over the corners | | |
+| tpc_pm on Magic's full netlist (deg) | at least 50 | 57.87 | 55.97 | 60.81 |
+| clock_typical, clock_corners: code 32 frequency (MHz) | 1.52 to 2.66 | 2.0461 | 1.6974 | 2.4854 |
+| untrimmed_spread: sigma/mean, 20 samples (reported) | none | 2.72 % | | |
+| freq_trimmed: trimmed frequency at 3.3 V, 27 C (MHz) | 1.99 to 2.01 | 1.9971 | | |
+| temp_error: error after trim, -40 to 125 C (%) | at most 4 (stretch 2) | 0.94 | 0.94 | 1.53 |
+| temp_error_mismatch: worst of 5 samples (%) | at most 4 | 1.22 (samples from 0.47) | | |
+| temp_error_untrimmed: code 32 from its 27 C value (%, reported) | none | 0.72 | 0.70 | 0.73 |
+| trim_down: range below code 32 (%) | at least 20 | 22.71 | 23.68 | 20.82 |
+| trim_up: range above code 32 (%) | at least 20 | 25.10 | 26.43 | 22.58 |
+| trim_monotonic: smallest step (%) | above 0 | 0.711 | 0.742 | 0.648 |
+| trim_step: largest step (%) | at most 0.9 | 0.825 | 0.872 | 0.748 |
+| supply_change: 3.0 to 3.6 V, codes 0 and 63 (%) | at most 0.5 | 0.0113 | 0.0430 | 0.0081 |
+| duty (%) | 45 to 55 | 49.89 | 49.77 | 50.02 |
+| duty_mismatch: 10 samples (%) | 45 to 55 | 49.49 to 50.30 | | |
+| supply_current at 3.3 V, 27 C (uA) | at most 300 (stretch 150) | 128.7 | | |
+| startup: valid clock after vdd reaches 3.0 V (us) | at most 20 | 5.08 | 6.28 | 4.35 |
+| reg_startup: worst of both ramps (us) | at most 10 | 1.63 | 1.84 | 1.35 |
+| reg_pm (deg) | at least 50 | 68.5 | 70.0 | 67.2 |
+| tpc_pm, lumped netlist (deg) | at least 50 | 54.5 | 52.5 | 57.5 |
+| replica_pm (deg) | at least 50 | 85.9 | 86.4 | 85.4 |
+| tpc_op_sink: chain sink gate (V) | 0.6 to 1.2 | 0.866 to 0.917 over the corners | | |
+| replica_op_error: vctrl against vcomp (mV) | -10 to 10 | 0.03 to 0.13 over the corners | | |
+| replica_op_headroom (V) | at least 0.2 | 0.946 to 1.140 over the corners | | |
 | reg_rail: vreg after both ramps (V) | 2.12 to 2.75 | 2.403 to 2.413 | 2.501 to 2.514 | 2.304 to 2.325 |
-| reg_por: por rose and fell on both ramps (run of 7aeb09b) | 1 | 1 | 1 | 1 |
+| reg_por: por rose and fell on both ramps | 1 | 1 | 1 | 1 |
 | por_release_level: vdd at por's release, 1 ms ramp (V) | at most 3.0 | 2.691 to 2.703 | 2.803 to 2.816 | 2.579 to 2.601 |
 | por_release_headroom: release above the vdd that holds vreg within 1 % (V) | at least 0.1 | 0.203 | 0.223 | 0.175 |
-| line_period: longest period over the settled one (%) | at most 5 | 3.27 | 4.21 | 2.75 |
-| line_shortfall: shortest period under the settled one (%) | at most 5 | 3.19 | 3.56 | 2.71 |
-| line_high, line_low: shortest high and low time (% of the period) | at least 40 | 48.4, 47.6 | 48.0, 47.5 | 49.0, 48.0 |
+| line_period: longest period over the settled one (%) | at most 5 | 3.11 | 4.59 | 2.56 |
+| line_shortfall: shortest period under the settled one (%) | at most 5 | 3.14 | 4.03 | 2.36 |
+| line_high, line_low: shortest high and low time (% of the period) | at least 40 | 48.6, 47.8 | 47.1, 47.3 | 48.7, 48.6 |
 | line_por: por assertions through the steps | 0 | 0 | 0 | 0 |
 | brownout_por_deep, brownout_por_headroom: por asserted in the dip to 1.0 V and in the second dip | 1 each | 1, 1 | 1, 1 | 1, 1 |
-| brownout_rail_held: fall of vreg's mean in the second dip (%) | at most 1 | 0.014 | -0.046 | 0.239 |
+| brownout_rail_held: fall of vreg's mean in the second dip (%) | at most 1 | 0.055 | 0.091 | 0.236 |
 | brownout_reset_low: clk high while por is asserted (ns) | 0 | 0.0 | 0.0 | 0.0 |
 | brownout_runts_deep, brownout_runts_headroom | 0 | 0, 0 | 0, 0 | 0, 0 |
-| brownout_valid_deep, brownout_valid_headroom: valid clock after each return (us) | at most 20 | 5.52, 5.19 | 6.52, 6.35 | 4.79, 4.52 |
+| brownout_valid_deep, brownout_valid_headroom: valid clock after each return (us) | at most 20 | 5.53, 5.20 | 6.52, 6.34 | 4.82, 4.54 |
 | rail_ripple: vreg ripple over the distance to the threshold | at most 0.5 | 0.227 | 0.252 | 0.194 |
 | startup_runts, startup_reset_low | 0 | 0, 0 | 0, 0 | 0, 0 |
-| model_codes_drift: model, worst drift over -40 to 125 C with any of the 64 codes trimmed at 27 C (%) | at most 4 | 2.10 | 2.30 | 1.94 |
-| model_offsets_error: model, worst error after trim, 100 fixed-seed offset pairs (%) | at most 4 | 1.00 | 0.75 | 2.14 |
+| model_codes_drift: model, worst drift over -40 to 125 C with any of the 64 codes trimmed at 27 C (%) | at most 4 | 1.55 | 1.62 | 1.86 |
+| model_offsets_error: model, worst error after trim, 100 fixed-seed offset pairs (%) | at most 4 | 1.36 | 1.06 | 1.94 |
 | model_files_current: committed parameter files against the run's own fit (%) | at most 0.1 | 0.0000 | 0.0000 | 0.0000 |
-| fault rfix_wrong_material | caught | caught by model_codes_drift | | |
+| fault rfix_wrong_material | caught | caught by model_codes_drift (7.01 % to 7.50 %) | | |
 | trim_logic: search around the model against the best code (steps) | at most 1 | 0 | | |
 | logic_bench: failures | 0 | 0 | | |
 | logic_reset: unknown outputs after reset | 0 | 0 | | |
 | flow_setup, flow_hold: worst slack at slow and fast with a 5 % derate (ns) | at least 0 | 347.62, 0.185 | | |
 | flow_route: violations after detailed routing | 0 | 0 | | |
-| fault logic_keep_above, fault startup_kick_wrong_gate | caught | caught, failed (caught in the run of 7aeb09b, above) | | |
-| model_agreement: model against the transistors (%) | at most 1 | 0.216 | 0.188 | 0.229 |
+| fault logic_keep_above, fault startup_kick_wrong_gate | caught | caught (logic_bench 186 failures; reg_startup up to 158.87 us) | | |
+| model_agreement: model against the transistors (%) | at most 1 | 0.218 | 0.198 | 0.247 |
 | trim_cosim: d_cosim search at slow, landed code against the best code (steps) | at most 4 | | 0 | |
 
-The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The longest period at slow, 4.21 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The model bench runs the whole circuit once a temperature with codes 2, 32 and 61 in turn, and the cosimulation's tester reference sets no breakpoints (doc/deviations.rst), which brought both benches into the sign-off run.
+The line rows are met on the extracted core since vcs carries 13.5 pF and the replica amplifier runs at 4 uA (doc/failures.rst). The longest period at slow, 4.59 %, leaves little margin, and which clk edge moves depends on the ring's phase at the step. The model bench runs the whole circuit once a temperature with codes 2, 32 and 61 in turn, and the cosimulation's tester reference sets no breakpoints (doc/deviations.rst), which brought both benches into the sign-off run.
 
 ### Trim logic
 
@@ -124,32 +124,34 @@ Each figure below comes from `signoff sim signoff/bunsen_clock.toml BENCH --corn
 | flow_route | flow.route_violations | 0 | 0 |
 | fault logic_keep_above | logic_bench | caught | caught, 186 failures |
 
+In the sign-off run of 507f6f6, on the model fitted to the present core, the logic bench gave code_error_steps = 0 with the 4096-period window and 2 with the 64-period window (fast, 27 C: code 6 against 4), and the flow the same slacks as above.
+
 signoff's fault run planted tests/faults/logic_keep_above.patch in a copy and ran logic_bench alone, which read 186 failures. The same patch on a copy under `signoff sim` gave 186 failures and code_error_steps = 63. The whole faults check, whose clean pass runs every row first, was not run to its end here.
 
 The logic bench took 24 s of CPU, its planted fault 26 s (on a copy of commit 578a28e, whose RTL is the same), the reset test 1 s, and the flow 135 s of wall time and 140 s of CPU (its own figures flow_wall_s and flow_cpu_s, from the shell's `times` around the flow's make, 98 s of each in the sign-off run of 7bfd77d, 159 s and 114 s in that of 00f9d29), which together add about 3 minutes to the CPU of the whole run.
 
-The cosim bench runs the trim search in d_cosim against the whole circuit at slow (extracted bias_core, the RTL of rtl/trim_search.sv with a 64-period window), in the sign-off run since commit 9d9cf1f. In the run of 00f9d29 it landed on code 55 where the best code by the trim rule, from the frequencies that the same run measured at the codes tried, is 54, so trim_cosim is 1 step against at most 4 (doc/verification.rst).
+The cosim bench runs the trim search in d_cosim against the whole circuit at slow (extracted bias_core, the RTL of rtl/trim_search.sv with a 64-period window), in the sign-off run since commit 9d9cf1f. In the run of 00f9d29 it landed on code 55 where the best code by the trim rule, from the frequencies that the same run measured at the codes tried, is 54, so trim_cosim is 1 step against at most 4 (doc/verification.rst). In the run of 507f6f6 it landed on code 54, the best code, with done at 261.06 us.
 
 ### CPU
 
-The two-core clean-clone run of commit 362164b (`HOME` empty, `CI=true`, `taskset -c 0,1 bash .ci/run` in a clone beside ../shared, timed with bash's `time`) took 107 min 23 s of wall time and 207.2 min of user CPU, against 69 min 31 s and 136.0 min for commit cf917b7 in the same conditions, so it missed the budget of 90 minutes (signoff/pending, runtime). CPU of each bench on the two cores, the ngspice analysis time of its runs summed over corners and samples (`make runtime` in that run, which counts a stopped run and its repeat as two runs), beside the figures of cf917b7:
+The two-core clean-clone run of commit 507f6f6 (`HOME` empty, `CI=true`, `taskset -c 0,1 bash .ci/run` in a clone beside ../shared, timed with bash's `time`) took 94 min 54 s of wall time and 186.0 min of user CPU, against 107 min 23 s and 207.2 min for commit 362164b and 69 min 31 s and 136.0 min for commit cf917b7 in the same conditions, so it missed the budget of 90 minutes by 5 minutes (signoff/pending, runtime). signoff/bias_core.toml took about 5.5 minutes with the layout, extraction and tests before it (its tpc_loop runs on Magic's full netlist, 368 s of analysis), the rows of bunsen_clock.toml 86 minutes (5164 s) and its planted faults 4.6 minutes (274 s). CPU of each bench on the two cores, the ngspice analysis time of its runs summed over corners and samples (`make runtime` in that run, which counts each piece of a stopped run as a run), beside the figures of 362164b:
 
-| Bench | CPU, 362164b (min) | CPU, cf917b7 (min) | Why it changed |
+| Bench | CPU, 507f6f6 (min) | CPU, 362164b (min) | Why it changed |
 |---|---|---|---|
-| trimsweep | 67.5 | 38.5 | four of six runs stopped with trapezoidal 4 ns steps and were repeated (two at tt, one each at slow and fast), one of them twice; every whole-circuit run carried 48 more rhigh resistors |
-| trim | 31.1 | 25.1 | the same resistors |
-| cosim | 20.6 | 18.9 | the same resistors |
-| clock | 15.1 | 12.4 | the same resistors |
-| brownout | 14.6 | none | new: three runs of 82 us at gear's 2 ns |
-| model | 10.1 | 8.8 | the ring sweep loaded by the converter, two runs repeated at fast |
-| reg_start | 7.6 | 1.9 | 1 ohm and 1 nF at vdd, steps of at most 25 ns on the 1 ms ramp |
-| line | 5.3 | 4.6 | the same resistors |
-| supply | 5.0 | 4.3 | the same resistors |
-| startup | 3.1 | 2.5 | the same resistors |
-| model_fit | 2.3 | 1.8 | the ring sweep loaded by the converter |
-| all ngspice runs | 182.9 | 119.1 | |
+| trimsweep | 46.3 | 67.5 | one run of 64 codes a corner; tt and fast stopped once each (at 258.68 us and 238.41 us) and ran only the codes after the stop again, slow ran through |
+| trim | 33.2 | 31.1 | at fast the search ran codes 4 to 7 in three sessions of neighbours before it settled on code 4; six runs stopped and were repeated with gear's 2 ns (codes 5 and 6 at fast, four runs at -40 C) |
+| cosim | 24.1 | 20.6 | fifteen more transistors in the core (the sensor's units) and six in the regulator (the start-up stacks) |
+| clock | 16.8 | 15.1 | the same |
+| model | 11.0 | 10.1 |  |
+| brownout | 10.8 | 14.6 | 59 us a run in place of 82 us |
+| supply | 5.5 | 5.0 |  |
+| line | 5.1 | 5.3 |  |
+| reg_start | 4.6 | 7.6 | steps of at most 50 ns in place of 25 ns on the 1 ms ramp |
+| startup | 3.2 | 3.1 |  |
+| model_fit | 3.0 | 2.3 |  |
+| all ngspice runs | 140.7 | 182.9 |  |
 
-Commit 108ad4c shortened the brown-out bench to 59 us a run (about 200 s of analysis a corner in the run of 7aeb09b against 266 s to 321 s). The run of 7aeb09b on eight cores took 27 min 27 s of wall time and 172.0 min of user CPU; its regulator carried five resistors in place of the 48 new rhigh units, a change that was taken back. No two-core run of the final commit was made, so whether it meets the budget of 90 minutes is not shown; from the run of 362164b less the shorter brown-out runs it is expected near 105 minutes. The analysis time of the planted faults' runs is not in `make runtime`; the startup_kick_wrong_gate fault runs reg_start at every corner again.
+The runs of bunsen_clock.toml kept both cores busy from the first to the last (the cosimulation and the trim sweeps first, model_fit last), so the order of the rows has no more to give. The analysis time of the planted faults' runs is not in `make runtime`; the startup_kick_wrong_gate fault runs reg_start at every corner and temperature again.
 
 ## Use
 
