@@ -37,13 +37,19 @@ proc clock::deck_head {root title} {
 }
 
 # table written by ngspice's wrdata with wr_singlescale and wr_vecnames, scale first
-proc clock::read_table {path} {
+# the lines of a text file, or an error that names what was missing
+proc clock::read_lines {path what} {
     if {![file readable $path]} {
-        error "no waveform file $path"
+        error "no $what $path"
     }
     set channel [open $path]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
+    return $lines
+}
+
+proc clock::read_table {path} {
+    set lines [clock::read_lines $path "waveform file"]
     set names [string map {( _ ) {}} [string tolower [lindex $lines 0]]]
     if {[llength $names] < 2 || [lindex $names 0] ni {time frequency temp-sweep v-sweep}} {
         error "$path has no header line of vector names"

@@ -91,12 +91,7 @@ proc plot::trim_corner {folder} {
 
 # the trim sweep's table: a header, then codes 0 to 63 in order, each with its frequency in MHz
 proc plot::read_sweep {path} {
-    if {![file readable $path]} {
-        error "no sweep table $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [clock::read_lines $path "sweep table"]
     if {[lindex $lines 0] ne "code frequency_mhz"} {
         error "[file tail $path] has no header line"
     }
