@@ -151,7 +151,7 @@ The two-core clean-clone run of commit 507f6f6 (`HOME` empty, `CI=true`, `taskse
 | model_fit | 3.0 | 2.3 |  |
 | all ngspice runs | 140.7 | 182.9 |  |
 
-The last commit, 52797d7, which changes only the open items, the output precision of the trim sweep's table and the readers of doc/plots.tcl, was run once more in a clean clone with an empty HOME and CI=true on eight cores, because a two-core run begun then would have ended after the working session: 28 min 11 s of wall time and 181.8 min of user CPU, exit 0, both configurations SIGNOFF PASS with 52 of 52 rows and 3 of 3 faults, and every figure of the table above the same to its last digit. Its two-core time was not measured.
+Commit 52797d7, which after 507f6f6 changes only the open items, the output precision of the trim sweep's table and the readers of doc/plots.tcl, was run once more in a clean clone with an empty HOME and CI=true on eight cores, because a two-core run begun then would have ended after the working session: 28 min 11 s of wall time and 181.8 min of user CPU, exit 0, both configurations SIGNOFF PASS with 52 of 52 rows and 3 of 3 faults, and every figure of the table above the same to its last digit. Its two-core time was not measured.
 
 The runs of bunsen_clock.toml kept both cores busy from the first to the last (the cosimulation and the trim sweeps first, model_fit last), so the order of the rows has no more to give. The analysis time of the planted faults' runs is not in `make runtime`; the startup_kick_wrong_gate fault runs reg_start at every corner and temperature again.
 
