@@ -437,7 +437,7 @@ por is asserted while vreg is outside its window (below 0.901 of its regulated l
      - 0.223
      - 0.175
 
-The first dip takes vdd from the corner's level to 1.0 V in 1 us, holds it 10 us and returns in 1 us. The second dip goes to the lowest level at which the regulator still holds vreg (2.55 V, 2.65 V and 2.51 V), where only the headroom comparator can assert por. The valid time runs from the end of the return to the first of four periods within 4 % of the settled period. The release level on the 1 ms ramp is given at -40 C, 27 C and 125 C. At ss with bcs passives and 125 C the release came at 2.966 V on the regulator alone (1 ms ramp), 34 mV below 3.0 V, against about 26 mV of comparator offset and divider mismatch at 3 sigma (doc/design_review.rst, P-1).
+The first dip takes vdd from the corner's level to 1.0 V in 1 us, holds it 10 us and returns in 1 us. The second dip goes to the lowest level at which the regulator still holds vreg (2.55 V, 2.65 V and 2.51 V), where only the headroom comparator can assert por. The valid time runs from the end of the return to the first of four periods within 4 % of the settled period. The release level on the 1 ms ramp is given at -40 C, 27 C and 125 C. At ss with bcs passives and 125 C the release came at 2.966 V on the regulator alone (1 ms ramp), 34 mV below 3.0 V. Mismatch of the reference adds to the comparator offset and divider mismatch there, so the release is not shown to stay below 3.0 V under mismatch at that crossing (doc/design_review.rst, P-1).
 
 Layout
 ------
@@ -506,4 +506,5 @@ The following cases have not been run, and they stand with the other open items 
 - dips of vdd below 1.0 V, where por_n holds clk low with the rail but por itself is not shown to hold the ring
 - vdd between the brown-out level (1.308 times the reference, 2.61 V at tt) and 3.0 V, where the clock runs while the bias core's amplifiers are not checked
 - the trim sweep at the crossings of process against passives, where ss transistors with bcs passives at 125 C need 21.0 % of range below code 32 (``make crossings`` of commit 8ddc443, schematic)
+- por's release under mismatch at ss transistors with bcs passives and 125 C, where the release on the regulator alone came 34 mV below 3.0 V without mismatch, and mismatch of the reference adds to the comparator offset and divider mismatch
 - the device rating check on the extracted core (``make rating`` on the schematic found no device above 3.3 V, doc/verification.rst)

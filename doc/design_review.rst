@@ -235,8 +235,8 @@ The brown-out reset changes the por scheme, so the changed plan was reviewed as 
    * - P-1
      - At ss with bcs passives and 125 C vref is 2.197 V, so a release at 1.37 vref comes at 3.010 V (1 sigma 8.8 mV of offset and divider mismatch), and most parts would keep por asserted on a 3.0 V supply.
      - blocks the main function
-     - The divider (34 rhigh units) releases at 1.348 vref and asserts below 1.308 vref. The release sits at 2.966 V at that crossing (regulator alone, 1 ms ramp), 34 mV under 3.0 V against 26 mV at 3 sigma, and the bad level stays above the vdd from which the regulator holds vreg at every sign-off corner.
-     - reg_start at every corner (rows por_release_level, por_release_headroom); the crossing was run once on the regulator alone
+     - The divider (34 rhigh units) releases at 1.348 vref and asserts below 1.308 vref. The release sits at 2.966 V at that crossing (regulator alone, 1 ms ramp), 34 mV under 3.0 V. Mismatch of the reference adds to the comparator offset and divider mismatch there, so the release is not shown to stay below 3.0 V under mismatch at that crossing. The bad level stays above the vdd from which the regulator holds vreg at every sign-off corner.
+     - reg_start at every corner (rows por_release_level, por_release_headroom); the crossing was run once on the regulator alone, without mismatch; signoff/pending (por_release_mismatch)
    * - P-2
      - As written, two inverters after the delay capacitor would give por the wrong sense.
      - blocks the main function, as written

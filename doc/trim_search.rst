@@ -86,7 +86,7 @@ ref_clk and clk are unrelated, and every signal that crosses between them goes t
      - tester to both
      - asserted asynchronously, released through two flops in each domain
 
-A clk that has stopped never raises the acknowledge, and its trial counts as zero edges. The constraints (flow/trim_search.sdc) put the two clocks in asynchronous groups, with clk at 350 ns, shorter than the 370 ns of the fastest corner's 2.7 MHz.
+A clk that has stopped never raises the acknowledge, so its trial bit is cleared, and a search with a stopped clk ends on code 0 with done asserted. The constraints (flow/trim_search.sdc) put the two clocks in asynchronous groups, with clk at 350 ns, shorter than the 370 ns of the fastest corner's 2.7 MHz.
 
 Verification
 ------------

@@ -120,7 +120,7 @@ module trim_search #(
                     end
                 end
 
-                // a stopped clk never raises the acknowledge and counts as zero edges
+                // a stopped clk never raises the acknowledge, so its bit is cleared
                 HANDBACK:
                     if (!ack_sync) begin
                         if (!keep)
