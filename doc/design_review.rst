@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - Devices on vdd saw 3.6 V every cycle against their 3.3 V rating.
      - reliability
      - vdd feeds only the regulator and the three amplifiers. The ring, the converter and the level shifters' outputs run from vreg, and clk from vdd_core.
-     - the rating script over the supply and start-up runs (not built yet, listed in signoff/pending)
+     - ``make rating`` (tools/rating.tcl, outside CI) on the schematic; not run on the extracted core (signoff/pending, rating_extracted)
    * - DR-7
      - Start-up and settling figures taken from the end of a ramp went negative or missed real time, and the ring could start at reduced swing.
      - fails start-up rows

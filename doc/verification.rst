@@ -1090,4 +1090,4 @@ On the schematic of the changed circuit (``make rating``, run folders build/repa
 Not yet run
 -----------
 
-The trim sweep has not been run at the crossings, and the whole circuit has not been run on a slow (1 ms) supply ramp, on a dip to 1 V and back, or below 3.0 V. These stand in signoff/pending with the other open items.
+The trim sweep has not been run at the crossings, the whole circuit has not been run on a slow (1 ms) supply ramp, on a dip below 1.0 V or with vdd held between the brown-out level and 3.0 V while por is released, and the rating check has not been run on the extracted core. These stand in signoff/pending with the other open items.
