@@ -127,7 +127,7 @@ Time step too small on the extracted core at slow
    With the extracted core and the default relative tolerance the start-up bench stopped at 12.7 us at slow and two of the four slow sweep runs stopped near 31 us and 37 us, each with a time step too small at vdd. With reltol=5e-4 for every run both ran through (start-up 4.48 us at slow), so the [spice] options carry it and the trim bench's repeat of a stopped run now uses reltol=2.5e-4.
 
 Line steps on the extracted core
-   The line bench meets its rows on the schematic (2.73 % longest and 2.87 % shortest period against the settled one at slow) but not on the extracted core (11.57 % and 9.54 % at slow, 7.5 % and 9.1 % at tt). At slow the rising edges of clk stayed within 2 % of the settled period and the falling edges moved at the 100 ns steps, and at tt the rising edges moved at the fall step and the falling edges at the rise step, so which edge moves depends on the ring's phase at the step. Moving the extracted couplings of vcs and vctrl to vss left the figures unchanged, so the path is elsewhere in the drawn core. The rows stand in signoff/pending.
+   The line bench meets its rows on the schematic (2.73 % longest and 2.87 % shortest period against the settled one at slow) but not on the extracted core (11.57 % and 9.54 % at slow, 7.5 % and 9.1 % at tt). At slow the rising edges of clk stayed within 2 % of the settled period and the falling edges moved at the 100 ns steps, and at tt the rising edges moved at the fall step and the falling edges at the rise step, so which edge moves depends on the ring's phase at the step. Moving the extracted couplings of vcs and vctrl to vss left the figures unchanged, so the path is elsewhere in the drawn core. The rows stood in signoff/pending until the repairs below.
 
 Path of the line step through the extracted core
    The line bench at tt was repeated on the extracted core and on the schematic with more nodes saved, in copies of the deck under build/line. In both runs the converter follows the ring with a fixed delay (7.4 ns to a rising and 8.5 ns to a falling clk edge), and vreg dips alike on the 100 ns fall, from 2.40 V to 2.15 V. What differs is the ring's half period, 281 ns against 256 ns on the first one after the fall, and it follows vcs. On the extracted core vcs falls from 0.905 V to 0.852 V and then rises to 0.948 V, against 0.904 V, 0.889 V and 0.931 V on the schematic. The replica OTA moves vcs because vcomp lags vreg while vctrl follows it within about 10 mV. vctrl minus vcomp reaches -80 mV on the fall and +133 mV on the recovery, against -30 mV and +71 mV on the schematic. Which clk edge moves depends on the ring's phase at the step. In this run the rising edges moved at the fall and the falling edges at the rise.

@@ -153,6 +153,8 @@ The two-core clean-clone run of commit 507f6f6 (`HOME` empty, `CI=true`, `taskse
 
 Commit 52797d7, which after 507f6f6 changes only the open items, the output precision of the trim sweep's table and the readers of doc/plots.tcl, was run once more in a clean clone with an empty HOME and CI=true on eight cores, because a two-core run begun then would have ended after the working session: 28 min 11 s of wall time and 181.8 min of user CPU, exit 0, both configurations SIGNOFF PASS with 52 of 52 rows and 3 of 3 faults, and every figure of the table above the same to its last digit. Its two-core time was not measured.
 
+The later commits change only documents, the open items and one comment in rtl/trim_search.sv. Two clean-clone runs held to two cores were made of them in the same conditions on one machine, and both ended with exit 0, both configurations SIGNOFF PASS, 52 of 52 rows and 3 of 3 faults. Commit b116635 took 141 min 39 s of wall time and 277.6 min of user CPU, and commit 9e49b36 took 111 min 24 s and 218.0 min. Both missed the budget of 90 minutes, and the first also the 120 minutes of CI. The ngspice analysis of the same decks came to 252.1 min and 193.4 min against 140.7 min for 507f6f6 (cosim, one run without a stop, 44.1 min and 29.6 min against 24.1 min; trim sweep 77.8 min and 50.2 min against 46.3 min), so the two-core time moves with the machine's speed as much as with the design.
+
 The runs of bunsen_clock.toml kept both cores busy from the first to the last (the cosimulation and the trim sweeps first, model_fit last), so the order of the rows has no more to give. The analysis time of the planted faults' runs is not in `make runtime`; the startup_kick_wrong_gate fault runs reg_start at every corner and temperature again.
 
 ## Use
